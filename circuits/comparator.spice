@@ -1,0 +1,3 @@
+* comparator
+.subckt comparator VDD VSS
+.ends comparator

@@ -1,0 +1,3 @@
+* sampling_network
+.subckt sampling_network VDD VSS
+.ends sampling_network

@@ -1,0 +1,3 @@
+* sub_adc
+.subckt sub_adc VDD VSS
+.ends sub_adc

@@ -1,0 +1,3 @@
+* trim_ladder
+.subckt trim_ladder VDD VSS
+.ends trim_ladder
