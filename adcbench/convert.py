@@ -1,0 +1,193 @@
+"""Convert bench: power-up, one-shot trim at the corner, then eight DC inputs."""
+
+import sys
+
+from . import conversion
+from .spice import BenchError, Environment, SPICE_OPTIONS, cosim_model, results, run
+
+FRAME = 20
+FIRST_FRAME_EDGE = 12
+RESET_EDGES = 8
+BIAS_BY_CLOCK = {20e6: 10e-6, 40e6: 25e-6}
+SOURCE_OHMS = 500
+LEVELS = ("circuits/residue_stage.spice", "circuits/adc_core.spice", "sim/adc.spice")
+
+
+class Schedule:
+    """CLK edges and frame timing; edge k rises at (k + 1/4) periods."""
+
+    def __init__(self, fclk, frames):
+        self.period = 1 / fclk
+        self.frames = frames
+
+    def edge(self, index):
+        return (index + 0.25) * self.period
+
+    def frame_edge(self, frame, period=0):
+        return self.edge(FIRST_FRAME_EDGE + FRAME * frame + period)
+
+    def stop(self):
+        return self.frame_edge(self.frames, 1)
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def vin_source(schedule, voltages):
+    slew = 20e-9
+    points = [(0, voltages[0])]
+    for frame in range(1, len(voltages)):
+        start = schedule.frame_edge(frame - 1, 13)
+        points += [(start, voltages[frame - 1]), (start + slew, voltages[frame])]
+    return pwl(points)
+
+
+def start_source(schedule, vdd):
+    """START is high for one period around each frame's first edge, so frames run back to back."""
+    half = schedule.period / 2
+    edge = 100e-12
+    points = [(0, 0)]
+    for frame in range(schedule.frames):
+        centre = schedule.frame_edge(frame)
+        points += [(centre - half, 0), (centre - half + edge, vdd),
+                   (centre + half, vdd), (centre + half + edge, 0)]
+    return pwl(points)
+
+
+def bias_current(fclk):
+    for clock, current in BIAS_BY_CLOCK.items():
+        if abs(fclk - clock) < 1e-3 * clock:
+            return current
+    raise BenchError(f"no bias current is set for a {fclk:g} Hz clock")
+
+
+def reset_source(schedule, vdd, resets):
+    """RST_N low from power-up, and again over each (start, stop) window."""
+    edge = 100e-12
+    release = schedule.edge(RESET_EDGES) - schedule.period / 2
+    points = [(0, 0), (release, 0), (release + edge, vdd)]
+    for start, stop in resets:
+        points += [(start, vdd), (start + edge, 0), (stop, 0), (stop + edge, vdd)]
+    return pwl(points)
+
+
+def deck(env, schedule, voltages, trim, measure_power, read_frames=None, resets=()):
+    vdd = env.vdd
+    period = schedule.period
+    edge = 100e-12
+    ibias = bias_current(env.fclk)
+    read_frames = range(schedule.frames) if read_frames is None else read_frames
+    trim_bits = [(trim >> bit) & 1 for bit in range(4, -1, -1)]
+    lines = [
+        f"* convert run at {env.corner}",
+        env.includes(*LEVELS),
+        cosim_model(),
+        SPICE_OPTIONS,
+        "",
+        "* supplies and references",
+        f"vsupply vdd_source 0 PWL(0 0 200n {vdd})",
+        "rsupply vdd_source vdd 0.5",
+        f"vrefp vrefp_source 0 {env.vrefp}",
+        "rrefp vrefp_source vrefp 50",
+        f"vrefn vrefn_source 0 {env.vrefn}",
+        "rrefn vrefn_source vrefn 50",
+        f"vcm vcm_source 0 {env.vcm}",
+        "rcm vcm_source vcm 50",
+        f"ibias vdd ibias {ibias:.6g}",
+        "",
+        "* clock, reset, start and trim word",
+        f"vclk clk_source 0 PULSE(0 {vdd} {period / 4 - edge / 2:.6e} {edge} {edge} "
+        f"{period / 2 - edge:.6e} {period:.6e})",
+        "rclk clk_source clk 50",
+        f"vrst rst_source 0 {reset_source(schedule, vdd, resets)}",
+        "rrst rst_source rst_n 1k",
+        f"vstart start_source 0 {start_source(schedule, vdd)}",
+        "rstart start_source start 1k",
+    ]
+    for bit, level in zip(range(4, -1, -1), trim_bits):
+        lines.append(f"vtrim{bit} trim{bit}_source 0 {vdd * level}")
+        lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
+    lines += [
+        "",
+        "* input through the rail-sense source impedance",
+        f"vin vin_source 0 {vin_source(schedule, voltages)}",
+        f"rin vin_source vin {SOURCE_OHMS}",
+        "",
+        "xadc vdd 0 vin vrefp vrefn vcm ibias clk rst_n start trim4 trim3 trim2 trim1 trim0",
+        "+ code7 code6 code5 code4 code3 code2 code1 code0 valid busy adc",
+        "",
+        ".save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)",
+        ".save i(vsupply) i(vrefp) i(vrefn) i(vcm) v(vdd)",
+        f".tran 0.1n {schedule.stop():.6e} 0 0.5n",
+        ".control",
+        "run",
+    ]
+    for frame in read_frames:
+        when = schedule.frame_edge(frame, FRAME - 1) + period / 2
+        lines.append(f"meas tran valid_{frame} find v(valid) at={when:.6e}")
+        lines.append(f'echo "RESULT valid_{frame} $&valid_{frame}"')
+        for bit in range(8):
+            name = f"code{bit}_{frame}"
+            lines.append(f"meas tran {name} find v(code{bit}) at={when:.6e}")
+            lines.append(f'echo "RESULT {name} $&{name}"')
+    if measure_power:
+        start, stop = schedule.frame_edge(0), schedule.frame_edge(schedule.frames)
+        for source in ("vsupply", "vrefp", "vrefn", "vcm"):
+            lines.append(f"meas tran i_{source} avg i({source}) from={start:.6e} to={stop:.6e}")
+            lines.append(f'echo "RESULT i_{source} $&i_{source}"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def convert(env, name, positions, trim, measure_power=False, read_frames=None, resets=()):
+    """Codes of the frames read, and mean power over all frames (W) when asked."""
+    schedule = Schedule(env.fclk, len(positions))
+    voltages = [conversion.input_voltage(position, env.vrefp, env.vrefn) for position in positions]
+    read_frames = list(range(len(positions))) if read_frames is None else list(read_frames)
+    text = deck(env, schedule, voltages, trim, measure_power, read_frames, resets)
+    log = run(text, name, env.directory)
+    names = [f"valid_{frame}" for frame in read_frames]
+    names += [f"code{bit}_{frame}" for frame in read_frames for bit in range(8)]
+    if measure_power:
+        names += ["i_vsupply", "i_vrefp", "i_vrefn", "i_vcm"]
+    values = results(log, names)
+    codes = []
+    for frame in read_frames:
+        if values[f"valid_{frame}"] < 0.8 * env.vdd:
+            raise BenchError(f"{name}: VALID is low where frame {frame} should present its code")
+        levels = [values[f"code{bit}_{frame}"] for bit in range(7, -1, -1)]
+        codes.append(conversion.decode(levels, env.vdd))
+    power = None
+    if measure_power:
+        power = -(env.vdd * values["i_vsupply"] + env.vrefp * values["i_vrefp"]
+                  + env.vrefn * values["i_vrefn"] + env.vcm * values["i_vcm"])
+    return codes, power
+
+
+def main():
+    env = Environment()
+    zero = conversion.TRIM_ZERO_CODE
+    trim_codes, _ = convert(env, "trim", conversion.TRIM_POINTS, zero)
+    untrimmed = conversion.offset_estimate(trim_codes, conversion.TRIM_POINTS)
+    word = conversion.trim_word(untrimmed)
+    codes, power = convert(env, "points", conversion.TEST_POINTS, word, measure_power=True)
+    errors = conversion.code_errors(codes, conversion.TEST_POINTS)
+
+    print(f"trim inputs read {trim_codes[0]} and {trim_codes[1]}, trim word {word}")
+    print("codes " + " ".join(str(code) for code in codes))
+    print("errors " + " ".join(f"{error:+d}" for error in errors))
+    print(f"offset_untrimmed_lsb = {untrimmed:.4f}")
+    print(f"trim_code = {word}")
+    print(f"offset_lsb = {conversion.offset_estimate(codes, conversion.TEST_POINTS):.4f}")
+    print(f"code_error_lsb = {conversion.code_error(codes, conversion.TEST_POINTS)}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,95 @@
+"""Deck writing and ngspice runs for the command benches."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE_OPTIONS = ".options reltol=1e-4"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+RESULT = re.compile(r"^RESULT\s+(\w+)\s+(\S+)\s*$")
+FATAL = re.compile(r"(?i)^\s*(error\b|.*timestep too small|.*singular matrix|.*could not find|"
+                   r".*no such file|.*simulation\(s\) aborted|.*not found)")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Environment:
+    """What signoff hands a command bench, read from SIGNOFF_* variables."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                     "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(name)]
+        if missing:
+            raise BenchError("not run by signoff: missing " + ", ".join(missing))
+        self.directory = Path(environ["SIGNOFF_DIR"])
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.corner = environ["SIGNOFF_CORNER"]
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.vrefp = float(environ.get("SIGNOFF_VREFP", "1.2"))
+        self.vrefn = float(environ.get("SIGNOFF_VREFN", "0.2"))
+        self.vcm = float(environ.get("SIGNOFF_VCM", "0.7"))
+        self.fclk = float(environ.get("SIGNOFF_FCLK", "20e6"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+
+    def includes(self, *levels):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / level}" for level in levels]
+        return "\n".join(lines)
+
+
+def cosim_model(root=ROOT):
+    vvp = Path(root) / "build" / "sim" / "adc_sequencer.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"missing {vvp}: run `make sim` first")
+    return (f'.model adc_sequencer_cosim d_cosim(simulation="ivlng" '
+            f'sim_args=["{vvp}"])')
+
+
+def run(deck, name, directory):
+    """Run one deck in batch mode and return its output; raise on any error."""
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / ".spiceinit").write_text(SPICEINIT)
+    path = directory / f"{name}.sp"
+    path.write_text(deck)
+    completed = subprocess.run(["ngspice", "-b", path.name], cwd=directory,
+                               capture_output=True, text=True)
+    log = completed.stdout + completed.stderr
+    (directory / f"{name}.log").write_text(log)
+    if completed.returncode != 0:
+        raise BenchError(f"ngspice exited with {completed.returncode} on {path}")
+    fatal = [line for line in log.splitlines() if FATAL.match(line)]
+    if fatal:
+        raise BenchError(f"ngspice reported on {path}: {fatal[0].strip()}")
+    return log
+
+
+def results(log, names=None):
+    """Values of the `RESULT name value` lines; every name asked for must be there."""
+    values = {}
+    for line in log.splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unparsed result line: {line.strip()}") from None
+            if math.isnan(value):
+                raise BenchError(f"result {match.group(1)} is not a number")
+            values[match.group(1)] = value
+    missing = [name for name in (names or []) if name not in values]
+    if missing:
+        raise BenchError("no result for " + ", ".join(missing))
+    return values

@@ -1,0 +1,17 @@
+* residue_stage: the drawn core of the converter
+.subckt residue_stage VIN OUT VX TA TB VTOP VTHR VCM VREFP VREFN CLK TRACK AMP BANK D_HI D_LO
++ QA_HI QA_LO QB_HI QB_LO IBIAS VDD VSS
+
+xsampling VIN OUT VX TA TB VTOP VCM VREFP VREFN CLK TRACK AMP BANK D_HI D_LO PRESET
++ QA_HI QA_LO QB_HI QB_LO VDD VSS sampling_network
+xcomparator VX VTHR Y VBN VDD VSS comparator
+xcharging OUT Y AMP PRESET IBIAS VBN VDD VSS charging_sources
+
+* wire load estimates, removed once the core is drawn
+cwire_vx VX VSS 8f
+cwire_out OUT VSS 25f
+cwire_ta TA VSS 6f
+cwire_tb TB VSS 6f
+cwire_y Y VSS 4f
+cwire_preset PRESET VSS 6f
+.ends residue_stage

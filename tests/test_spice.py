@@ -1,0 +1,25 @@
+import pytest
+
+from adcbench import spice
+
+
+def test_results_read_every_name():
+    log = "noise\nRESULT code0_1 1.79\nRESULT valid_1 1.8e+00\n"
+    assert spice.results(log, ["code0_1", "valid_1"]) == {"code0_1": 1.79, "valid_1": 1.8}
+
+
+def test_missing_result_fails():
+    with pytest.raises(spice.BenchError):
+        spice.results("RESULT a 1\n", ["a", "b"])
+
+
+def test_garbled_result_fails():
+    with pytest.raises(spice.BenchError):
+        spice.results("RESULT a 1.2.3\n", ["a"])
+    with pytest.raises(spice.BenchError):
+        spice.results("RESULT a nan\n", ["a"])
+
+
+def test_environment_outside_signoff_fails():
+    with pytest.raises(spice.BenchError):
+        spice.Environment({})
