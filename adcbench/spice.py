@@ -50,11 +50,10 @@ class Environment:
 
 
 def cosim_model(root=ROOT):
-    vvp = Path(root) / "build" / "sim" / "adc_sequencer.vvp"
+    vvp = Path(root) / "build" / "sim" / "adc_sequencer_cosim.vvp"
     if not vvp.is_file():
         raise BenchError(f"missing {vvp}: run `make sim` first")
-    return (f'.model adc_sequencer_cosim d_cosim(simulation="ivlng" '
-            f'sim_args=["{vvp}"])')
+    return f'.model adc_sequencer_cosim d_cosim simulation="ivlng" delay=300p sim_args=["{vvp}"]'
 
 
 def run(deck, name, directory):

@@ -1,0 +1,339 @@
+"""Noise bench: .noise results and operating points of the blocks, then the periodic-filtering
+model. Every figure it prints is an estimate, because ngspice's devices are silent in
+transient and it has no periodic noise analysis."""
+
+import sys
+
+import numpy as np
+
+from . import conversion
+from . import noise_model as model
+from .spice import BenchError, Environment, SPICE_OPTIONS, results, run
+
+LOW_FREQUENCY = 1.0
+FRAME_RATE_DIVIDER = 20
+WHITE_FROM_FRACTION = 0.3
+SWEEP = "dec 20 1 1e11"
+VTOP = 1.0
+CLAMP_OVERDRIVE = 0.05
+SINK_LOAD_OHMS = 1e3
+MIM_UNIT = "sky130_fd_pr__cap_mim_m3_1 w=5 l=5"
+BANK_UNITS = 8
+
+
+def read_table(path, columns):
+    """Rows of a wrdata file as arrays; complex columns come as real and imaginary pairs."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if data.shape[1] < columns or data.shape[0] < 10:
+        raise BenchError(f"{path} holds {data.shape} values, too few")
+    return data
+
+
+def preamplifier_deck(env):
+    return f"""* preamplifier of the comparator around its threshold
+{env.includes()}
+{SPICE_OPTIONS}
+vsupply vdd 0 {env.vdd}
+ibias vdd ibias 10u
+vamp amp 0 0
+vpreset preset 0 0
+vy_dummy yload 0 0
+xbias out_hold yload amp preset ibias vbn vdd 0 charging_sources
+vout out_hold 0 0.7
+vthr vthr 0 {VTOP}
+vx vx 0 DC {VTOP} AC 1
+xcmp vx vthr y vbn vdd 0 comparator
+cy y 0 5f
+.control
+op
+echo "RESULT o_bias $&v(xcmp.o)"
+ac dec 40 1k 100G
+let gain = abs(v(xcmp.o))
+meas ac a0 find gain at=1k
+let corner_gain = a0 / sqrt(2)
+meas ac f3db when gain=$&corner_gain fall=1
+echo "RESULT a0 $&a0"
+echo "RESULT f3db $&f3db"
+noise v(xcmp.o) vx {SWEEP}
+setplot noise1
+wrdata preamp_noise.txt inoise_spectrum
+dc vx {VTOP - 0.03} {VTOP + 0.03} 0.05m
+meas dc o_trip find v(xcmp.o) when v(xcmp.t)={env.vdd / 2}
+echo "RESULT o_trip $&o_trip"
+.endc
+.end
+"""
+
+
+def clamp_deck(env):
+    return f"""* preamplifier held in its clamp
+{env.includes()}
+{SPICE_OPTIONS}
+vsupply vdd 0 {env.vdd}
+ibias vdd ibias 10u
+vamp amp 0 0
+vpreset preset 0 0
+vy_dummy yload 0 0
+xbias out_hold yload amp preset ibias vbn vdd 0 charging_sources
+vout out_hold 0 0.7
+vthr vthr 0 {VTOP}
+vx vx 0 DC {VTOP + CLAMP_OVERDRIVE} AC 1
+xcmp vx vthr y vbn vdd 0 comparator
+cy y 0 5f
+.control
+noise v(xcmp.o) vx {SWEEP}
+setplot noise1
+wrdata clamp_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def sink_deck(env):
+    return f"""* fine sink in its running state
+{env.includes()}
+{SPICE_OPTIONS}
+vsupply vdd 0 {env.vdd}
+ibias vdd ibias 10u
+vamp amp 0 {env.vdd}
+vpreset preset 0 0
+vy y 0 {env.vdd}
+xsink out y amp preset ibias vbn vdd 0 charging_sources
+rload out hold {SINK_LOAD_OHMS} noisy=0
+vhold hold 0 0.7
+.nodeset v(xsink.phase)={env.vdd} v(xsink.qb)=0
+.control
+op
+let sink = (0.7 - v(out)) / {SINK_LOAD_OHMS}
+echo "RESULT sink_current $&sink"
+noise v(out) vhold {SWEEP}
+setplot noise1
+wrdata sink_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def switches_deck(env):
+    units_c1 = "\n".join(f"xc1_{index} ta bottom {MIM_UNIT}" for index in range(4))
+    units_c2 = "\n".join(f"xc2_{index} ta out {MIM_UNIT}" for index in range(4))
+    return f"""* amplifying bank on VX with its switches closed
+{env.includes()}
+{SPICE_OPTIONS}
+vsupply vdd 0 {env.vdd}
+ibias vdd ibias 10u
+vamp amp 0 0
+vpreset preset 0 0
+vy_dummy yload 0 0
+xbias out_hold yload amp preset ibias vbn vdd 0 charging_sources
+vout out_hold 0 0.7
+vthr vthr 0 {VTOP}
+xcmp vx vthr y vbn vdd 0 comparator
+cy y 0 5f
+venable enable 0 {env.vdd}
+vdisable disable 0 0
+vref ref 0 {env.vrefp}
+xjoin ta vx disable enable vdd 0 sampling_network_top
+xref bottom ref enable disable vdd 0 sampling_network_tg
+{units_c1}
+{units_c2}
+rkeep vx vthr 1g
+cout out 0 0.3p
+vtest test 0 DC 0 AC 1
+xunit test 0 {MIM_UNIT}
+.control
+noise v(vx) vref {SWEEP}
+setplot noise1
+wrdata switch_noise.txt onoise_spectrum
+ac lin 1 1meg 1meg
+let unit = abs(i(vtest)) / (2 * pi * 1meg)
+echo "RESULT unit_capacitance $&unit"
+.endc
+.end
+"""
+
+
+def ladder_deck(env):
+    bits = [(conversion.TRIM_ZERO_CODE >> bit) & 1 for bit in range(4, -1, -1)]
+    sources = "\n".join(f"vtrim{bit} trim{bit} 0 {env.vdd * level}"
+                        for bit, level in zip(range(4, -1, -1), bits))
+    return f"""* trim ladder taps
+{env.includes()}
+{SPICE_OPTIONS}
+vsupply vdd 0 {env.vdd}
+vrefp vrefp 0 {env.vrefp}
+vrefn vrefn 0 {env.vrefn}
+{sources}
+xladder vrefp vrefn trim4 trim3 trim2 trim1 trim0 vthr vtop vtl vmid vth vdd 0 trim_ladder
+.control
+noise v(vthr) vrefp {SWEEP}
+setplot noise1
+wrdata vthr_noise.txt onoise_spectrum
+noise v(vtop) vrefp {SWEEP}
+setplot noise2
+wrdata vtop_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def period_deck(env, o_trip):
+    period = 1 / env.fclk
+    edge = 100e-12
+    lag = 0.5e-9
+    bits = [(conversion.TRIM_ZERO_CODE >> bit) & 1 for bit in range(4, -1, -1)]
+    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {env.vdd * level}"
+                      for bit, level in zip(range(4, -1, -1), bits))
+
+    def step(at, low_first=True):
+        low, high = (0, env.vdd) if low_first else (env.vdd, 0)
+        time = at * period + lag
+        return f"PWL(0 {low} {time:.6e} {low} {time + edge:.6e} {high})"
+
+    start = 4.25 * period
+    stop = 5.25 * period
+    vin = env.vcm + 0.11
+    return f"""* one amplify period at mid-range
+{env.includes("circuits/residue_stage.spice", "circuits/adc_core.spice")}
+{SPICE_OPTIONS}
+vsupply vdd 0 {env.vdd}
+vrefp vrefp 0 {env.vrefp}
+vrefn vrefn 0 {env.vrefn}
+vcm vcm 0 {env.vcm}
+ibias vdd ibias 10u
+vin vin_source 0 {vin}
+rin vin_source vin 500
+vclk clk_source 0 PULSE(0 {env.vdd} {period / 4 - edge / 2:.6e} {edge} {edge} {period / 2 - edge:.6e} {period:.6e})
+rclk clk_source clk 50
+vtrack track 0 {step(4.25, low_first=False)}
+vamp amp 0 {step(4.25)}
+vbank bank 0 0
+vlatch latch_en 0 {step(3.25)}
+vfinal final 0 0
+{trims}
+xcore vin vrefp vrefn vcm ibias clk track amp bank latch_en final
++ trim4 trim3 trim2 trim1 trim0 qa_hi qa_lo qb_hi qb_lo d_hi d_lo vdd 0 adc_core
+.tran 20p {stop:.6e} 0 0.2n
+.control
+run
+let out_slope = deriv(v(xcore.out))
+let vx_slope = deriv(v(xcore.vx))
+meas tran t_cross when v(xcore.vx)=v(xcore.vthr) fall=1 td={start:.6e}
+meas tran out_ramp find out_slope at=$&t_cross
+meas tran vx_ramp find vx_slope at=$&t_cross
+meas tran t_trip when v(xcore.xresidue.xcomparator.o)={o_trip} cross=1 td=$&t_cross
+meas tran t_out when v(xcore.xresidue.y)={env.vdd / 2} fall=1 td=$&t_cross
+let t_i = t_trip - t_cross
+let t_c = t_out - t_trip
+echo "RESULT out_ramp $&out_ramp"
+echo "RESULT vx_ramp $&vx_ramp"
+echo "RESULT t_i $&t_i"
+echo "RESULT t_c $&t_c"
+.endc
+.end
+"""
+
+
+def estimate(env):
+    directory = env.directory
+    frame_rate = env.fclk / FRAME_RATE_DIVIDER
+
+    pre = results(run(preamplifier_deck(env), "preamp", directory), ["a0", "f3db", "o_trip"])
+    tau_o = 1 / (2 * np.pi * pre["f3db"])
+    preamp = read_table(directory / "preamp_noise.txt", 2)
+
+    run(clamp_deck(env), "clamp", directory)
+    clamp = read_table(directory / "clamp_noise.txt", 2)
+
+    sink = results(run(sink_deck(env), "sink", directory), ["sink_current"])
+    sink_noise = read_table(directory / "sink_noise.txt", 2)
+
+    unit = results(run(switches_deck(env), "switches", directory), ["unit_capacitance"])
+    switch = read_table(directory / "switch_noise.txt", 2)
+
+    run(ladder_deck(env), "ladder", directory)
+    vthr = read_table(directory / "vthr_noise.txt", 2)
+    vtop = read_table(directory / "vtop_noise.txt", 2)
+
+    loop = results(run(period_deck(env, pre["o_trip"]), "period", directory),
+                   ["out_ramp", "vx_ramp", "t_i", "t_c"])
+
+    current = sink["sink_current"]
+    if current <= 0 or loop["out_ramp"] >= 0 or loop["t_i"] <= 0 or loop["t_c"] <= 0:
+        raise BenchError(f"implausible operating point: sink {current:g} A, {loop}")
+    load = current / -loop["out_ramp"]
+    divider = loop["vx_ramp"] / loop["out_ramp"]
+    to_input = 1 / (2 * divider)
+    bank = BANK_UNITS * unit["unit_capacitance"]
+    other = load - bank
+    if other <= 0:
+        raise BenchError(f"load capacitance {load:g} F is below one bank {bank:g} F")
+
+    frequency = preamp[:, 0]
+    white_from = WHITE_FROM_FRACTION / (2 * np.pi * tau_o)
+    thermal, flicker_fast, flicker_slow = model.preamplifier(
+        frequency, preamp[:, 1] ** 2, loop["t_i"], tau_o, frame_rate,
+        LOW_FREQUENCY, white_from)
+    clamp_variance = model.integrate(clamp[:, 0], clamp[:, 1] ** 2)
+    clamp_input = model.clamp_state(clamp_variance, pre["a0"], loop["t_i"], tau_o)
+
+    sink_density = sink_noise[:, 1] ** 2 / SINK_LOAD_OHMS ** 2
+    sink_white, sink_flicker = model.split_flicker(sink_noise[:, 0], sink_density, 1e8)
+    charging = model.charging_current(sink_white, loop["t_i"], loop["t_c"], load) / 4
+    overshoot = current * (loop["t_i"] + loop["t_c"]) / load
+    charging_slow = overshoot ** 2 * model.integrate(
+        sink_noise[:, 0], sink_flicker, low=LOW_FREQUENCY, high=frame_rate) / current ** 2 / 4
+
+    switch_filtered = model.integrate(
+        switch[:, 0], switch[:, 1] ** 2 * model.response(switch[:, 0], loop["t_i"], tau_o))
+    output_sample = model.output_sampling(env.temp, bank, other) / 4
+    ladder = model.integrate(vthr[:, 0], vthr[:, 1] ** 2) + model.integrate(vtop[:, 0], vtop[:, 1] ** 2)
+    sampler = model.kt_over_c(env.temp, bank)
+
+    gain = to_input ** 2
+    terms = {
+        "sampler": (sampler, None),
+        "preamp_thermal": (thermal * gain, "white"),
+        "preamp_flicker_fast": (flicker_fast * gain, "white"),
+        "preamp_flicker_slow": (flicker_slow * gain, "slow"),
+        "clamp": (clamp_input * gain, "white"),
+        "charging_current": (charging, "white"),
+        "charging_flicker_slow": (charging_slow, "slow"),
+        "switch": (switch_filtered * gain, "white"),
+        "output_sampling": (output_sample, "white"),
+        "ladder": (ladder * gain, "slow"),
+    }
+    total = model.total(
+        sampler,
+        [value for value, kind in terms.values() if kind == "white"],
+        [value for value, kind in terms.values() if kind == "slow"])
+    context = {"t_i_ns": loop["t_i"] * 1e9, "t_c_ns": loop["t_c"] * 1e9, "tau_o_ns": tau_o * 1e9,
+               "a0": pre["a0"], "load_ff": load * 1e15, "sink_ua": current * 1e6,
+               "to_input": to_input}
+    return terms, total, context
+
+
+def main():
+    env = Environment()
+    terms, total, context = estimate(env)
+    lsb = conversion.lsb(env.vrefp, env.vrefn)
+    print("Estimate from the periodic-filtering model on ngspice .noise results; "
+          "input-referred, before the cyclic sum.")
+    for name, value in context.items():
+        print(f"{name} = {value:.4g}")
+    for name, (value, _) in terms.items():
+        print(f"{name}_uv = {np.sqrt(value) * 1e6:.2f}")
+    print(f"total_uv = {total * 1e6:.2f}")
+    print(f"total_lsb = {total / lsb:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had only the
+specification and the plan, worked concrete cases by hand and with small
+behavioural models, and reported each fault with the case that shows it. A
+second reading of the plan added cases 11 to 15. Nothing in either review was
+simulated on transistors. The table keeps each finding with the fix that went
+into the design and the bench or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Sub-ADC thresholds at VCM ± Vref/2 leave no redundancy. The trim input
+       near code 64 lands 2 mV above a threshold, a 30 mV overshoot pushes the
+       next residue off the range, and every point reads 3 to 5 LSB low.
+     - serious
+     - Thresholds at VCM ± Vref/4 (0.575 and 0.825 V), with 0.70 V for the
+       last bit.
+     - convert at every corner with mismatch
+   * - 2
+     - The old bank's C1 follows the new digit while it is still on VX, so
+       charge leaks into the other bank (code 181 reads 179).
+     - serious
+     - The amplifying bank leaves VX in the break window right after the
+       sampling instant. Each bank has its own digit latch, loaded at the end
+       of the break window, after the sub-ADC has resolved.
+     - convert; decision waveforms at the edge
+   * - 3
+     - Stale charge on VX after power-up or a reset shifts the first code by
+       about 7 LSB, so the trim word is wrong.
+     - serious
+     - TA, TB and VX sit on VTOP whenever the stage is idle, in reset or
+       tracking, so every frame starts from the same charge.
+     - convert (starts from power-up); recovery row
+   * - 4
+     - With device and wiring capacitance the coarse ramp misses the clock's
+       falling edge at slow_cold and the sink never runs.
+     - serious
+     - C_E budgeted at 0.72 pF, I1 raised to 50 µA, and the fine phase starts
+       at the coarse trip through a phase latch.
+     - decision and convert at slow_cold
+   * - 5
+     - Standard-Vt transmission gates are nearly off in mid-range at slow_cold
+       (170 kΩ to 1 MΩ).
+     - serious
+     - Low-Vt gates sized for 5 kΩ at slow_cold.
+     - switch_on_resistance row at slow_cold
+   * - 6
+     - A comparator with its input at 0.70 V has no tail headroom at slow_cold,
+       and a longer pair is too slow.
+     - serious
+     - Top plates sample on VTOP near 1.0 V and VTHR is trimmed around it;
+       tail 160 µA.
+     - fine_delay row at slow_cold
+   * - 7
+     - At 40 MHz the coarse window is too short and the upper codes read 19 to
+       62 LSB low.
+     - moderate
+     - IBIAS rises to 25 µA in the fast mode and the converter is trimmed in
+       that mode.
+     - fast_mode_codes stretch row
+   * - 8
+     - The headroom sweep stopped at 1.32 V, below the real peak of OUT after
+       trim.
+     - moderate
+     - Sweep from 0.16 to 1.40 V; the decision bench runs at trim code 31.
+     - headroom row at slow_cold
+   * - 9
+     - The noise sum scaled every term by √(4/3), though slow terms repeat in
+       every period.
+     - moderate
+     - White terms take √(4/3) and slow terms (flicker below the frame rate,
+       ladder noise) take 2.
+     - noise bench; noise model tests
+   * - 10
+     - Forty whole-converter runs fill the CI time.
+     - moderate
+     - Three mismatch seeds a corner in CI; longer sweeps are make targets.
+     - CI wall time in the README
+   * - 11
+     - A sub-ADC decision that resolves after the digit latch has loaded gives
+       the residue one digit and the code another (code 224 for 160).
+     - serious
+     - The sequencer reads each bank's own digit latch, the one that drove
+       C1, at the end of that amplify period.
+     - sequencer test with the bank latches; convert
+   * - 12
+     - The sequencer's output delay is neither constrained nor simulated; a
+       late BANK would wreck the sample on silicon.
+     - serious
+     - The sampling network takes TRACK, AMP and BANK only at the end of its
+       break window, so they may arrive up to 1 ns after the edge. The flow
+       constraint of 1 ns on every control output is still to be written.
+     - pending with the flow
+   * - 13
+     - Back-to-back START is undefined, so 1 MS/s can be missed with every row
+       met.
+     - serious
+     - START is accepted on the edge that ends period 19 and period 0 follows
+       at once.
+     - sequencer test; convert runs with START every 20 periods
+   * - 14
+     - Switch wells tied to the signal side forward-bias when the switch is off.
+     - serious
+     - PMOS wells on VDD and NMOS bodies on VSS; sized for 5 kΩ on that basis.
+     - switch_on_resistance row; convert
+   * - 15
+     - Test inputs at code centres let an offset of up to 1.5 LSB pass the
+       1 LSB row.
+     - moderate
+     - The eight inputs sit 1/16, 3/16 ... 15/16 LSB above their code edges, so
+       the mean error resolves 1/8 LSB. The trim inputs sit 1/4 and 3/4 LSB
+       above theirs.
+     - conversion tests; convert
