@@ -12,7 +12,7 @@ from .spice import BenchError, Environment, SPICE_OPTIONS, results, run
 
 LOW_FREQUENCY = 1.0
 FRAME_RATE_DIVIDER = 20
-WHITE_FROM_FRACTION = 0.3
+WHITE_BAND = (1e7, 1e8)
 SWEEP = "dec 20 1 1e11"
 VTOP = 1.0
 CLAMP_OVERDRIVE = 0.05
@@ -103,7 +103,7 @@ vpreset preset 0 0
 vy y 0 {env.vdd}
 xsink out y amp preset ibias vbn vdd 0 charging_sources
 rload out hold {SINK_LOAD_OHMS} noisy=0
-vhold hold 0 0.7
+vhold hold 0 DC 0.7 AC 1
 .nodeset v(xsink.phase)={env.vdd} v(xsink.qb)=0
 .control
 op
@@ -135,7 +135,7 @@ xcmp vx vthr y vbn vdd 0 comparator
 cy y 0 5f
 venable enable 0 {env.vdd}
 vdisable disable 0 0
-vref ref 0 {env.vrefp}
+vref ref 0 DC {env.vrefp} AC 1
 xjoin ta vx disable enable vdd 0 sampling_network_top
 xref bottom ref enable disable vdd 0 sampling_network_tg
 {units_c1}
@@ -164,7 +164,7 @@ def ladder_deck(env):
 {env.includes()}
 {SPICE_OPTIONS}
 vsupply vdd 0 {env.vdd}
-vrefp vrefp 0 {env.vrefp}
+vrefp vrefp 0 DC {env.vrefp} AC 1
 vrefn vrefn 0 {env.vrefn}
 {sources}
 xladder vrefp vrefn trim4 trim3 trim2 trim1 trim0 vthr vtop vtl vmid vth vdd 0 trim_ladder
@@ -273,15 +273,13 @@ def estimate(env):
         raise BenchError(f"load capacitance {load:g} F is below one bank {bank:g} F")
 
     frequency = preamp[:, 0]
-    white_from = WHITE_FROM_FRACTION / (2 * np.pi * tau_o)
     thermal, flicker_fast, flicker_slow = model.preamplifier(
-        frequency, preamp[:, 1] ** 2, loop["t_i"], tau_o, frame_rate,
-        LOW_FREQUENCY, white_from)
+        frequency, preamp[:, 1] ** 2, loop["t_i"], tau_o, frame_rate, LOW_FREQUENCY, WHITE_BAND)
     clamp_variance = model.integrate(clamp[:, 0], clamp[:, 1] ** 2)
     clamp_input = model.clamp_state(clamp_variance, pre["a0"], loop["t_i"], tau_o)
 
     sink_density = sink_noise[:, 1] ** 2 / SINK_LOAD_OHMS ** 2
-    sink_white, sink_flicker = model.split_flicker(sink_noise[:, 0], sink_density, 1e8)
+    sink_white, sink_flicker = model.split_flicker(sink_noise[:, 0], sink_density, WHITE_BAND)
     charging = model.charging_current(sink_white, loop["t_i"], loop["t_c"], load) / 4
     overshoot = current * (loop["t_i"] + loop["t_c"]) / load
     charging_slow = overshoot ** 2 * model.integrate(

@@ -62,14 +62,15 @@ def integrate(frequency, density, low=None, high=None):
     return float(np.trapezoid(density[keep], frequency[keep]))
 
 
-def split_flicker(frequency, density, white_from):
-    """White level (mean above white_from) and the excess density below it."""
+def split_flicker(frequency, density, band):
+    """White level (mean over the band, low and high in Hz) and the excess density above it."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    top = frequency >= white_from
-    if not top.any():
-        raise ValueError(f"no points above {white_from:g} Hz to set the white level")
-    white = float(np.mean(density[top]))
+    low, high = band
+    inside = (frequency >= low) & (frequency <= high)
+    if not inside.any():
+        raise ValueError(f"no points between {low:g} and {high:g} Hz to set the white level")
+    white = float(np.mean(density[inside]))
     return white, np.clip(density - white, 0.0, None)
 
 
@@ -77,9 +78,9 @@ def kt_over_c(temperature_c, capacitance):
     return BOLTZMANN * (temperature_c + KELVIN) / capacitance
 
 
-def preamplifier(frequency, input_density, t_i, tau_o, frame_rate, low_frequency, white_from):
+def preamplifier(frequency, input_density, t_i, tau_o, frame_rate, low_frequency, white_band):
     """Thermal, fast flicker and slow flicker of the preamplifier at its input (V^2)."""
-    white, flicker = split_flicker(frequency, input_density, white_from)
+    white, flicker = split_flicker(frequency, input_density, white_band)
     thermal = white * noise_bandwidth(t_i, tau_o)
     weighted = flicker * response(frequency, t_i, tau_o)
     fast = integrate(frequency, weighted, low=frame_rate)

@@ -51,7 +51,7 @@ def test_split_flicker_and_slow_part():
     frequency = np.logspace(0, 9, 901)
     white = 1e-16
     density = white * (1 + 1e5 / frequency)
-    level, excess = model.split_flicker(frequency, density, 1e8)
+    level, excess = model.split_flicker(frequency, density, (1e8, 1e9))
     assert level == pytest.approx(white, rel=2e-3)
     slow = model.integrate(frequency, excess, low=1, high=1e6)
     assert slow == pytest.approx(white * 1e5 * math.log(1e6), rel=2e-2)
@@ -74,4 +74,4 @@ def test_bad_inputs_fail():
     with pytest.raises(ValueError):
         model.integrate([3, 2, 1], [1, 1, 1])
     with pytest.raises(ValueError):
-        model.split_flicker([1, 2], [1, 1], 10)
+        model.split_flicker([1, 2], [1, 1], (10, 20))
