@@ -14,7 +14,6 @@ LOW_FREQUENCY = 1.0
 FRAME_RATE_DIVIDER = 20
 WHITE_BAND = (1e7, 1e8)
 SWEEP = "dec 20 1 1e11"
-VTOP = 1.0
 CLAMP_OVERDRIVE = 0.05
 SINK_LOAD_OHMS = 1e3
 MIM_UNIT = "sky130_fd_pr__cap_mim_m3_1 w=5 l=5"
@@ -41,11 +40,11 @@ ibias vdd ibias 10u
 vamp amp 0 0
 vpreset preset 0 0
 vy_dummy yload 0 0
-xbias out_hold yload amp preset ibias vbn vdd 0 charging_sources
+xbias out_hold yload amp preset ibias vbp vdd 0 charging_sources
 vout out_hold 0 0.7
-vthr vthr 0 {VTOP}
-vx vx 0 DC {VTOP} AC 1
-xcmp vx vthr y vbn vdd 0 comparator
+vthr vthr 0 {env.vcm}
+vx vx 0 DC {env.vcm} AC 1
+xcmp vx vthr y vbp vdd 0 comparator
 cy y 0 5f
 .control
 op
@@ -60,7 +59,7 @@ echo "RESULT f3db $&f3db"
 noise v(xcmp.o) vx {SWEEP}
 setplot noise1
 wrdata preamp_noise.txt inoise_spectrum
-dc vx {VTOP - 0.03} {VTOP + 0.03} 0.05m
+dc vx {env.vcm - 0.03} {env.vcm + 0.03} 0.05m
 meas dc o_trip find v(xcmp.o) when v(xcmp.t)={env.vdd / 2}
 echo "RESULT o_trip $&o_trip"
 .endc
@@ -77,11 +76,11 @@ ibias vdd ibias 10u
 vamp amp 0 0
 vpreset preset 0 0
 vy_dummy yload 0 0
-xbias out_hold yload amp preset ibias vbn vdd 0 charging_sources
+xbias out_hold yload amp preset ibias vbp vdd 0 charging_sources
 vout out_hold 0 0.7
-vthr vthr 0 {VTOP}
-vx vx 0 DC {VTOP + CLAMP_OVERDRIVE} AC 1
-xcmp vx vthr y vbn vdd 0 comparator
+vthr vthr 0 {env.vcm}
+vx vx 0 DC {env.vcm + CLAMP_OVERDRIVE} AC 1
+xcmp vx vthr y vbp vdd 0 comparator
 cy y 0 5f
 .control
 noise v(xcmp.o) vx {SWEEP}
@@ -101,7 +100,7 @@ ibias vdd ibias 10u
 vamp amp 0 {env.vdd}
 vpreset preset 0 0
 vy y 0 {env.vdd}
-xsink out y amp preset ibias vbn vdd 0 charging_sources
+xsink out y amp preset ibias vbp vdd 0 charging_sources
 rload out hold {SINK_LOAD_OHMS} noisy=0
 vhold hold 0 DC 0.7 AC 1
 .nodeset v(xsink.phase)={env.vdd} v(xsink.qb)=0
@@ -128,10 +127,10 @@ ibias vdd ibias 10u
 vamp amp 0 0
 vpreset preset 0 0
 vy_dummy yload 0 0
-xbias out_hold yload amp preset ibias vbn vdd 0 charging_sources
+xbias out_hold yload amp preset ibias vbp vdd 0 charging_sources
 vout out_hold 0 0.7
-vthr vthr 0 {VTOP}
-xcmp vx vthr y vbn vdd 0 comparator
+vthr vthr 0 {env.vcm}
+xcmp vx vthr y vbp vdd 0 comparator
 cy y 0 5f
 venable enable 0 {env.vdd}
 vdisable disable 0 0
@@ -167,14 +166,11 @@ vsupply vdd 0 {env.vdd}
 vrefp vrefp 0 DC {env.vrefp} AC 1
 vrefn vrefn 0 {env.vrefn}
 {sources}
-xladder vrefp vrefn trim4 trim3 trim2 trim1 trim0 vthr vtop vtl vmid vth vdd 0 trim_ladder
+xladder vrefp vrefn trim4 trim3 trim2 trim1 trim0 vthr vtl vmid vth vdd 0 trim_ladder
 .control
 noise v(vthr) vrefp {SWEEP}
 setplot noise1
 wrdata vthr_noise.txt onoise_spectrum
-noise v(vtop) vrefp {SWEEP}
-setplot noise2
-wrdata vtop_noise.txt onoise_spectrum
 .endc
 .end
 """
@@ -256,7 +252,6 @@ def estimate(env):
 
     run(ladder_deck(env), "ladder", directory)
     vthr = read_table(directory / "vthr_noise.txt", 2)
-    vtop = read_table(directory / "vtop_noise.txt", 2)
 
     loop = results(run(period_deck(env, pre["o_trip"]), "period", directory),
                    ["out_ramp", "vx_ramp", "t_i", "t_c"])
@@ -288,7 +283,7 @@ def estimate(env):
     switch_filtered = model.integrate(
         switch[:, 0], switch[:, 1] ** 2 * model.response(switch[:, 0], loop["t_i"], tau_o))
     output_sample = model.output_sampling(env.temp, bank, other) / 4
-    ladder = model.integrate(vthr[:, 0], vthr[:, 1] ** 2) + model.integrate(vtop[:, 0], vtop[:, 1] ** 2)
+    ladder = model.integrate(vthr[:, 0], vthr[:, 1] ** 2)
     sampler = model.kt_over_c(env.temp, bank)
 
     gain = to_input ** 2

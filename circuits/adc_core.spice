@@ -2,15 +2,16 @@
 .subckt adc_core VIN VREFP VREFN VCM IBIAS CLK TRACK AMP BANK LATCH_EN FINAL
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 QA_HI QA_LO QB_HI QB_LO D_HI D_LO VDD VSS
 
-xresidue VIN OUT VX TA TB VTOP VTHR VCM VREFP VREFN CLK TRACK AMP BANK D_HI D_LO
+* The top plates sample on VCM, a stiff reference, because a ladder tap could not absorb
+* the sampling bank's charge within a period.
+xresidue VIN OUT VX TA TB VCM VTHR VCM VREFP VREFN CLK TRACK AMP BANK D_HI D_LO
 + QA_HI QA_LO QB_HI QB_LO IBIAS VDD VSS residue_stage
-xladder VREFP VREFN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTHR VTOP VTL VMID VTH VDD VSS trim_ladder
+xladder VREFP VREFN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTHR VTL VMID VTH VDD VSS trim_ladder
 xsubadc OUT VTL VMID VTH CLK LATCH_EN FINAL D_HI D_LO VDD VSS sub_adc
 
 * wire load estimates
 cwire_out_subadc OUT VSS 15f
 cwire_vthr VTHR VSS 10f
-cwire_vtop VTOP VSS 20f
 cwire_vtl VTL VSS 8f
 cwire_vth VTH VSS 8f
 cwire_vmid VMID VSS 8f

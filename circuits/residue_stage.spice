@@ -4,8 +4,8 @@
 
 xsampling VIN OUT VX TA TB VTOP VCM VREFP VREFN CLK TRACK AMP BANK D_HI D_LO PRESET
 + QA_HI QA_LO QB_HI QB_LO VDD VSS sampling_network
-xcomparator VX VTHR Y VBN VDD VSS comparator
-xcharging OUT Y AMP PRESET IBIAS VBN VDD VSS charging_sources
+xcomparator VX VTHR Y VBP VDD VSS comparator
+xcharging OUT Y AMP PRESET IBIAS VBP VDD VSS charging_sources
 
 * wire load estimates, removed once the core is drawn
 cwire_vx VX VSS 8f

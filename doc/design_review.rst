@@ -5,8 +5,10 @@ The plan was reviewed before any circuit was drawn. The reviewers had only the
 specification and the plan, worked concrete cases by hand and with small
 behavioural models, and reported each fault with the case that shows it. A
 second reading of the plan added cases 11 to 15. Nothing in either review was
-simulated on transistors. The table keeps each finding with the fix that went
-into the design and the bench or test that now covers it.
+simulated on transistors. Case 16 was found later by a block bench and changed
+the plan's levels; that change has not yet had an independent review. The table
+keeps each finding with the fix that went into the design and the bench or test
+that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +59,8 @@ into the design and the bench or test that now covers it.
      - A comparator with its input at 0.70 V has no tail headroom at slow_cold,
        and a longer pair is too slow.
      - serious
-     - Top plates sample on VTOP near 1.0 V and VTHR is trimmed around it;
-       tail 160 µA.
+     - The plan moved VX to about 1.0 V. After case 16, VX sits at VCM again
+       and the input pair is low-Vt PMOS, whose tail keeps its headroom there.
      - fine_delay row at slow_cold
    * - 7
      - At 40 MHz the coarse window is too short and the upper codes read 19 to
@@ -120,3 +122,11 @@ into the design and the bench or test that now covers it.
        the mean error resolves 1/8 LSB. The trim inputs sit 1/4 and 3/4 LSB
        above theirs.
      - conversion tests; convert
+   * - 16
+     - The sampling bank pushes up to 0.5 pC into VTOP every period, and a
+       ladder tap moved by up to 30 mV at the sampling instants, following the
+       data.
+     - serious
+     - The top plates sample on VCM, and the fine trim section sits around the
+       middle tap. The comparator pair is low-Vt PMOS at 0.70 V.
+     - sampling network block bench; convert
