@@ -1,0 +1,41 @@
+"""Sequencer around the ideal stage, in Icarus Verilog."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "rtl" / "adc_sequencer.sv", ROOT / "tests" / "sv" / "tb_sequencer_ideal.sv"]
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH; Icarus Verilog is needed for the sequencer bench")
+    return path
+
+
+def test_sequencer_ideal(tmp_path):
+    image = tmp_path / "tb_sequencer_ideal.vvp"
+    subprocess.run(
+        [tool("iverilog"), "-g2012", "-o", str(image), *map(str, SOURCES)],
+        check=True,
+        timeout=120,
+    )
+    run = subprocess.run(
+        [tool("vvp"), "-n", str(image)],
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+    output = run.stdout + run.stderr
+    summary = SUMMARY.search(output)
+    assert summary is not None, f"no summary line from the bench:\n{output}"
+    passed, failed = int(summary.group(1)), int(summary.group(2))
+    assert failed == 0, output
+    assert passed > 3 * 256, output
+    assert run.returncode == 0, output
