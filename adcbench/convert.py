@@ -3,11 +3,11 @@
 import sys
 
 from . import conversion
-from .spice import BenchError, Environment, SPICE_OPTIONS, cosim_model, results, run
+from .spice import BenchError, Environment, TRANSIENT_OPTIONS, cosim_model, results, run
 
 FRAME = 20
-FIRST_FRAME_EDGE = 12
-RESET_EDGES = 8
+FIRST_FRAME_EDGE = 6
+RESET_EDGES = 4
 BIAS_BY_CLOCK = {20e6: 10e-6, 40e6: 25e-6}
 SOURCE_OHMS = 500
 LEVELS = ("circuits/residue_stage.spice", "circuits/adc_core.spice", "sim/adc.spice")
@@ -83,10 +83,10 @@ def deck(env, schedule, voltages, trim, measure_power, read_frames=None, resets=
         f"* convert run at {env.corner}",
         env.includes(*LEVELS),
         cosim_model(),
-        SPICE_OPTIONS,
+        TRANSIENT_OPTIONS,
         "",
         "* supplies and references",
-        f"vsupply vdd_source 0 PWL(0 0 200n {vdd})",
+        f"vsupply vdd_source 0 PWL(0 0 100n {vdd})",
         "rsupply vdd_source vdd 0.5",
         f"vrefp vrefp_source 0 {env.vrefp}",
         "rrefp vrefp_source vrefp 50",
@@ -119,7 +119,7 @@ def deck(env, schedule, voltages, trim, measure_power, read_frames=None, resets=
         "",
         ".save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)",
         ".save i(vsupply) i(vrefp) i(vrefn) i(vcm) v(vdd)",
-        f".tran 0.1n {schedule.stop():.6e} 0 0.5n",
+        f".tran 0.1n {schedule.stop():.6e} 0 5n",
         ".control",
         "run",
     ]

@@ -7,7 +7,9 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SPICE_OPTIONS = ".options reltol=1e-4"
+SPICE_OPTIONS = ".options reltol=1e-3"
+# KLU takes a quarter off the whole-converter runs; it breaks .noise, so only transients use it
+TRANSIENT_OPTIONS = ".options reltol=1e-3 klu"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 RESULT = re.compile(r"^RESULT\s+(\w+)\s+(\S+)\s*$")
 FATAL = re.compile(r"(?i)^\s*(error\b|.*timestep too small|.*singular matrix|.*could not find|"

@@ -57,6 +57,7 @@ cqb_lo qb_lo 0 20f
 
 .control
 run
+wrdata decision_waves.txt v(xcore.out) v(xcore.vx) v(xcore.vthr) v(clk)
 let start = 4.25 * clock_period
 let stop = 5.25 * clock_period
 let slope = deriv(v(xcore.out))
