@@ -15,13 +15,16 @@ ry y_src y 200
 vout out_src 0 pwl(0 0.16 100n 0.16 1100n 1.40 1300n 1.40 2300n 0.16 2400n 0.16)
 rout out_src out 100
 
-* device under test, VBN loaded by the comparator tail it biases
-xdut out y amp preset ibias vbn vdd 0 charging_sources
-xload vthr_load vthr_load y_load vbn vdd 0 comparator
-vthr_load vthr_load 0 1.0
+* device under test, VBP loaded by the comparator tail it biases
+* The load comparator sees VX at the top of its swing, its worst tail headroom.
+xdut out y amp preset ibias vbp vdd 0 charging_sources
+xload vx_load vthr_load y_load vbp vdd 0 comparator
+vx_load vx_load 0 0.8
+vthr_load vthr_load 0 {vcm}
 cy y_load 0 20f
 
 .save v(out) i(vout)
+.save @m.xload.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xload.xmt.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xp1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xp2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xp2.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xn1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xn1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -50,6 +53,9 @@ let out_top = vecmax(src * v(out))
 let out_bottom = vecmin(snk * v(out) + (1 - snk) * big)
 let i_source = vecmin(src * i(vout) + (1 - src) * big)
 let i_sink = vecmin(snk * (-i(vout)) + (1 - snk) * big)
+let tail = abs(@m.xload.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xload.xmt.msky130_fd_pr__pfet_01v8[vdsat])
+let least_tail = 1000 * vecmin(tail)
+echo "comparator tail margin with VX at 0.8 V $&least_tail mV"
 echo least margins p1 $&least_p1 p2 $&least_p2 n1 $&least_n1 n2 $&least_n2
 echo out_top $&out_top out_bottom $&out_bottom i_source $&i_source i_sink $&i_sink
 let ok = (out_top gt 1.399) and (out_bottom lt 0.161) and (i_source gt 20u) and (i_sink gt 2u)

@@ -1,16 +1,22 @@
 * Coarse source, fine sink, phase latch and bias of the CBSC residue stage
 
-.subckt charging_sources OUT Y AMP PRESET IBIAS VBN VDD VSS
+.subckt charging_sources OUT Y AMP PRESET IBIAS VBP VDD VSS
 
 * bias reference
-XNB IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ comparator tail is 16 copies
-* The reference gate is fed through poly so that the comparator tail kick-back is filtered before it reaches the bias legs.
-XRB IBIAS VBN VSS sky130_fd_pr__res_high_po_0p35 l=20   $ about 20k with the tail gates
+XNB IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRB IBIAS VBN VSS sky130_fd_pr__res_high_po_0p35 l=20
+
+* comparator tail bias
+XNT VTR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA copy of IBIAS
+XPT VTR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ the comparator tail is 16 copies
+* The tail gates hang on VBP through poly and a capacitor to VDD, so the tail kick-back never reaches the coarse source bias.
+XRT VTR VBP VSS sky130_fd_pr__res_high_po_0p35 l=20   $ about 18k
+XCT VBP VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF, with the tail gates about 20 ns
 
 * pmos reference leg with low-voltage cascode
-XNM1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA copy of IBIAS
-XPB1 PBX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6   $ replica of one fifth of P1
-XPB2 VBP VCP PBX VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ replica of one fifth of P2
+XNM1 VBC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA copy of IBIAS
+XPB1 PBX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6   $ replica of one fifth of P1
+XPB2 VBC VCP PBX VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ replica of one fifth of P2
 
 * pmos cascode bias
 XNM2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2.5 uA
@@ -18,14 +24,14 @@ XPC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XCP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ holds VCP while P3 toggles
 
 * nmos sink reference leg
-XPM2 SNX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ 5 uA
+XPM2 SNX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ 5 uA
 XPM2C VBS VCP SNX VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XNS2 VBS VCN NSX VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6   $ replica of N2
 XNS1 NSX VBS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6   $ replica of N1
 XCS VBS VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * nmos cascode bias and sink off level
-XPM3 CNX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ 5 uA, half of it through XRCN
+XPM3 CNX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ 5 uA, half of it through XRCN
 XPM3C VCN VCP CNX VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XNC VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=10.6 ps=10.6   $ splits the 0.16 V between N1 and N2 at both temperature ends
 XRCN VCN VCN_LO VSS sky130_fd_pr__res_high_po_0p35 l=160   $ VCN_LO about 0.2 V below VCN
@@ -35,7 +41,7 @@ XCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28   $ 1.5 pF, dip about 20 mV
 XCNL VCN_LO VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * coarse source, 50 uA
-XP1 PX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 m=5 ad=9.28 as=9.28 pd=64.6 ps=64.6   $ weak inversion, V_DSAT near 70 mV
+XP1 PX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 m=5 ad=9.28 as=9.28 pd=64.6 ps=64.6   $ weak inversion, V_DSAT near 70 mV
 XP2 OUT VCP PX VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=5 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ saturated to OUT = 1.40 V at slow_cold
 * The source is steered by pulling PX down, so nothing switches in the path to OUT.
 XP3 VSS SOURCE_ON PX VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ PX falls below VCP + |Vtp|

@@ -25,16 +25,16 @@ rcm vcm_src vcm 200
 xpreset out preset 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * threshold
-vthr thr_src 0 1.0
+vthr thr_src 0 {vcm}
 rthr thr_src vthr 10k
 
-xsources out y amp preset ibias vbn vdd 0 charging_sources
-xcomparator vx vthr y vbn vdd 0 comparator
+xsources out y amp preset ibias vbp vdd 0 charging_sources
+xcomparator vx vthr y vbp vdd 0 comparator
 
 * VX sits on the threshold while OUT holds the target, as after a settled period
-.ic v(out)={target} v(vx)=1.0
+.ic v(out)={target} v(vx)={vcm}
 
-.save v(vdd) v(out) v(vx) v(vthr) v(y) v(preset) @m.xsources.xn2.msky130_fd_pr__nfet_01v8[id] @m.xsources.xp2.msky130_fd_pr__pfet_01v8[id]
+.save v(vdd) v(out) v(vx) v(vthr) v(y) v(preset) v(vbp) @m.xsources.xn2.msky130_fd_pr__nfet_01v8[id] @m.xsources.xp2.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -56,9 +56,14 @@ foreach t 1.24 0.2
   meas tran out_cross find v(out) at=$&t_vx_down
   meas tran out_peak max v(out) from=$&t_coarse to=$&t_vx_down
   meas tran out_end find v(out) at=49n
+  meas tran vx_low min v(vx) from=2n to=$&t_vx_up
+  meas tran vbp_low min v(vbp) from=4n to=49n
+  meas tran vbp_high max v(vbp) from=4n to=49n
+  let vbp_kick = 1000 * (vbp_high - vbp_low)
   let coarse_delay = t_coarse - t_vx_up
   let fine_delay = t_sink_half - t_vx_down
   let overshoot = out_cross - out_end
+  echo "target $t: VX after the preset $&vx_low, VBP moves $&vbp_kick mV"
   echo "target $t: coarse trip $&t_coarse fine trip $&t_fine"
   echo "target $t: coarse delay $&coarse_delay fine delay $&fine_delay i_fine $&i_fine"
   echo "target $t: out at crossing $&out_cross peak $&out_peak end $&out_end fine overshoot $&overshoot"
