@@ -139,7 +139,9 @@ xjoin ta vx disable enable vdd 0 sampling_network_top
 xref bottom ref enable disable vdd 0 sampling_network_tg
 {units_c1}
 {units_c2}
-rkeep vx vthr 1g
+* DC paths for the floating nodes, noiseless
+rkeep vx vthr 1g noisy=0
+rkeep_out out vthr 1g noisy=0
 cout out 0 0.3p
 vtest test 0 DC 0 AC 1
 xunit test 0 {MIM_UNIT}

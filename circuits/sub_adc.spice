@@ -11,8 +11,8 @@ xhold_en LATCH_EN clk_b clk_buf enable_held VDD VSS sub_adc_hold
 xhold_final FINAL clk_b clk_buf final_held VDD VSS sub_adc_hold
 
 * strobe start
-xearly1 clk_buf early_b VDD VSS sub_adc_inv wn=0.42 wp=0.84 $ minimum, sets part of the 0.5 ns start
-xearly2 early_b early VDD VSS sub_adc_inv wn=0.42 wp=0.84 $ minimum
+xearly1 clk_buf early_b VDD VSS sub_adc_inv wn=0.42 wp=0.84 $ minimum
+xearly2 early_b early VDD VSS sub_adc_inv wn=0.42 wp=0.84 l=0.2 $ L=0.2 keeps the start 0.25 ns or more at fast_hot
 
 * strobe end
 * Long-channel inverters set the end of the strobe, so it tracks the corner
@@ -25,9 +25,7 @@ xlate5 late4 late_b VDD VSS sub_adc_inv wn=0.42 wp=0.84 l=1 $ L=1 for about 0.45
 
 * strobe
 xgate enable_held early late_b gate_b VDD VSS sub_adc_nand3
-xdelay1 gate_b gate VDD VSS sub_adc_inv wn=0.42 wp=0.84 l=0.3 $ L=0.3 adds about 80 ps to both strobe edges
-xdelay2 gate strobe_b VDD VSS sub_adc_inv wn=0.42 wp=0.84 l=0.3 $ L=0.3 adds about 80 ps to both strobe edges
-xstrobe strobe_b strobe VDD VSS sub_adc_inv wn=1 wp=2 $ drives the NMOS latch tail and resets
+xstrobe gate_b strobe VDD VSS sub_adc_inv wn=1 wp=2 $ drives the NMOS latch tail and resets
 xstrobe_p strobe strobe_p_b VDD VSS sub_adc_inv wn=1 wp=2 $ drives the PMOS latch tail and resets
 
 * reference of the low latch
@@ -112,14 +110,16 @@ xrst_xm xm STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 
 
 * StrongARM with PMOS input, OUTM rises when INP < INN
+* The cross-coupled pairs are low-Vt. With standard devices both outputs stall
+* near VDD/2 at slow_cold (Vtn + |Vtp| is about VDD) and 1 mV took 2.5 ns.
 .subckt sub_adc_strongarm_p INP INN OUTP OUTM STROBE_B VDD VSS
 xtail tail STROBE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets integration current
-xin_p yp INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt minimum L, offset against kickback
-xin_m ym INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt minimum L, offset against kickback
-xcc_pp OUTM OUTP yp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration gm
-xcc_pm OUTP OUTM ym VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration gm
-xcc_np OUTM OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ regeneration gm
-xcc_nm OUTP OUTM VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ regeneration gm
+xin_p yp INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ kick under 5 mV, 1 mV resolved by 1.75 ns at slow_cold
+xin_m ym INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ kick under 5 mV, 1 mV resolved by 1.75 ns at slow_cold
+xcc_pp OUTM OUTP yp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 1 mV in 1.3 ns at slow_cold
+xcc_pm OUTP OUTM ym VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 1 mV in 1.3 ns at slow_cold
+xcc_np OUTM OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, 1 mV in 1.3 ns at slow_cold
+xcc_nm OUTP OUTM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, 1 mV in 1.3 ns at slow_cold
 xrst_op OUTP STROBE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset within the strobe low time
 xrst_om OUTM STROBE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset within the strobe low time
 xrst_yp yp STROBE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset within the strobe low time

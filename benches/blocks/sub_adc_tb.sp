@@ -8,6 +8,10 @@ sub_adc decision time, kickback, offset and current
 .csparam threshold_lo={vtl} threshold_mid={vmid} threshold_hi={vth}
 .param shift_hi=0 shift_lo=0 shift_mid=0
 
+* The latches regenerate in tens of ps. With the default trtol of 7 ngspice steps
+* over a whole decision and settles it wrongly at up to 20 mV of overdrive.
+.option trtol=1
+
 * supplies, the decision instance on its own source
 vdd vdd 0 {vdd}
 vdd_dec vdd_dec 0 {vdd}
@@ -29,34 +33,34 @@ rhigh high_src high 200
 vlow low_src 0 0
 rlow low_src low 200
 
-* ladder taps, 23k Thevenin with 1 pF (stand-in for the trim ladder)
+* ladder taps, 20k Thevenin with 0.8 pF (stand-in for the trim ladder)
 vtl_src vtl_src 0 {vtl}
 vmid_src vmid_src 0 {vmid}
 vth_src vth_src 0 {vth}
-rtl_dec vtl_src vtl_dec 23k
-ctl_dec vtl_dec 0 1p
-rmid_dec vmid_src vmid_dec 23k
-cmid_dec vmid_dec 0 1p
-rth_dec vth_src vth_dec 23k
-cth_dec vth_dec 0 1p
-rtl_rhi vtl_src vtl_rhi 23k
-ctl_rhi vtl_rhi 0 1p
-rmid_rhi vmid_src vmid_rhi 23k
-cmid_rhi vmid_rhi 0 1p
-rth_rhi vth_src vth_rhi 23k
-cth_rhi vth_rhi 0 1p
-rtl_rlo vtl_src vtl_rlo 23k
-ctl_rlo vtl_rlo 0 1p
-rmid_rlo vmid_src vmid_rlo 23k
-cmid_rlo vmid_rlo 0 1p
-rth_rlo vth_src vth_rlo 23k
-cth_rlo vth_rlo 0 1p
-rtl_rmid vtl_src vtl_rmid 23k
-ctl_rmid vtl_rmid 0 1p
-rmid_rmid vmid_src vmid_rmid 23k
-cmid_rmid vmid_rmid 0 1p
-rth_rmid vth_src vth_rmid 23k
-cth_rmid vth_rmid 0 1p
+rtl_dec vtl_src vtl_dec 20k
+ctl_dec vtl_dec 0 0.8p
+rmid_dec vmid_src vmid_dec 20k
+cmid_dec vmid_dec 0 0.8p
+rth_dec vth_src vth_dec 20k
+cth_dec vth_dec 0 0.8p
+rtl_rhi vtl_src vtl_rhi 20k
+ctl_rhi vtl_rhi 0 0.8p
+rmid_rhi vmid_src vmid_rhi 20k
+cmid_rhi vmid_rhi 0 0.8p
+rth_rhi vth_src vth_rhi 20k
+cth_rhi vth_rhi 0 0.8p
+rtl_rlo vtl_src vtl_rlo 20k
+ctl_rlo vtl_rlo 0 0.8p
+rmid_rlo vmid_src vmid_rlo 20k
+cmid_rlo vmid_rlo 0 0.8p
+rth_rlo vth_src vth_rlo 20k
+cth_rlo vth_rlo 0 0.8p
+rtl_rmid vtl_src vtl_rmid 20k
+ctl_rmid vtl_rmid 0 0.8p
+rmid_rmid vmid_src vmid_rmid 20k
+cmid_rmid vmid_rmid 0 0.8p
+rth_rmid vth_src vth_rmid 20k
+cth_rmid vth_rmid 0 0.8p
 
 * decision instance
 * OUT steps in each low clock phase: 1, 10 and 100 mV about VTH and VTL, then 1 mV about VMID
@@ -120,7 +124,7 @@ else
   set half_step = 0.75m
 end
 let stop = 61*tclk
-tran 20p $&stop 0 200p
+tran 20p $&stop 0 100p
 let half = supply/2
 let failed = 0
 
@@ -258,7 +262,7 @@ if mismatch = 0
   alterparam shift_mid = $shift_mid
   reset
   let stop = 21*tclk
-  tran 20p $&stop 0 200p
+  tran 20p $&stop 0 100p
   let half = supply/2
   let failed = 0
 
@@ -304,8 +308,8 @@ if mismatch = 0
   * edges 15 and 16 move D_LO by 1 mV about VMID.
   compose groups values 0 0 0 1 1 2 2 0 0 1 1 2 2 0 0 0 0
   compose moves values 0 1 2 1 2 1 2 2 1 2 1 2 1 0 0 2 1
-  let worst = vector(3)*0
-  let missing_1mv = 0
+  let worst_hi = vector(3)*0
+  let worst_lo = vector(3)*0
   let k = 1
   while k <= 16
     if moves[k] ne 0
@@ -327,23 +331,34 @@ if mismatch = 0
       meas tran clock_at when v(clk)=half rise=1 from=$&from to=$&to
       meas tran output_at when v($node)=half $direction=1 from=$&from to=$&to
       if clock_at < 0 | output_at < 0
-        if group = 0
-          let missing_1mv = missing_1mv + 1
-        else
-          let failed = failed + 1
-        end
+        let failed = failed + 1
+        echo "no decision time after edge $&k"
       end
       let delay = output_at - clock_at
-      if delay > worst[group]
-        let worst[group] = delay
+      if k <= 6
+        if delay > worst_hi[group]
+          let worst_hi[group] = delay
+        end
+      else
+        if delay > worst_lo[group]
+          let worst_lo[group] = delay
+        end
       end
     end
     let k = k + 1
   end
-  let decision_1mv_ns = worst[0]/1n
-  let decision_10mv_ns = worst[1]/1n
-  let decision_100mv_ns = worst[2]/1n
-  let latch_1mv_ns = decision_1mv_ns - strobe_rise_ns
+  let d_hi_1mv_ns = worst_hi[0]/1n
+  let d_lo_1mv_ns = worst_lo[0]/1n
+  if worst_hi[1] > worst_lo[1]
+    let decision_10mv_ns = worst_hi[1]/1n
+  else
+    let decision_10mv_ns = worst_lo[1]/1n
+  end
+  if worst_hi[2] > worst_lo[2]
+    let decision_100mv_ns = worst_hi[2]/1n
+  else
+    let decision_100mv_ns = worst_lo[2]/1n
+  end
 
   if failed > 0
     echo "ERROR: $&failed measurements failed in the second pass"
@@ -352,12 +367,8 @@ if mismatch = 0
   echo "decision_errors = $&errors"
   echo "strobe_rise_ns = $&strobe_rise_ns"
   echo "strobe_fall_ns = $&strobe_fall_ns"
-  if missing_1mv = 0
-    echo "decision_1mv_ns = $&decision_1mv_ns"
-    echo "latch_1mv_ns = $&latch_1mv_ns"
-  else
-    echo "no decision time at 1 mV: $&missing_1mv outputs did not move"
-  end
+  echo "d_hi_1mv_ns = $&d_hi_1mv_ns"
+  echo "d_lo_1mv_ns = $&d_lo_1mv_ns"
   echo "decision_10mv_ns = $&decision_10mv_ns"
   echo "decision_100mv_ns = $&decision_100mv_ns"
 else
@@ -370,6 +381,10 @@ echo "offset_lo_mv = $offset_lo_text"
 echo "offset_mid_mv = $offset_mid_text"
 echo "current_ua = $current_text"
 echo "idle_current_ua = $idle_text"
+if errors > 0
+  echo "ERROR: $&errors wrong decisions"
+  quit 1
+end
 .endc
 
 .end
