@@ -60,8 +60,9 @@ noise v(xcmp.o) vx {SWEEP}
 setplot noise1
 wrdata preamp_noise.txt inoise_spectrum
 dc vx {env.vcm - 0.03} {env.vcm + 0.03} 0.05m
-meas dc o_trip find v(xcmp.o) when v(xcmp.t)={env.vdd / 2}
-echo "RESULT o_trip $&o_trip"
+meas dc vx_trip find v(vx) when v(xcmp.t)={env.vdd / 2}
+let offset = vx_trip - {env.vcm}
+echo "RESULT offset $&offset"
 .endc
 .end
 """
@@ -135,7 +136,7 @@ cy y 0 5f
 venable enable 0 {env.vdd}
 vdisable disable 0 0
 vref ref 0 DC {env.vrefp} AC 1
-xjoin ta vx disable enable vdd 0 sampling_network_top
+xjoin ta vx enable disable vdd 0 sampling_network_top
 xref bottom ref enable disable vdd 0 sampling_network_tg
 {units_c1}
 {units_c2}
@@ -178,7 +179,7 @@ wrdata vthr_noise.txt onoise_spectrum
 """
 
 
-def period_deck(env, o_trip):
+def period_deck(env, offset):
     period = 1 / env.fclk
     edge = 100e-12
     lag = 0.5e-9
@@ -219,11 +220,13 @@ xcore vin vrefp vrefn vcm ibias clk track amp bank latch_en final
 run
 let out_slope = deriv(v(xcore.out))
 let vx_slope = deriv(v(xcore.vx))
-meas tran t_cross when v(xcore.vx)=v(xcore.vthr) fall=1 td={start:.6e}
+let overdrive = v(xcore.vx) - v(xcore.vthr)
+meas tran t_coarse when overdrive={offset} rise=1 td={start + 6e-9:.6e}
+meas tran t_cross when overdrive={offset} fall=1 td=$&t_coarse
 meas tran out_ramp find out_slope at=$&t_cross
 meas tran vx_ramp find vx_slope at=$&t_cross
-meas tran t_trip when v(xcore.xresidue.xcomparator.o)={o_trip} cross=1 td=$&t_cross
-meas tran t_out when v(xcore.xresidue.y)={env.vdd / 2} fall=1 td=$&t_cross
+meas tran t_trip when v(xcore.xresidue.xcomparator.t)={env.vdd / 2} fall=1 td=$&t_cross
+meas tran t_out when v(xcore.xresidue.y)={env.vdd / 2} fall=1 td=$&t_trip
 let t_i = t_trip - t_cross
 let t_c = t_out - t_trip
 echo "RESULT out_ramp $&out_ramp"
@@ -239,7 +242,7 @@ def estimate(env):
     directory = env.directory
     frame_rate = env.fclk / FRAME_RATE_DIVIDER
 
-    pre = results(run(preamplifier_deck(env), "preamp", directory), ["a0", "f3db", "o_trip"])
+    pre = results(run(preamplifier_deck(env), "preamp", directory), ["a0", "f3db", "offset"])
     tau_o = 1 / (2 * np.pi * pre["f3db"])
     preamp = read_table(directory / "preamp_noise.txt", 2)
 
@@ -255,7 +258,7 @@ def estimate(env):
     run(ladder_deck(env), "ladder", directory)
     vthr = read_table(directory / "vthr_noise.txt", 2)
 
-    loop = results(run(period_deck(env, pre["o_trip"]), "period", directory),
+    loop = results(run(period_deck(env, pre["offset"]), "period", directory),
                    ["out_ramp", "vx_ramp", "t_i", "t_c"])
 
     current = sink["sink_current"]
