@@ -28,7 +28,33 @@ to amplify and to sample. The sequencer (rtl/adc_sequencer.sv) runs the
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from
+`signoff sim signoff/adc.toml BENCH --corner CORNER` runs made while the
+converter was first put together. The noise figures are estimates from the
+periodic-filtering model applied to ngspice .noise results.
+
+| figure | value | limit | corner | from | run |
+|---|---|---|---|---|---|
+| fine decision delay | 2.79 ns | at most 4 ns | slow_cold | schematic | decision |
+| coarse decision delay | 1.56 ns | | slow_cold | schematic | decision |
+| fine overshoot at OUT | 20.0 mV | | slow_cold | schematic | decision |
+| saturation margin of the charging devices | 13.1 mV | at least 0 | slow_cold | schematic | headroom |
+| switch on-resistance | 4.03 kΩ | at most 5 kΩ | slow_cold | schematic | switch_ron |
+| input-referred noise (estimate) | 0.139 LSB rms | at most 0.3 | tt | schematic | noise |
+| input-referred noise (estimate) | 0.100 LSB rms | at most 0.3 | slow_cold | schematic | noise |
+| input-referred noise (estimate) | 0.222 LSB rms | at most 0.3 | fast_hot | schematic | noise |
+| codes of the trim inputs 64.25 and 192.75 LSB, untrimmed | 45 and 189 | | tt | schematic | convert (trim frames only) |
+| code error, offset after trim, power | not measured | 1 LSB, 1 LSB, 1.2 mW | tt | | convert did not finish |
+
+The whole converter converts on transistors, with the sequencer in
+co-simulation, but its codes are not yet right: the trim frames above show an
+error of up to 19 LSB near code 64 that is still being traced. One
+whole-converter run (two trim frames, then eight test frames) takes about
+15 minutes on a free core of this machine at slow_cold as at tt, and three to
+four times longer while CI keeps every core busy, so the convert and recovery
+rows are on the pending list with their reasons. Planned rows of the model,
+the sequencer's benches and the flow are pending too, because those parts are
+not built yet.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then
 the rows that are not met, and every part not yet built, stand in
