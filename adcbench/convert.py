@@ -119,7 +119,7 @@ def deck(env, schedule, voltages, trim, measure_power, read_frames=None, resets=
         "",
         ".save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)",
         ".save i(vsupply) i(vrefp) i(vrefn) i(vcm) v(vdd)",
-        f".tran 0.1n {schedule.stop():.6e} 0 5n",
+        f".tran 0.1n {schedule.stop():.6e} 0 0.5n",
         ".control",
         "run",
     ]

@@ -24,3 +24,27 @@ the fine trim section of the ladder moved to the middle of the string, around
 the VMID tap. With VX near 0.70 V the comparator's input pair became low-Vt
 PMOS, which keeps its tail in saturation at slow_cold. This changes the plan's
 levels, so it is also entered in the design review table.
+
+Phase latch flipped by the time step
+------------------------------------
+
+The first whole-converter runs allowed the simulator steps of up to 5 ns. In
+the fourth and later amplify periods of a frame near code 64, the coarse
+source stopped with VX still 40 mV below VTHR, and the code read 14 LSB low.
+The phase latch in the charging sources had set within a single 0.6 ns step
+while Y stayed low. Nothing in the circuit drove it. With a long step the
+latch's node capacitances barely hold it, and Newton's method settled on the
+other stable state. The convert and recovery decks now cap the step at
+0.5 ns, which costs little because the edges already set the step there, and
+the same frame then reads 59, a plain untrimmed offset of −5 LSB.
+
+Slow whole-converter runs
+-------------------------
+
+One frame of the whole converter took 8.5 minutes at first. The tolerance was
+reltol = 1e-4, and every CLK edge toggles about 600 transistors. We went back
+to ngspice's default reltol of 1e-3, which moved the seven residues of a
+test frame by less than 1 mV, and used KLU for the transients, which took off
+another quarter. A whole run still takes about 15 minutes on a free core and
+three to four times longer when CI keeps every core busy, which is the main
+reason the convert rows are still pending.
