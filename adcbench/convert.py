@@ -3,7 +3,7 @@
 import sys
 
 from . import conversion
-from .spice import BenchError, Environment, TRANSIENT_OPTIONS, cosim_model, results, run
+from .spice import BenchError, Environment, TRANSIENT_OPTIONS, command, cosim_model, results, run
 
 FRAME = 20
 FIRST_FRAME_EDGE = 6
@@ -186,8 +186,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, ValueError) as error:
-        print(f"convert: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command("convert", main))

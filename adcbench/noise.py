@@ -8,7 +8,7 @@ import numpy as np
 
 from . import conversion
 from . import noise_model as model
-from .spice import BenchError, Environment, SPICE_OPTIONS, results, run
+from .spice import BenchError, Environment, SPICE_OPTIONS, command, results, run
 
 LOW_FREQUENCY = 1.0
 FRAME_RATE_DIVIDER = 20
@@ -31,9 +31,9 @@ def read_table(path, columns):
     return data
 
 
-def preamplifier_deck(env):
-    return f"""* preamplifier of the comparator around its threshold
-{env.includes()}
+def comparator_bias(env):
+    """Supplies, and charging_sources idle so that it biases the comparator."""
+    return f"""{env.includes()}
 {SPICE_OPTIONS}
 vsupply vdd 0 {env.vdd}
 ibias vdd ibias 10u
@@ -42,7 +42,12 @@ vpreset preset 0 0
 vy_dummy yload 0 0
 xbias out_hold yload amp preset ibias vbp vdd 0 charging_sources
 vout out_hold 0 0.7
-vthr vthr 0 {env.vcm}
+vthr vthr 0 {env.vcm}"""
+
+
+def preamplifier_deck(env):
+    return f"""* preamplifier of the comparator around its threshold
+{comparator_bias(env)}
 vx vx 0 DC {env.vcm} AC 1
 xcmp vx vthr y vbp vdd 0 comparator
 cy y 0 5f
@@ -70,16 +75,7 @@ echo "RESULT offset $&offset"
 
 def clamp_deck(env):
     return f"""* preamplifier held in its clamp
-{env.includes()}
-{SPICE_OPTIONS}
-vsupply vdd 0 {env.vdd}
-ibias vdd ibias 10u
-vamp amp 0 0
-vpreset preset 0 0
-vy_dummy yload 0 0
-xbias out_hold yload amp preset ibias vbp vdd 0 charging_sources
-vout out_hold 0 0.7
-vthr vthr 0 {env.vcm}
+{comparator_bias(env)}
 vx vx 0 DC {env.vcm + CLAMP_OVERDRIVE} AC 1
 xcmp vx vthr y vbp vdd 0 comparator
 cy y 0 5f
@@ -121,16 +117,7 @@ def switches_deck(env):
     units_c1 = "\n".join(f"xc1_{index} ta bottom {MIM_UNIT}" for index in range(4))
     units_c2 = "\n".join(f"xc2_{index} ta out {MIM_UNIT}" for index in range(4))
     return f"""* amplifying bank on VX with its switches closed
-{env.includes()}
-{SPICE_OPTIONS}
-vsupply vdd 0 {env.vdd}
-ibias vdd ibias 10u
-vamp amp 0 0
-vpreset preset 0 0
-vy_dummy yload 0 0
-xbias out_hold yload amp preset ibias vbp vdd 0 charging_sources
-vout out_hold 0 0.7
-vthr vthr 0 {env.vcm}
+{comparator_bias(env)}
 xcmp vx vthr y vbp vdd 0 comparator
 cy y 0 5f
 venable enable 0 {env.vdd}
@@ -330,8 +317,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, ValueError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command("noise", main))

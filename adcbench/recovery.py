@@ -4,7 +4,7 @@ import sys
 
 from . import conversion
 from .convert import Schedule, convert
-from .spice import BenchError, Environment
+from .spice import Environment, command
 
 OVER_RANGE_VOLTS = 1.25
 POSITION = 181.5
@@ -30,8 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, ValueError) as error:
-        print(f"recovery: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command("recovery", main))

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,3 +95,12 @@ def results(log, names=None):
     if missing:
         raise BenchError("no result for " + ", ".join(missing))
     return values
+
+
+def command(name, main):
+    """Exit status of a command bench: a failed run reports why and returns 1."""
+    try:
+        return main()
+    except (BenchError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1

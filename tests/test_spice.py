@@ -23,3 +23,12 @@ def test_garbled_result_fails():
 def test_environment_outside_signoff_fails():
     with pytest.raises(spice.BenchError):
         spice.Environment({})
+
+
+def test_command_turns_a_bench_error_into_status_one(capsys):
+    def failing():
+        raise spice.BenchError("no result for code0_1")
+
+    assert spice.command("convert", failing) == 1
+    assert "convert: no result for code0_1" in capsys.readouterr().err
+    assert spice.command("convert", lambda: 0) == 0
