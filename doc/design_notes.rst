@@ -45,6 +45,17 @@ One frame of the whole converter took 8.5 minutes at first. The tolerance was
 reltol = 1e-4, and every CLK edge toggles about 600 transistors. We went back
 to ngspice's default reltol of 1e-3, which moved the seven residues of a
 test frame by less than 1 mV, and used KLU for the transients, which took off
-another quarter. A whole run still takes about 15 minutes on a free core and
-three to four times longer when CI keeps every core busy, which is the main
-reason the convert rows are still pending.
+another quarter. A whole run still costs about 5.5 s of CPU a period, about
+20 minutes, and more when CI keeps every core busy, which is the main reason
+the convert rows are still pending.
+
+Reference frame before VTHR settles
+-----------------------------------
+
+The recovery bench compares a frame that follows an over-range frame and a
+reset with the same input converted alone. At tt the first reads 178 and the
+second 176. The lone frame starts 0.3 µs after power-up, but VTHR settles
+through the pass tree onto its 1.8 pF decoupling in about 0.4 µs at tt, so the
+reference conversion is itself off. The fix is a longer power-up wait in the
+convert and recovery benches, which also protects the first trim frame. It is
+not in yet, so the row stays on the pending list.

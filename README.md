@@ -43,17 +43,24 @@ periodic-filtering model applied to ngspice .noise results.
 | input-referred noise (estimate) | 0.139 LSB rms | at most 0.3 | tt | schematic | noise |
 | input-referred noise (estimate) | 0.100 LSB rms | at most 0.3 | slow_cold | schematic | noise |
 | input-referred noise (estimate) | 0.222 LSB rms | at most 0.3 | fast_hot | schematic | noise |
-| code of a lone frame at 64.25 LSB, untrimmed | 59 | | tt | schematic | one convert frame, 0.5 ns step cap |
+| codes of the trim inputs 64.25 and 192.75 LSB, untrimmed | 59 and 189 | | tt | schematic | CI, convert (trim frames only) |
+| codes of the trim inputs 64.25 and 192.75 LSB, untrimmed | 54 and 188 | | slow_cold | schematic | CI, convert (trim frames only) |
+| codes of the trim inputs 64.25 and 192.75 LSB, untrimmed | 63 and 193 | | fast_hot | schematic | CI, convert (trim frames only) |
+| code after an over-range frame and a reset, against the input alone | 178 against 176 | within 1 LSB | tt | schematic | CI, recovery |
+| code after an over-range frame and a reset, against the input alone | 181 against 181 | within 1 LSB | fast_hot | schematic | CI, recovery |
 | code error, offset after trim, power | not measured | 1 LSB, 1 LSB, 1.2 mW | tt | | convert did not finish in CI |
 
 The whole converter converts on transistors, with the sequencer in
-co-simulation. A lone untrimmed frame at 64.25 LSB reads 59, the offset of
-about −5 LSB that the fine overshoot predicts and the trim is there to cancel.
-One
-whole-converter run (two trim frames, then eight test frames) takes about
-15 minutes on a free core of this machine at slow_cold as at tt, and three to
-four times longer while CI keeps every core busy, so the convert and recovery
-rows are on the pending list with their reasons. Planned rows of the model,
+co-simulation. The untrimmed offsets that the trim frames give are −4.0 LSB at
+tt, −7.0 LSB at slow_cold and 0.0 LSB at fast_hot, inside the trim range of
+−3 to +12.5 LSB. At slow_cold the two trim inputs disagree by 5.5 LSB, which
+points to a gain error that is not traced yet. One whole-converter run (two
+trim frames, then eight test frames, 214 clock periods) costs about 5.5 s of
+CPU a period on a free core, about 20 minutes, and the trim frames alone took
+6 minutes at tt in CI, where 19 runs share 8 cores. The convert bench stops
+after 15 minutes so that CI stays near half an hour, so its rows are on the
+pending list with their reasons. The last `.ci/run` on a clean clone took
+32 minutes, 31 of them in `signoff run`. Planned rows of the model,
 the sequencer's benches and the flow are pending too, because those parts are
 not built yet.
 
