@@ -58,6 +58,11 @@ def offset_estimate(codes, positions):
     return sum(code + 0.5 - position for code, position in zip(codes, positions)) / len(codes)
 
 
+def trim_bits(word):
+    """(bit, level) pairs of a trim word, TRIM4 first."""
+    return [(bit, (word >> bit) & 1) for bit in range(TRIM_BITS - 1, -1, -1)]
+
+
 def trim_word(offset_lsb, zero_code=TRIM_ZERO_CODE, step_lsb=TRIM_STEP_LSB):
     """Trim word that cancels the measured offset, clipped to the ladder's range.
 

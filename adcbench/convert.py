@@ -78,7 +78,6 @@ def deck(env, schedule, voltages, trim, measure_power, read_frames=None, resets=
     edge = 100e-12
     ibias = bias_current(env.fclk)
     read_frames = range(schedule.frames) if read_frames is None else read_frames
-    trim_bits = [(trim >> bit) & 1 for bit in range(4, -1, -1)]
     lines = [
         f"* convert run at {env.corner}",
         env.includes(*LEVELS),
@@ -105,7 +104,7 @@ def deck(env, schedule, voltages, trim, measure_power, read_frames=None, resets=
         f"vstart start_source 0 {start_source(schedule, vdd)}",
         "rstart start_source start 1k",
     ]
-    for bit, level in zip(range(4, -1, -1), trim_bits):
+    for bit, level in conversion.trim_bits(trim):
         lines.append(f"vtrim{bit} trim{bit}_source 0 {vdd * level}")
         lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
     lines += [

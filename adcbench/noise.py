@@ -31,6 +31,12 @@ def read_table(path, columns):
     return data
 
 
+def trim_sources(env):
+    """TRIM pins held at the zero-shift code."""
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {env.vdd * level}"
+                     for bit, level in conversion.trim_bits(conversion.TRIM_ZERO_CODE))
+
+
 def comparator_bias(env):
     """Supplies, and charging_sources idle so that it biases the comparator."""
     return f"""{env.includes()}
@@ -52,8 +58,6 @@ vx vx 0 DC {env.vcm} AC 1
 xcmp vx vthr y vbp vdd 0 comparator
 cy y 0 5f
 .control
-op
-echo "RESULT o_bias $&v(xcmp.o)"
 ac dec 40 1k 100G
 let gain = abs(v(xcmp.o))
 meas ac a0 find gain at=1k
@@ -146,9 +150,7 @@ echo "RESULT unit_capacitance $&unit"
 
 
 def ladder_deck(env):
-    bits = [(conversion.TRIM_ZERO_CODE >> bit) & 1 for bit in range(4, -1, -1)]
-    sources = "\n".join(f"vtrim{bit} trim{bit} 0 {env.vdd * level}"
-                        for bit, level in zip(range(4, -1, -1), bits))
+    sources = trim_sources(env)
     return f"""* trim ladder taps
 {env.includes()}
 {SPICE_OPTIONS}
@@ -170,9 +172,7 @@ def period_deck(env, offset):
     period = 1 / env.fclk
     edge = 100e-12
     lag = 0.5e-9
-    bits = [(conversion.TRIM_ZERO_CODE >> bit) & 1 for bit in range(4, -1, -1)]
-    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {env.vdd * level}"
-                      for bit, level in zip(range(4, -1, -1), bits))
+    trims = trim_sources(env)
 
     def step(at, low_first=True):
         low, high = (0, env.vdd) if low_first else (env.vdd, 0)

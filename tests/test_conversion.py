@@ -82,3 +82,8 @@ def test_empty_or_unequal_inputs_fail():
         conversion.code_error([1, 2], [1.5])
     with pytest.raises(ValueError):
         conversion.trim_word(float("nan"))
+
+
+def test_trim_bits_msb_first():
+    assert conversion.trim_bits(0b10110) == [(4, 1), (3, 0), (2, 1), (1, 1), (0, 0)]
+    assert conversion.trim_bits(conversion.TRIM_ZERO_CODE) == [(4, 0), (3, 0), (2, 1), (1, 1), (0, 0)]
