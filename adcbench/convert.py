@@ -1,12 +1,15 @@
 """Convert bench: power-up, one-shot trim at the corner, then eight DC inputs."""
 
+import math
 import sys
 
 from . import conversion
 from .spice import BenchError, Environment, TRANSIENT_OPTIONS, command, cosim_model, results, run
 
 FRAME = 20
-FIRST_FRAME_EDGE = 6
+# The first START waits for VTHR, which charges through the pass tree and the ladder
+# after VDD rises and reaches 0.1 mV of its level by about 1.9 us at slow_cold.
+POWER_UP_SECONDS = 1.5e-6
 RESET_EDGES = 4
 BIAS_BY_CLOCK = {20e6: 10e-6, 40e6: 25e-6}
 SOURCE_OHMS = 500
@@ -19,12 +22,13 @@ class Schedule:
     def __init__(self, fclk, frames):
         self.period = 1 / fclk
         self.frames = frames
+        self.first_frame_edge = math.ceil(POWER_UP_SECONDS * fclk - 1e-9)
 
     def edge(self, index):
         return (index + 0.25) * self.period
 
     def frame_edge(self, frame, period=0):
-        return self.edge(FIRST_FRAME_EDGE + FRAME * frame + period)
+        return self.edge(self.first_frame_edge + FRAME * frame + period)
 
     def stop(self):
         return self.frame_edge(self.frames, 1)

@@ -59,3 +59,34 @@ through the pass tree onto its 1.8 pF decoupling in about 0.4 µs at tt, so the
 reference conversion is itself off. The fix is a longer power-up wait in the
 convert and recovery benches, which also protects the first trim frame. It is
 not in yet, so the row stays on the pending list.
+
+Trim step of 0.6 LSB
+--------------------
+
+The first ladder gave one trim code 0.929 mV at VX, sized for a gain of 2.1
+from VX to the settled OUT. In the first clean-clone CI run, eight codes moved
+the offset at tt by 4.5 LSB and 25 codes moved one mismatch seed's by 15 LSB,
+so a large correction overshot by up to 2.5 LSB. The gain is higher because
+VX carries about 120 fF besides the banks (the pair's gates, the switches and
+their dummies, wiring). The trim_step bench, which runs one amplify period at
+codes 31 and 0 after VTHR has settled, reads a gain of 2.58 at tt.
+
+The fine string now has 62 units, so a code is 0.760 mV at VX and
+0.503 LSB at tt (`signoff sim signoff/adc.toml trim_step --corner tt`). The
+gain is 2.38 at slow_cold and 2.65 at fast_hot, so the step stays within
+0.46 to 0.52 LSB. The zero-shift code moved from 6 to 8, which keeps tap 8 on
+the string's middle and puts the nominal offsets nearer the centre of the
+range. The trim_step row holds the step to 0.45 to 0.55 LSB at every corner.
+
+First frame after power-up
+--------------------------
+
+Four frames at 64.25 LSB from power-up, back to back with the first START
+0.31 µs after VDD, read 59, 60, 60, 60 at tt and 54, 59, 59, 59 at
+slow_cold. VTHR starts near 0 V, because the pass tree is off until VDD has
+risen, and charges its 1.8 pF through the tree and the ladder, pulling VMID
+down by 0.1 V on the way. When the first frame amplified (0.86 µs) VTHR was
+still 4 mV low at tt and 12 mV low at slow_cold. It is within 0.2 mV of its
+level by 1.9 µs at slow_cold. The first START now waits 1.5 µs after VDD, so
+the first amplify period comes 2.05 µs after VDD. The convert and recovery
+benches use the same wait, and the datasheet gives it as the power-up time.

@@ -86,4 +86,4 @@ def test_empty_or_unequal_inputs_fail():
 
 def test_trim_bits_msb_first():
     assert conversion.trim_bits(0b10110) == [(4, 1), (3, 0), (2, 1), (1, 1), (0, 0)]
-    assert conversion.trim_bits(conversion.TRIM_ZERO_CODE) == [(4, 0), (3, 0), (2, 1), (1, 1), (0, 0)]
+    assert conversion.trim_bits(conversion.TRIM_ZERO_CODE) == [(4, 0), (3, 1), (2, 0), (1, 0), (0, 0)]

@@ -74,3 +74,11 @@ def test_unknown_clock_has_no_bias_current():
     assert convert.bias_current(40e6) == pytest.approx(25e-6)
     with pytest.raises(spice.BenchError):
         convert.bias_current(30e6)
+
+
+@pytest.mark.parametrize("fclk", [20e6, 40e6])
+def test_first_start_waits_for_power_up(fclk):
+    schedule = convert.Schedule(fclk, 1)
+    assert convert.POWER_UP_SECONDS <= schedule.frame_edge(0) < convert.POWER_UP_SECONDS + 1.5 / fclk
+    points = pwl_points(source_line(convert.deck(FakeEnvironment(), schedule, [0.5], 6, False), "vstart"))
+    assert level_at(points, convert.POWER_UP_SECONDS - schedule.period) == pytest.approx(0.0)
