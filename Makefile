@@ -2,11 +2,14 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+PYTHON_PACKAGES := numpy scipy matplotlib pytest
 SIM_DIR := build/sim
+CONVERT_DIR := build/convert
 SEQUENCER_SOURCES := rtl/adc_sequencer.sv sim/adc_sequencer_cosim.sv
+CORNERS := tt slow_cold fast_hot
 CORNER ?= tt
 
-.PHONY: all sim test convert tools clean
+.PHONY: all sim test convert tools packages clean
 
 all: sim
 
@@ -14,8 +17,12 @@ tools:
 	@for tool in $(IVERILOG) vvp ngspice signoff $(PYTHON); do \
 		command -v $$tool >/dev/null || { echo "make: $$tool is not on the PATH" >&2; exit 1; }; \
 	done
+
+packages: tools
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
-		{ echo "make: $(PYTHON) needs numpy, scipy, matplotlib and pytest" >&2; exit 1; }
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+		{ echo "make: $(PYTHON) still lacks one of $(PYTHON_PACKAGES)" >&2; exit 1; }
 
 sim: $(SIM_DIR)/adc_sequencer_cosim.vvp
 
@@ -24,12 +31,19 @@ $(SIM_DIR)/adc_sequencer_cosim.vvp: $(SEQUENCER_SOURCES) | tools
 	mkdir -p $(SIM_DIR)
 	$(IVERILOG) -g2012 -s adc_sequencer_cosim -o $@ $(SEQUENCER_SOURCES)
 
-test: sim
+test: sim packages
 	$(PYTHON) -m pytest -q tests
 
-# whole converter at one corner: trim, then the eight test inputs
-convert: sim
-	signoff sim signoff/adc.toml convert --corner $(CORNER)
+# One nominal whole-converter run at one corner: power-up, trim, then the eight test inputs.
+# signoff sim exits non-zero when a row misses, so success here means the conversion ran;
+# the verdict belongs to signoff run.
+convert: sim packages
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+		*) echo "make: CORNER must be one of $(CORNERS), not '$(CORNER)'" >&2; exit 2 ;; esac
+	@echo "convert: one whole-converter run at $(CORNER), about 15 minutes on one core"
+	-signoff sim signoff/adc.toml convert --corner $(CORNER) --samples 0 --at fclk=20e6 --out $(CONVERT_DIR)
+	@grep -h -E "^(trim inputs|codes|errors|cpu)" $(CONVERT_DIR)/spec/convert/$(CORNER)_fclk_*/command.log || \
+		{ echo "make: the conversion did not run; see $(CONVERT_DIR)/spec/convert" >&2; exit 1; }
 
 clean:
 	rm -rf build

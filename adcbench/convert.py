@@ -4,7 +4,8 @@ import math
 import sys
 
 from . import conversion
-from .spice import BenchError, Environment, TRANSIENT_OPTIONS, command, cosim_model, results, run
+from .spice import (BenchError, Environment, TRANSIENT_OPTIONS, analysis_seconds, command, cosim_model,
+                    results, run)
 
 FRAME = 20
 # The first START waits for VTHR, which charges through the pass tree and the ladder
@@ -125,6 +126,7 @@ def deck(env, schedule, voltages, trim, measure_power, read_frames=None, resets=
         f".tran 0.1n {schedule.stop():.6e} 0 0.5n",
         ".control",
         "run",
+        "rusage all",
     ]
     for frame in read_frames:
         when = schedule.frame_edge(frame, FRAME - 1) + period / 2
@@ -143,13 +145,27 @@ def deck(env, schedule, voltages, trim, measure_power, read_frames=None, resets=
     return "\n".join(lines)
 
 
-def convert(env, name, positions, trim, measure_power=False, read_frames=None, resets=()):
+class Cost:
+    """CPU seconds and clock periods of the runs made so far."""
+
+    def __init__(self):
+        self.seconds = 0.0
+        self.periods = 0
+
+    def per_period(self):
+        return self.seconds / self.periods
+
+
+def convert(env, name, positions, trim, measure_power=False, read_frames=None, resets=(), cost=None):
     """Codes of the frames read, and mean power over all frames (W) when asked."""
     schedule = Schedule(env.fclk, len(positions))
     voltages = [conversion.input_voltage(position, env.vrefp, env.vrefn) for position in positions]
     read_frames = list(range(len(positions))) if read_frames is None else list(read_frames)
     text = deck(env, schedule, voltages, trim, measure_power, read_frames, resets)
     log = run(text, name, env.directory)
+    if cost is not None:
+        cost.seconds += analysis_seconds(log)
+        cost.periods += round(schedule.stop() / schedule.period)
     names = [f"valid_{frame}" for frame in read_frames]
     names += [f"code{bit}_{frame}" for frame in read_frames for bit in range(8)]
     if measure_power:
@@ -171,15 +187,18 @@ def convert(env, name, positions, trim, measure_power=False, read_frames=None, r
 def main():
     env = Environment()
     zero = conversion.TRIM_ZERO_CODE
-    trim_codes, _ = convert(env, "trim", conversion.TRIM_POINTS, zero)
+    cost = Cost()
+    trim_codes, _ = convert(env, "trim", conversion.TRIM_POINTS, zero, cost=cost)
     untrimmed = conversion.offset_estimate(trim_codes, conversion.TRIM_POINTS)
     word = conversion.trim_word(untrimmed)
-    codes, power = convert(env, "points", conversion.TEST_POINTS, word, measure_power=True)
+    codes, power = convert(env, "points", conversion.TEST_POINTS, word, measure_power=True, cost=cost)
     errors = conversion.code_errors(codes, conversion.TEST_POINTS)
 
     print(f"trim inputs read {trim_codes[0]} and {trim_codes[1]}, trim word {word}")
     print("codes " + " ".join(str(code) for code in codes))
     print("errors " + " ".join(f"{error:+d}" for error in errors))
+    print(f"cpu {cost.per_period():.2f} s a clock period over {cost.periods} periods "
+          f"({cost.seconds / 60:.1f} minutes, ngspice rusage)")
     print(f"offset_untrimmed_lsb = {untrimmed:.4f}")
     print(f"trim_code = {word}")
     print(f"offset_lsb = {conversion.offset_estimate(codes, conversion.TEST_POINTS):.4f}")

@@ -13,6 +13,7 @@ SPICE_OPTIONS = ".options reltol=1e-3"
 TRANSIENT_OPTIONS = ".options reltol=1e-3 klu"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 RESULT = re.compile(r"^RESULT\s+(\w+)\s+(\S+)\s*$")
+ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$")
 FATAL = re.compile(r"(?i)^\s*(error\b|.*timestep too small|.*singular matrix|.*could not find|"
                    r".*no such file|.*simulation\(s\) aborted|.*not found)")
 
@@ -95,6 +96,17 @@ def results(log, names=None):
     if missing:
         raise BenchError("no result for " + ", ".join(missing))
     return values
+
+
+def analysis_seconds(log):
+    """CPU seconds of the last analysis, from the `rusage all` report."""
+    times = [match.group(1) for match in map(ANALYSIS_TIME.match, log.splitlines()) if match]
+    if not times:
+        raise BenchError("no analysis time in the log: the deck must end its run with `rusage all`")
+    try:
+        return float(times[-1])
+    except ValueError:
+        raise BenchError(f"unparsed analysis time: {times[-1]}") from None
 
 
 def command(name, main):

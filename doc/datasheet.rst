@@ -26,6 +26,27 @@ with trim code 31 (``python3 -m adcbench.plots`` on that run's folder). OUT
 is preset, ramps up at about 55 V/µs, trips at VX = VTHR, and comes back down
 at about 6.5 V/µs to its residue.
 
+Power-up and trim
+-----------------
+
+After VDD and the references are up, the first START must wait at least
+1.5 µs. Until then VTHR is still charging through the trim ladder, and a frame
+that amplifies before about 2 µs reads low (1 LSB at tt, 5 LSB at slow_cold in
+our runs). CLK may run and RST_N may be released during that time.
+
+The trim word sets VTHR = VMID + (n − 8)·Δ, where one code moves the residue by
+about half an LSB (0.47 to 0.52 LSB over the corners). The tester converts two
+inputs with the word at 8, one 64.25 LSB above VREFN and one 192.75 LSB above,
+and reads codes c1 and c2. The untrimmed offset is
+
+   e = ((c1 + 0.5 − 64.25) + (c2 + 0.5 − 192.75)) / 2 LSB,
+
+and the word written is n = 8 + round(−e / 0.5), clipped to 0 to 31. For
+example, codes 60 and 189 give e = −3.5 LSB and n = 15. A higher word raises
+every residue. The word must be written at the conditions of use. Our benches
+apply it from power-up; a word changed while the converter runs has not been
+simulated.
+
 Pins
 ----
 
@@ -34,7 +55,9 @@ See the table in the README.
 Characteristics
 ---------------
 
-All figures are from the schematic. Noise figures are estimates.
+All figures are from the schematic, from the runs named in the README's
+results table. Noise figures are estimates. Rows with mismatch are not met
+yet, because the comparator's random offset exceeds the trim range.
 
 .. list-table::
    :header-rows: 1
@@ -44,9 +67,34 @@ All figures are from the schematic. Noise figures are estimates.
      - slow_cold
      - fast_hot
      - Limit
+   * - Largest code error after trim, nominal devices (LSB)
+     - 1
+     - 1
+     -
+     - 1 at tt, 2 at every corner
+   * - Offset after trim, nominal devices (LSB)
+     - −0.25
+     - −0.25
+     -
+     - within ±1
+   * - Untrimmed offset (LSB)
+     - −3.5
+     - −4.5
+     -
+     - reported
+   * - Power (mW)
+     - 0.546
+     -
+     -
+     - at most 1.2 at tt
+   * - Trim step (LSB per code)
+     - 0.503
+     - 0.467
+     - 0.518
+     -
    * - Fine decision delay (ns)
      -
-     - 2.79
+     - 2.93
      -
      - at most 4 at slow_cold
    * - Saturation margin of the charging devices (mV)
@@ -64,11 +112,6 @@ All figures are from the schematic. Noise figures are estimates.
      - 0.100
      - 0.222
      - at most 0.3
-   * - Code error after trim, offset after trim, power
-     - not measured yet
-     -
-     -
-     - 1 LSB (2 LSB at corners), 1 LSB, 1.2 mW at tt
 
 The largest noise term is the preamplifier's thermal noise (418 µV at tt,
 695 µV at fast_hot at the input), because the preamplifier is broadband

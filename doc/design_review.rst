@@ -6,9 +6,12 @@ specification and the plan, worked concrete cases by hand and with small
 behavioural models, and reported each fault with the case that shows it. A
 second reading of the plan added cases 11 to 15. Nothing in either review was
 simulated on transistors. Case 16 was found later by a block bench and changed
-the plan's levels; that change has not yet had an independent review. The table
-keeps each finding with the fix that went into the design and the bench or test
-that now covers it.
+the plan's levels. Cases 17 to 22 come from a review of the first whole
+converter, made by a reviewer with no part in the design, who read the
+netlists and the logs of a clean-clone CI run and reran the decision bench at
+the three corners. The table keeps each finding with the fix that went into
+the design, or the reason it is still open, and the bench or test that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +133,46 @@ that now covers it.
      - The top plates sample on VCM, and the fine trim section sits around the
        middle tap. The comparator pair is low-Vt PMOS at 0.70 V.
      - sampling network block bench; convert
+   * - 17
+     - The comparator's random offset moves the untrimmed offset by about
+       −8.5 to +9.5 LSB from seed to seed, so the trim word clips and codes
+       miss by up to 8 LSB.
+     - serious
+     - Open. The plan is at most 1.3 LSB rms of random offset at the input,
+       by cancelling the comparator's offset while the stage tracks, or by
+       area.
+     - codes_corners and offset_after_trim with three seeds a corner (pending)
+   * - 18
+     - The first conversion after power-up reads low (1 LSB at tt, 5 LSB at
+       slow_cold), because VTHR charges through the ladder for about 2 µs,
+       and VCN_LO is pumped by each frame.
+     - serious
+     - The first START waits 1.5 µs after VDD in every bench and in the
+       datasheet. VCN_LO still needs a defined source (pending).
+     - convert and recovery from power-up
+   * - 19
+     - One trim code moved the offset by 0.55 to 0.6 LSB, not 0.5, because VX
+       carries more capacitance than budgeted.
+     - serious
+     - The fine string has 62 units, sized from the measured VX-to-OUT gain,
+       and the zero-shift code is 8.
+     - trim_step row at every corner; convert
+   * - 20
+     - A met power row stood on the pending list, so a machine that finished
+       the run failed CI.
+     - serious
+     - The power row left the list. The convert and recovery time-outs are
+       twice a run's length.
+     - CI on a clean clone
+   * - 21
+     - A whole-converter run costs 3.3 s of CPU a clock period, too slow for
+       the corners and the extracted core to come.
+     - moderate
+     - Open (pending). `make convert` prints the cost from ngspice's own report.
+     - make convert
+   * - 22
+     - The headroom bench reads device internals, which an extracted netlist
+       renames.
+     - moderate
+     - Open until the core is drawn.
+     - headroom at slow_cold

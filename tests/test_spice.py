@@ -32,3 +32,16 @@ def test_command_turns_a_bench_error_into_status_one(capsys):
     assert spice.command("convert", failing) == 1
     assert "convert: no result for code0_1" in capsys.readouterr().err
     assert spice.command("convert", lambda: 0) == 0
+
+
+def test_analysis_time_takes_the_last_report():
+    log = ("Total analysis time (seconds) = 1.5\nTransient timepoints = 10\n"
+           "Total analysis time (seconds) = 291.878 \n")
+    assert spice.analysis_seconds(log) == pytest.approx(291.878)
+
+
+def test_missing_or_garbled_analysis_time_fails():
+    with pytest.raises(spice.BenchError):
+        spice.analysis_seconds("Total elapsed time (seconds) = 290.0\n")
+    with pytest.raises(spice.BenchError):
+        spice.analysis_seconds("Total analysis time (seconds) = 2.9.1\n")

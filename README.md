@@ -19,7 +19,7 @@ phase's overshoot.
  bank A  C1A, C2A ── TA ──[ ]──┐
  bank B  C1B, C2B ── TB ──[ ]──┴── VX ──► comparator ──► Y ──► phase latch, source and sink
  C1 bottom plates switch to OUT, VREFP, VCM or VREFN      ▲
- TA, TB switch to VCM while their bank samples            VTHR = VMID + (n − 6)·Δ, TRIM[4:0]
+ TA, TB switch to VCM while their bank samples            VTHR = VMID + (n − 8)·Δ, TRIM[4:0]
 ```
 
 The stage is used seven times a conversion, with banks A and B taking turns
@@ -28,41 +28,52 @@ to amplify and to sample. The sequencer (rtl/adc_sequencer.sv) runs the
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from
-`signoff sim signoff/adc.toml BENCH --corner CORNER` runs made while the
-converter was first put together. The noise figures are estimates from the
-periodic-filtering model applied to ngspice .noise results.
+Every figure below is from the schematic, because the core is not drawn yet.
+Each comes from `signoff sim signoff/adc.toml BENCH --corner CORNER` on the
+design as committed (commit "Trim step sized from the measured VX-to-OUT
+gain"), except the slow_cold conversion, which ran the same convert bench with
+the same corner header outside signoff to time it on a free core. The noise
+figures are estimates from the periodic-filtering model applied to ngspice
+.noise results.
 
 | figure | value | limit | corner | from | run |
 |---|---|---|---|---|---|
-| fine decision delay | 2.79 ns | at most 4 ns | slow_cold | schematic | decision |
-| coarse decision delay | 1.56 ns | | slow_cold | schematic | decision |
-| fine overshoot at OUT | 20.0 mV | | slow_cold | schematic | decision |
+| largest code error, eight trimmed inputs | 1 LSB | at most 1 LSB | tt | schematic | convert |
+| offset after trim | −0.25 LSB | within ±1 LSB | tt | schematic | convert |
+| untrimmed offset, trim word | −3.5 LSB, 15 | | tt | schematic | convert |
+| power | 0.546 mW | at most 1.2 mW | tt | schematic | convert |
+| largest code error, offset after trim | 1 LSB, −0.25 LSB | 2 LSB, ±1 LSB | slow_cold | schematic | convert (timed run) |
+| untrimmed offset, trim word | −4.5 LSB, 17 | | slow_cold | schematic | convert (timed run) |
+| largest code error with mismatch, seeds 1, 2, 3 | 3, 2, 1 LSB | at most 2 LSB | tt | schematic | convert |
+| offset after trim with mismatch, seeds 1, 2, 3 | +2.5, −1.5, −0.125 LSB | within ±1 LSB | tt | schematic | convert |
+| largest code error at 40 MHz, trimmed in that mode | 1 LSB | 2 LSB (stretch) | tt | schematic | convert |
+| trim step | 0.503 LSB | 0.45 to 0.55 LSB | tt | schematic | trim_step |
+| trim step | 0.467 LSB | 0.45 to 0.55 LSB | slow_cold | schematic | trim_step |
+| trim step | 0.518 LSB | 0.45 to 0.55 LSB | fast_hot | schematic | trim_step |
+| fine decision delay | 2.93 ns | at most 4 ns | slow_cold | schematic | decision |
+| coarse decision delay | 1.54 ns | | slow_cold | schematic | decision |
+| fine overshoot at OUT | 20.2 mV | | slow_cold | schematic | decision |
 | saturation margin of the charging devices | 13.1 mV | at least 0 | slow_cold | schematic | headroom |
 | switch on-resistance | 4.03 kΩ | at most 5 kΩ | slow_cold | schematic | switch_ron |
 | input-referred noise (estimate) | 0.139 LSB rms | at most 0.3 | tt | schematic | noise |
 | input-referred noise (estimate) | 0.100 LSB rms | at most 0.3 | slow_cold | schematic | noise |
 | input-referred noise (estimate) | 0.222 LSB rms | at most 0.3 | fast_hot | schematic | noise |
-| codes of the trim inputs 64.25 and 192.75 LSB, untrimmed | 59 and 189 | | tt | schematic | CI, convert (trim frames only) |
-| codes of the trim inputs 64.25 and 192.75 LSB, untrimmed | 54 and 188 | | slow_cold | schematic | CI, convert (trim frames only) |
-| codes of the trim inputs 64.25 and 192.75 LSB, untrimmed | 63 and 193 | | fast_hot | schematic | CI, convert (trim frames only) |
-| code after an over-range frame and a reset, against the input alone | 178 against 176 | within 1 LSB | tt | schematic | CI, recovery |
-| code after an over-range frame and a reset, against the input alone | 181 against 181 | within 1 LSB | fast_hot | schematic | CI, recovery |
-| code error, offset after trim, power | not measured | 1 LSB, 1 LSB, 1.2 mW | tt | | convert did not finish in CI |
+| code after an over-range frame and a reset, against the input alone | 178 against 177 | within 1 LSB | tt | schematic | recovery |
+| code after an over-range frame and a reset, against the input alone | 181 against 181 | within 1 LSB | fast_hot | schematic | recovery |
 
-The whole converter converts on transistors, with the sequencer in
-co-simulation. The untrimmed offsets that the trim frames give are −4.0 LSB at
-tt, −7.0 LSB at slow_cold and 0.0 LSB at fast_hot, inside the trim range of
-−3 to +12.5 LSB. At slow_cold the two trim inputs disagree by 5.5 LSB, which
-points to a gain error that is not traced yet. One whole-converter run (two
-trim frames, then eight test frames, 214 clock periods) costs about 5.5 s of
-CPU a period on a free core, about 20 minutes, and the trim frames alone took
-6 minutes at tt in CI, where 19 runs share 8 cores. The convert bench stops
-after 15 minutes so that CI stays near half an hour, so its rows are on the
-pending list with their reasons. The last `.ci/run` on a clean clone took
-32 minutes, 31 of them in `signoff run`. Planned rows of the model,
-the sequencer's benches and the flow are pending too, because those parts are
-not built yet.
+The whole converter converts on transistors with the sequencer in
+co-simulation, and with nominal devices it meets the code and offset rows at tt
+and slow_cold. With mismatch it does not. The comparator's random offset moves
+the untrimmed offset by about −8.5 to +9.5 LSB from seed to seed, which is
+beyond the 16 LSB that the trim covers, so the trim word clips. Those rows stay
+on the pending list until the comparator's offset is brought down.
+
+The first START must come at least 1.5 µs after VDD is up, because VTHR
+charges through the trim ladder after power-up (see doc/design_notes.rst).
+A whole-converter run (power-up, two trim frames, then eight test frames,
+262 clock periods at 20 MHz) took 708 s of wall time at slow_cold on a free
+core, and `make convert` prints the CPU time a clock period from ngspice's own
+report.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then
 the rows that are not met, and every part not yet built, stand in
@@ -87,16 +98,17 @@ signoff/pending with their reason, and CI prints that list.
 ## Set-up and use
 
 The project needs these tools on the PATH: ngspice 45, Icarus Verilog
-(iverilog, vvp), GNU make, Python 3 with numpy, scipy, matplotlib and pytest,
-and `signoff`, the project's sign-off command. The SKY130 PDK must be under
-PDK_ROOT. Each command below checks for its tools and stops with a message
-naming the one that is missing.
+(iverilog, vvp), GNU make, Python 3 with pip, and `signoff`, the project's
+sign-off command. The SKY130 PDK must be under PDK_ROOT. Both make targets
+below check for the tools and stop with a message naming the one that is
+missing, and install numpy, scipy, matplotlib and pytest with pip when Python
+lacks them.
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the co-simulation, then runs the whole converter at tt: power-up, the one-shot trim, the eight test inputs; prints the two trim codes, the trim word, the eight codes and the figures |
+| `make convert` | builds the co-simulation, then runs one nominal whole converter at tt (about 15 minutes): power-up, the one-shot trim, the eight test inputs; prints the two trim codes, the trim word, the eight codes, their errors and the CPU time a clock period. `CORNER=slow_cold` or `CORNER=fast_hot` picks another corner. It succeeds when the conversion ran; whether the rows are met is for `signoff run` to say |
 | `make test` | builds what the tests need and runs them (pytest); this is what CI runs before sign-off |
-| `signoff run signoff/adc.toml` | every row, at every corner |
+| `signoff run signoff/adc.toml` | every row, at every corner and mismatch seed |
 | `signoff sim signoff/adc.toml BENCH --corner tt` | one bench at one corner while designing |
 
 `.ci/run` installs the Python packages, builds everything from source, runs
@@ -111,6 +123,6 @@ naming the one that is missing.
 | sim/ | the adc level with the sequencer in d_cosim |
 | benches/ | ngspice decks of the rows; block benches in benches/blocks/ |
 | adcbench/ | the command benches (convert, recovery, noise) and their measurements |
-| signoff/ | adc.toml, the locked limits and the pending list |
+| signoff/ | adc.toml, the locked limits (adc.limits.toml, and residue.limits.toml for the drawn core to come) and the pending list |
 | tests/ | pytest, the sequencer testbench, planted faults |
 | doc/ | datasheet, design review, design notes |
