@@ -9,7 +9,7 @@ from .spice import (BenchError, Environment, TRANSIENT_OPTIONS, analysis_seconds
 
 FRAME = 20
 # The first START waits for VTHR, which charges through the pass tree and the ladder
-# after VDD rises and reaches 0.1 mV of its level by about 1.9 us at slow_cold.
+# after VDD rises and is within 0.2 mV of its level by about 1.9 us at slow_cold.
 POWER_UP_SECONDS = 1.5e-6
 RESET_EDGES = 4
 BIAS_BY_CLOCK = {20e6: 10e-6, 40e6: 25e-6}
