@@ -55,8 +55,8 @@ See the table in the README.
 Characteristics
 ---------------
 
-All figures are from the schematic, from the runs named in the README's
-results table. Noise figures are estimates. Rows with mismatch are not met
+All figures are from the schematic, from the clean-clone CI run named in the
+README's results table. Noise figures are estimates. Rows with mismatch are not met
 yet, because the comparator's random offset exceeds the trim range.
 
 .. list-table::
@@ -70,17 +70,17 @@ yet, because the comparator's random offset exceeds the trim range.
    * - Largest code error after trim, nominal devices (LSB)
      - 1
      - 1
-     -
+     - 1
      - 1 at tt, 2 at every corner
    * - Offset after trim, nominal devices (LSB)
      - −0.25
      - −0.25
-     -
+     - −0.25
      - within ±1
    * - Untrimmed offset (LSB)
      - −3.5
      - −4.5
-     -
+     - +0.5
      - reported
    * - Power (mW)
      - 0.546

@@ -28,52 +28,51 @@ to amplify and to sample. The sequencer (rtl/adc_sequencer.sv) runs the
 
 ## Results
 
-Every figure below is from the schematic, because the core is not drawn yet.
-Each comes from `signoff sim signoff/adc.toml BENCH --corner CORNER` on the
-design as committed (commit "Trim step sized from the measured VX-to-OUT
-gain"), except the slow_cold conversion, which ran the same convert bench with
-the same corner header outside signoff to time it on a free core. The noise
-figures are estimates from the periodic-filtering model applied to ngspice
-.noise results.
+Every figure below is from the schematic, because the core is not drawn yet,
+and comes from `.ci/run` on a clean clone of commit 153fa73 (27 minutes on
+8 cores, verdict SIGNOFF OPEN), except the slow_cold wall time, which is from
+the same convert bench run alone on a free core. The noise figures are
+estimates from the periodic-filtering model applied to ngspice .noise results.
 
 | figure | value | limit | corner | from | run |
 |---|---|---|---|---|---|
-| largest code error, eight trimmed inputs | 1 LSB | at most 1 LSB | tt | schematic | convert |
-| offset after trim | −0.25 LSB | within ±1 LSB | tt | schematic | convert |
-| untrimmed offset, trim word | −3.5 LSB, 15 | | tt | schematic | convert |
-| power | 0.546 mW | at most 1.2 mW | tt | schematic | convert |
-| largest code error, offset after trim | 1 LSB, −0.25 LSB | 2 LSB, ±1 LSB | slow_cold | schematic | convert (timed run) |
-| untrimmed offset, trim word | −4.5 LSB, 17 | | slow_cold | schematic | convert (timed run) |
-| largest code error with mismatch, seeds 1, 2, 3 | 3, 2, 1 LSB | at most 2 LSB | tt | schematic | convert |
-| offset after trim with mismatch, seeds 1, 2, 3 | +2.5, −1.5, −0.125 LSB | within ±1 LSB | tt | schematic | convert |
-| largest code error at 40 MHz, trimmed in that mode | 1 LSB | 2 LSB (stretch) | tt | schematic | convert |
-| trim step | 0.503 LSB | 0.45 to 0.55 LSB | tt | schematic | trim_step |
-| trim step | 0.467 LSB | 0.45 to 0.55 LSB | slow_cold | schematic | trim_step |
-| trim step | 0.518 LSB | 0.45 to 0.55 LSB | fast_hot | schematic | trim_step |
-| fine decision delay | 2.93 ns | at most 4 ns | slow_cold | schematic | decision |
-| coarse decision delay | 1.54 ns | | slow_cold | schematic | decision |
-| fine overshoot at OUT | 20.2 mV | | slow_cold | schematic | decision |
-| saturation margin of the charging devices | 13.1 mV | at least 0 | slow_cold | schematic | headroom |
-| switch on-resistance | 4.03 kΩ | at most 5 kΩ | slow_cold | schematic | switch_ron |
-| input-referred noise (estimate) | 0.139 LSB rms | at most 0.3 | tt | schematic | noise |
-| input-referred noise (estimate) | 0.100 LSB rms | at most 0.3 | slow_cold | schematic | noise |
-| input-referred noise (estimate) | 0.222 LSB rms | at most 0.3 | fast_hot | schematic | noise |
-| code after an over-range frame and a reset, against the input alone | 178 against 177 | within 1 LSB | tt | schematic | recovery |
-| code after an over-range frame and a reset, against the input alone | 181 against 181 | within 1 LSB | fast_hot | schematic | recovery |
+| largest code error, eight trimmed inputs, nominal devices | 1 LSB | at most 1 LSB | tt | schematic | CI, convert |
+| largest code error, eight trimmed inputs, nominal devices | 1 LSB | at most 2 LSB | slow_cold | schematic | CI, convert |
+| largest code error, eight trimmed inputs, nominal devices | 1 LSB | at most 2 LSB | fast_hot | schematic | CI, convert |
+| largest code error with mismatch, seeds 1, 2, 3 | 3, 2, 1 LSB | at most 2 LSB | tt | schematic | CI, convert |
+| largest code error with mismatch, seeds 1, 2, 3 | 1, 3, 1 LSB | at most 2 LSB | slow_cold | schematic | CI, convert |
+| largest code error with mismatch, seeds 1, 2, 3 | 8, 1, 1 LSB | at most 2 LSB | fast_hot | schematic | CI, convert |
+| offset after trim, nominal devices | −0.25 LSB | within ±1 LSB | every corner | schematic | CI, convert |
+| offset after trim with mismatch, seeds 1, 2, 3 | +2.5, −1.5, −0.125 LSB | within ±1 LSB | tt | schematic | CI, convert |
+| offset after trim with mismatch, seeds 1, 2, 3 | +0.75, −1.875, −0.25 LSB | within ±1 LSB | slow_cold | schematic | CI, convert |
+| offset after trim with mismatch, seeds 1, 2, 3 | +6.625, −0.25, 0 LSB | within ±1 LSB | fast_hot | schematic | CI, convert |
+| untrimmed offset and trim word, nominal devices | −3.5 LSB and 15, −4.5 LSB and 17, +0.5 LSB and 7 | reported | tt, slow_cold, fast_hot | schematic | CI, convert |
+| power | 0.546 mW | at most 1.2 mW | tt | schematic | CI, convert |
+| largest code error at 40 MHz, trimmed in that mode | 1 LSB | 2 LSB (stretch) | tt | schematic | CI, convert |
+| trim step | 0.503, 0.467, 0.518 LSB | 0.45 to 0.55 LSB | tt, slow_cold, fast_hot | schematic | CI, trim_step |
+| fine decision delay | 2.93 ns | at most 4 ns | slow_cold | schematic | CI, decision |
+| saturation margin of the charging devices | 13.1 mV | at least 0 | slow_cold | schematic | CI, headroom |
+| switch on-resistance | 4.03 kΩ | at most 5 kΩ | slow_cold | schematic | CI, switch_ron |
+| input-referred noise (estimate) | 0.139, 0.100, 0.222 LSB rms | at most 0.3 | tt, slow_cold, fast_hot | schematic | CI, noise |
+| code after an over-range frame and a reset, against the input alone | 178 against 177 | within 1 LSB | tt | schematic | CI, recovery |
+| code after an over-range frame and a reset, against the input alone | 181 against 181 | within 1 LSB | fast_hot | schematic | CI, recovery |
+| wall time of one whole-converter run | 708 s | | slow_cold | schematic | convert bench alone on a free core |
 
 The whole converter converts on transistors with the sequencer in
-co-simulation, and with nominal devices it meets the code and offset rows at tt
-and slow_cold. With mismatch it does not. The comparator's random offset moves
+co-simulation, and with nominal devices it meets the code and offset rows at
+every corner. With mismatch it does not. The comparator's random offset moves
 the untrimmed offset by about −8.5 to +9.5 LSB from seed to seed, which is
-beyond the 16 LSB that the trim covers, so the trim word clips. Those rows stay
-on the pending list until the comparator's offset is brought down.
+beyond the 16 LSB that the trim covers, so the trim word clips at 0 or 31 in
+4 of 9 runs. Those rows stay on the pending list until the comparator's offset
+is brought down.
 
 The first START must come at least 1.5 µs after VDD is up, because VTHR
 charges through the trim ladder after power-up (see doc/design_notes.rst).
 A whole-converter run (power-up, two trim frames, then eight test frames,
-262 clock periods at 20 MHz) took 708 s of wall time at slow_cold on a free
-core, and `make convert` prints the CPU time a clock period from ngspice's own
-report.
+262 clock periods at 20 MHz) costs 2.5 s of CPU a clock period by ngspice's
+own report when it has a core to itself, and 3.2 to 3.5 s in CI where it
+shares the machine, so a run takes 11 to 15 minutes against the bench's
+30-minute time-out. `make convert` prints the cost of its run.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then
 the rows that are not met, and every part not yet built, stand in
