@@ -4,8 +4,8 @@
 * Every resistor is the same res_high_po unit, so the taps are fixed fractions of VREFP - VREFN
 * over process and temperature. The 62-unit fine string is placed across the four middle units
 * of an otherwise symmetric string (38 + 4 + 38 units). Its middle node, trim tap 8, and VMID both
-* sit at exactly half the span, and one fine unit is 0.000760 of the span. VX moves OUT by 2.36
-* to 2.64 over the corners, so one code is 0.46 to 0.51 LSB. The 23 units below tap 0 and the 8
+* sit at exactly half the span, and one fine unit is 0.000760 of the span. VX moves OUT by 2.40
+* to 2.66 over the corners, so one code is 0.47 to 0.52 LSB. The 23 units below tap 0 and the 8
 * above tap 31 pad the fine string so that tap 8 lands on its middle.
 
 * lower string

@@ -73,8 +73,8 @@ codes 31 and 0 after VTHR has settled, reads a gain of 2.58 at tt.
 
 The fine string now has 62 units, so a code is 0.760 mV at VX and
 0.503 LSB at tt (`signoff sim signoff/adc.toml trim_step --corner tt`). The
-gain is 2.38 at slow_cold and 2.65 at fast_hot, so the step stays within
-0.46 to 0.52 LSB. The zero-shift code moved from 6 to 8, which keeps tap 8 on
+gain is 2.40 at slow_cold and 2.66 at fast_hot, so the step stays within
+0.47 to 0.52 LSB. The zero-shift code moved from 6 to 8, which keeps tap 8 on
 the string's middle and puts the nominal offsets nearer the centre of the
 range. The trim_step row holds the step to 0.45 to 0.55 LSB at every corner.
 
