@@ -15,6 +15,9 @@ FRAME_RATE_DIVIDER = 20
 WHITE_BAND = (1e7, 1e8)
 SWEEP = "dec 20 1 1e11"
 CLAMP_OVERDRIVE = 0.05
+STORAGE_FREQUENCY = 1e6
+TRIP_SPAN = 0.005
+TRIP_RAMP_SECONDS = 200e-9
 SINK_LOAD_OHMS = 1e3
 MIM_UNIT = "sky130_fd_pr__cap_mim_m3_1 w=5 l=5"
 BANK_UNITS = 8
@@ -37,7 +40,7 @@ def trim_sources(env):
                      for bit, level in conversion.trim_bits(conversion.TRIM_ZERO_CODE))
 
 
-def comparator_bias(env):
+def comparator_bias(env, zeroing=False):
     """Supplies, and charging_sources idle so that it biases the comparator."""
     return f"""{env.includes()}
 {SPICE_OPTIONS}
@@ -48,15 +51,39 @@ vpreset preset 0 0
 vy_dummy yload 0 0
 xbias out_hold yload amp preset ibias vbp vdd 0 charging_sources
 vout out_hold 0 0.7
-vthr vthr 0 {env.vcm}"""
+vthr vthr 0 {env.vcm}
+vaz az 0 {env.vdd if zeroing else 0}"""
 
 
-def preamplifier_deck(env):
+def held(stored):
+    """The inverter's gate held at its zeroed level through 1 G, which is open above 1 Hz.
+    Left floating, leakage would pull it towards VSS."""
+    return f"""vhold_gt hold_gt 0 {stored["stored_gt"]}
+rhold_gt hold_gt xcmp.gt 1g noisy=0"""
+
+
+def zeroed_deck(env):
+    return f"""* comparator zeroing at VX = VTHR
+{comparator_bias(env, zeroing=True)}
+vx vx 0 {env.vcm}
+xcmp vx vthr y vbp az vdd 0 comparator
+cy y 0 5f
+.control
+op
+let stored_gt = v(xcmp.gt)
+echo "RESULT stored_gt $&stored_gt"
+.endc
+.end
+"""
+
+
+def preamplifier_deck(env, stored):
     return f"""* preamplifier of the comparator around its threshold
 {comparator_bias(env)}
 vx vx 0 DC {env.vcm} AC 1
-xcmp vx vthr y vbp vdd 0 comparator
+xcmp vx vthr y vbp az vdd 0 comparator
 cy y 0 5f
+{held(stored)}
 .control
 ac dec 40 1k 100G
 let gain = abs(v(xcmp.o))
@@ -68,8 +95,59 @@ echo "RESULT f3db $&f3db"
 noise v(xcmp.o) vx {SWEEP}
 setplot noise1
 wrdata preamp_noise.txt inoise_spectrum
-dc vx {env.vcm - 0.03} {env.vcm + 0.03} 0.05m
-meas dc vx_trip find v(vx) when v(xcmp.t)={env.vdd / 2}
+.endc
+.end
+"""
+
+
+def storage_deck(env, stored):
+    """Capacitance of the inverter's stored gate, from 1 A of AC current into it, and the
+    preamplifier's gain to O."""
+    return f"""* offset storage node of the comparator
+{comparator_bias(env)}
+vx vx 0 DC {env.vcm} AC 0
+xcmp vx vthr y vbp az vdd 0 comparator
+cy y 0 5f
+{held(stored)}
+iinject 0 xcmp.gt DC 0 AC 1
+.control
+ac lin 1 {STORAGE_FREQUENCY} {STORAGE_FREQUENCY}
+let gt_capacitance = 1 / (2 * pi * {STORAGE_FREQUENCY} * abs(v(xcmp.gt)))
+echo "RESULT gt_capacitance $&gt_capacitance"
+alter iinject acmag=0
+alter vx acmag=1
+ac lin 1 {STORAGE_FREQUENCY} {STORAGE_FREQUENCY}
+let vx_to_o = abs(v(xcmp.o))
+echo "RESULT vx_to_o $&vx_to_o"
+.endc
+.end
+"""
+
+
+def trip_deck(env):
+    """Zeroing at VX = VTHR, then a slow fall of VX through the threshold as in a fine phase."""
+    ramp_start = env.vcm + TRIP_SPAN
+    ramp_stop = env.vcm - TRIP_SPAN
+    return f"""* trip point of the zeroed comparator
+{env.includes()}
+{SPICE_OPTIONS}
+vsupply vdd 0 {env.vdd}
+ibias vdd ibias 10u
+vamp amp 0 0
+vpreset preset 0 0
+vy_dummy yload 0 0
+xbias out_hold yload amp preset ibias vbp vdd 0 charging_sources
+vout out_hold 0 0.7
+vthr vthr 0 {env.vcm}
+vaz az 0 PWL(0 0 50n 0 50.1n {env.vdd} 70n {env.vdd} 70.1n 0)
+vx vx 0 PWL(0 {env.vcm} 80n {env.vcm} 80.1n {ramp_start} 100n {ramp_start} {100e-9 + TRIP_RAMP_SECONDS:.6e} {ramp_stop})
+xcmp vx vthr y vbp az vdd 0 comparator
+cy y 0 5f
+.tran 50p {100e-9 + TRIP_RAMP_SECONDS:.6e}
+.control
+run
+meas tran t_trip when v(y)={env.vdd / 2} fall=1 td=100n
+meas tran vx_trip find v(vx) at=$&t_trip
 let offset = vx_trip - {env.vcm}
 echo "RESULT offset $&offset"
 .endc
@@ -77,12 +155,13 @@ echo "RESULT offset $&offset"
 """
 
 
-def clamp_deck(env):
+def clamp_deck(env, stored):
     return f"""* preamplifier held in its clamp
 {comparator_bias(env)}
 vx vx 0 DC {env.vcm + CLAMP_OVERDRIVE} AC 1
-xcmp vx vthr y vbp vdd 0 comparator
+xcmp vx vthr y vbp az vdd 0 comparator
 cy y 0 5f
+{held(stored)}
 .control
 noise v(xcmp.o) vx {SWEEP}
 setplot noise1
@@ -122,7 +201,7 @@ def switches_deck(env):
     units_c2 = "\n".join(f"xc2_{index} ta out {MIM_UNIT}" for index in range(4))
     return f"""* amplifying bank on VX with its switches closed
 {comparator_bias(env)}
-xcmp vx vthr y vbp vdd 0 comparator
+xcmp vx vthr y vbp az vdd 0 comparator
 cy y 0 5f
 venable enable 0 {env.vdd}
 vdisable disable 0 0
@@ -229,11 +308,15 @@ def estimate(env):
     directory = env.directory
     frame_rate = env.fclk / FRAME_RATE_DIVIDER
 
-    pre = results(run(preamplifier_deck(env), "preamp", directory), ["a0", "f3db", "offset"])
+    stored = results(run(zeroed_deck(env), "zeroed", directory), ["stored_gt"])
+    pre = results(run(preamplifier_deck(env, stored), "preamp", directory), ["a0", "f3db"])
     tau_o = 1 / (2 * np.pi * pre["f3db"])
     preamp = read_table(directory / "preamp_noise.txt", 2)
+    trip = results(run(trip_deck(env), "trip", directory), ["offset"])
+    storage = results(run(storage_deck(env, stored), "storage", directory),
+                      ["gt_capacitance", "vx_to_o"])
 
-    run(clamp_deck(env), "clamp", directory)
+    run(clamp_deck(env, stored), "clamp", directory)
     clamp = read_table(directory / "clamp_noise.txt", 2)
 
     sink = results(run(sink_deck(env), "sink", directory), ["sink_current"])
@@ -245,7 +328,7 @@ def estimate(env):
     run(ladder_deck(env), "ladder", directory)
     vthr = read_table(directory / "vthr_noise.txt", 2)
 
-    loop = results(run(period_deck(env, pre["offset"]), "period", directory),
+    loop = results(run(period_deck(env, trip["offset"]), "period", directory),
                    ["out_ramp", "vx_ramp", "t_i", "t_c"])
 
     current = sink["sink_current"]
@@ -278,6 +361,8 @@ def estimate(env):
     ladder = model.integrate(vthr[:, 0], vthr[:, 1] ** 2)
     sampler = model.kt_over_c(env.temp, bank)
 
+    zeroing = model.zeroing(env.temp, storage["gt_capacitance"], storage["vx_to_o"])
+
     gain = to_input ** 2
     terms = {
         "sampler": (sampler, None),
@@ -290,6 +375,7 @@ def estimate(env):
         "switch": (switch_filtered * gain, "white"),
         "output_sampling": (output_sample, "white"),
         "ladder": (ladder * gain, "slow"),
+        "zeroing": (zeroing * gain, "slow"),
     }
     total = model.total(
         sampler,
@@ -297,7 +383,8 @@ def estimate(env):
         [value for value, kind in terms.values() if kind == "slow"])
     context = {"t_i_ns": loop["t_i"] * 1e9, "t_c_ns": loop["t_c"] * 1e9, "tau_o_ns": tau_o * 1e9,
                "a0": pre["a0"], "load_ff": load * 1e15, "sink_ua": current * 1e6,
-               "to_input": to_input}
+               "to_input": to_input, "trip_offset_mv": trip["offset"] * 1e3,
+               "stored_ff": storage["gt_capacitance"] * 1e15}
     return terms, total, context
 
 

@@ -101,6 +101,15 @@ def charging_current(current_density, t_i, t_c, load_capacitance):
     return walk * (t_i / 3 + t_c)
 
 
+def zeroing(temperature_c, capacitance, vx_to_o):
+    """Noise left on the threshold inverter's storage capacitor when zeroing ends, referred to VX.
+    It holds the switch's kT/C plus about as much again from the diode-connected inverter, and a
+    step on the stored gate moves the trip point at O by the same step."""
+    if capacitance <= 0 or vx_to_o <= 0:
+        raise ValueError("storage capacitance and preamplifier gain must be positive")
+    return 2 * kt_over_c(temperature_c, capacitance) / vx_to_o ** 2
+
+
 def output_sampling(temperature_c, bank_capacitance, other_capacitance):
     """kT/C left on the sampling bank when its top plate opens, seen at the output (V^2)."""
     series = bank_capacitance * other_capacitance / (bank_capacitance + other_capacitance)

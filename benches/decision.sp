@@ -60,9 +60,11 @@ run
 wrdata decision_waves.txt v(xcore.out) v(xcore.vx) v(xcore.vthr) v(clk)
 let start = 4.25 * clock_period
 let stop = 5.25 * clock_period
+* VX sits on VTHR until the preset pulls it down, so crossings count only after the preset.
+let after_preset = start + 6n
 let slope = deriv(v(xcore.out))
-meas tran t_up when v(xcore.vx)=v(xcore.vthr) rise=1 td=$&start
-meas tran t_down when v(xcore.vx)=v(xcore.vthr) fall=1 td=$&start
+meas tran t_up when v(xcore.vx)=v(xcore.vthr) rise=1 td=$&after_preset
+meas tran t_down when v(xcore.vx)=v(xcore.vthr) fall=1 td=$&t_up
 meas tran ramp_up find slope at=$&t_up
 meas tran ramp_down find slope at=$&t_down
 let half_up = ramp_up / 2

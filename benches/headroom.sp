@@ -18,7 +18,7 @@ rout out_src out 100
 * device under test, VBP loaded by the comparator tail it biases
 * The load comparator sees VX at the top of its swing, its worst tail headroom.
 xdut out y amp preset ibias vbp vdd 0 charging_sources
-xload vx_load vthr_load y_load vbp vdd 0 comparator
+xload vx_load vthr_load y_load vbp 0 vdd 0 comparator
 vx_load vx_load 0 0.8
 vthr_load vthr_load 0 {vcm}
 cy y_load 0 20f

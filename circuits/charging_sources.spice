@@ -30,15 +30,20 @@ XNS2 VBS VCN NSX VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps
 XNS1 NSX VBS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6   $ replica of N1
 XCS VBS VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* nmos cascode bias and sink off level
-XPM3 CNX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ 5 uA, half of it through XRCN
+* nmos cascode bias
+XPM3 CNX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ 3.1 uA
 XPM3C VCN VCP CNX VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XNC VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=10.6 ps=10.6   $ splits the 0.16 V between N1 and N2 at both temperature ends
-XRCN VCN VCN_LO VSS sky130_fd_pr__res_high_po_0p35 l=160   $ VCN_LO about 0.2 V below VCN
-XNCL VCN_LO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2.5 uA
 * N2 draws its gate charge from VCN at every fine phase, so VCN gets a large capacitor.
 XCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28   $ 1.5 pF, dip about 20 mV
-XCNL VCN_LO VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* sink off level
+* Both gate swaps of a fine phase dump charge into VCN_LO, so it sits on a diode rather than
+* behind poly. The low-Vt diode puts it 0.19 to 0.26 V below VCN over the corners.
+XPM4 LNX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ 2.5 uA
+XPM4C VCN_LO VCP LNX VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XNL VCN_LO VCN_LO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6   $ weak inversion, 14k at 2.5 uA
+XCNL VCN_LO VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF, 7 ns with the diode
 
 * coarse source, 50 uA
 XP1 PX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 m=5 ad=9.28 as=9.28 pd=64.6 ps=64.6   $ weak inversion, V_DSAT near 70 mV

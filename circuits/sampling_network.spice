@@ -1,6 +1,6 @@
 * Switched-capacitor banks, switches and their timing for the CBSC residue stage
-.subckt sampling_network VIN OUT VX TA TB VTOP VCM VREFP VREFN CLK TRACK AMP BANK D_HI D_LO
-+ PRESET QA_HI QA_LO QB_HI QB_LO VDD VSS
+.subckt sampling_network VIN OUT VX TA TB VTOP VTHR VCM VREFP VREFN CLK TRACK AMP BANK D_HI D_LO
++ PRESET AZ QA_HI QA_LO QB_HI QB_LO VDD VSS
 
 * input buffers
 XICLK1 CLK clk_n VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ drives the chain and BRK gate
@@ -31,6 +31,11 @@ XTPN tap_p tap_p_n VDD VSS sampling_network_inv
 XPRE1 a_q tap_e tap_p_n preset_n VDD VSS sampling_network_nand3
 XPRE2 preset_n preset_g VDD VSS sampling_network_inv wn=2 wp=4 $ preset NMOS gate plus 20f outside
 XPRE3 preset_n PRESET VDD VSS sampling_network_inv wn=0.84 wp=1.68
+
+* comparator zeroing, from the end of PRESET to the CLK fall while no bank amplifies
+* It ends half a period before the sampling edge, so G and GT hold before VX leaves VTHR.
+XAZ1 clk_in tap_p a_qn az_n VDD VSS sampling_network_nand3
+XAZ2 az_n AZ VDD VSS sampling_network_inv
 
 * configuration latches
 XLA amp_n bank_in load_a VDD VSS sampling_network_nor2
@@ -103,7 +108,7 @@ XSTA TA VTOP top_a top_a_n VDD VSS sampling_network_top
 XSTB TB VTOP top_b top_b_n VDD VSS sampling_network_top
 XSXA TA VX vx_a vx_a_n VDD VSS sampling_network_top
 XSXB TB VX vx_b vx_b_n VDD VSS sampling_network_top
-XSXT VX VTOP vx_top vx_top_n VDD VSS sampling_network_top
+XSXT VX VTHR vx_top vx_top_n VDD VSS sampling_network_top
 XSOA bot_a OUT bot_out_a bot_out_a_n VDD VSS sampling_network_tg
 XSPA bot_a VREFP bot_p_a bot_p_a_n VDD VSS sampling_network_tg
 XSMA bot_a VCM bot_m_a bot_m_a_n VDD VSS sampling_network_tg

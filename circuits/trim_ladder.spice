@@ -2,11 +2,11 @@
 .subckt trim_ladder VREFP VREFN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTHR VTL VMID VTH VDD VSS
 
 * Every resistor is the same res_high_po unit, so the taps are fixed fractions of VREFP - VREFN
-* over process and temperature. The 62-unit fine string is placed across the four middle units
-* of an otherwise symmetric string (38 + 4 + 38 units). Its middle node, trim tap 8, and VMID both
-* sit at exactly half the span, and one fine unit is 0.000760 of the span. VX moves OUT by 2.40
-* to 2.66 over the corners, so one code is 0.47 to 0.52 LSB. The 23 units below tap 0 and the 8
-* above tap 31 pad the fine string so that tap 8 lands on its middle.
+* over process and temperature. The 52-unit fine string is placed across the four middle units
+* of an otherwise symmetric string (38 + 4 + 38 units), and one fine unit is 4/(304 + 80 * 52),
+* 0.000896 of the span. Its middle node, trim tap 16, and VMID both sit at exactly half the span.
+* The 10 units below tap 0 and the 11 above tap 31 pad the fine string so that tap 16 lands on
+* its middle.
 
 * lower string
 XRL1 VREFN lower1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5 $ unit, about 1.7k
@@ -104,59 +104,49 @@ XRF6 pad5 pad6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF7 pad6 pad7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF8 pad7 pad8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF9 pad8 pad9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF10 pad9 pad10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF11 pad10 pad11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF12 pad11 pad12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF13 pad12 pad13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF14 pad13 pad14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF15 pad14 pad15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF16 pad15 pad16 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF17 pad16 pad17 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF18 pad17 pad18 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF19 pad18 pad19 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF20 pad19 pad20 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF21 pad20 pad21 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF22 pad21 pad22 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF23 pad22 fine0 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF24 fine0 fine1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF25 fine1 fine2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF26 fine2 fine3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF27 fine3 fine4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF28 fine4 fine5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF29 fine5 fine6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF30 fine6 fine7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF31 fine7 fine8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF32 fine8 fine9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF33 fine9 fine10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF34 fine10 fine11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF35 fine11 fine12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF36 fine12 fine13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF37 fine13 fine14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF38 fine14 fine15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF39 fine15 fine16 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF40 fine16 fine17 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF41 fine17 fine18 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF42 fine18 fine19 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF43 fine19 fine20 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF44 fine20 fine21 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF45 fine21 fine22 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF46 fine22 fine23 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF47 fine23 fine24 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF48 fine24 fine25 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF49 fine25 fine26 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF50 fine26 fine27 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF51 fine27 fine28 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF52 fine28 fine29 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF53 fine29 fine30 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF54 fine30 fine31 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF55 fine31 top1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF56 top1 top2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF57 top2 top3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF58 top3 top4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF59 top4 top5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF60 top5 top6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF61 top6 top7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF62 top7 seg_hi VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF10 pad9 fine0 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF11 fine0 fine1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF12 fine1 fine2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF13 fine2 fine3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF14 fine3 fine4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF15 fine4 fine5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF16 fine5 fine6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF17 fine6 fine7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF18 fine7 fine8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF19 fine8 fine9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF20 fine9 fine10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF21 fine10 fine11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF22 fine11 fine12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF23 fine12 fine13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF24 fine13 fine14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF25 fine14 fine15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF26 fine15 fine16 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF27 fine16 fine17 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF28 fine17 fine18 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF29 fine18 fine19 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF30 fine19 fine20 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF31 fine20 fine21 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF32 fine21 fine22 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF33 fine22 fine23 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF34 fine23 fine24 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF35 fine24 fine25 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF36 fine25 fine26 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF37 fine26 fine27 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF38 fine27 fine28 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF39 fine28 fine29 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF40 fine29 fine30 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF41 fine30 fine31 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF42 fine31 top1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF43 top1 top2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF44 top2 top3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF45 top3 top4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF46 top4 top5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF47 top5 top6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF48 top6 top7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF49 top7 top8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF50 top8 top9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF51 top9 top10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF52 top10 seg_hi VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 
 * trim bit complements
 XPI0 trim0_n TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, static

@@ -75,3 +75,15 @@ def test_bad_inputs_fail():
         model.integrate([3, 2, 1], [1, 1, 1])
     with pytest.raises(ValueError):
         model.split_flicker([1, 2], [1, 1], (10, 20))
+
+
+def test_zeroing_refers_the_store_to_vx():
+    kt_c = model.kt_over_c(27, 100e-15)
+    assert kt_c == pytest.approx(4.141e-8, rel=2e-3)
+    assert model.zeroing(27, 100e-15, 8.0) == pytest.approx(2 * kt_c / 64, rel=1e-9)
+    assert model.zeroing(27, 200e-15, 8.0) == pytest.approx(model.zeroing(27, 100e-15, 8.0) / 2)
+    assert model.zeroing(27, 100e-15, 4.0) == pytest.approx(4 * model.zeroing(27, 100e-15, 8.0))
+    with pytest.raises(ValueError):
+        model.zeroing(27, 0.0, 8.0)
+    with pytest.raises(ValueError):
+        model.zeroing(27, 100e-15, -8.0)

@@ -29,7 +29,7 @@ vthr thr_src 0 {vcm}
 rthr thr_src vthr 10k
 
 xsources out y amp preset ibias vbp vdd 0 charging_sources
-xcomparator vx vthr y vbp vdd 0 comparator
+xcomparator vx vthr y vbp 0 vdd 0 comparator
 
 * VX sits on the threshold while OUT holds the target, as after a settled period
 .ic v(out)={target} v(vx)={vcm}

@@ -1,4 +1,4 @@
-* comparator: trip point, fine and coarse delay, recovery, noise and current
+* comparator: fine and coarse delay, recovery, noise and current
 
 .include /tmp/headers/tt.spice
 .include ../../circuits/comparator.spice
@@ -21,7 +21,10 @@ rthr thr_src vthr 10k
 cthr vthr 0 2p   $ ladder decoupling, keeps the 10k out of the noise figure
 
 * the comparator drives and is biased by the charging sources, held idle here
-xcomparator vx vthr y vbp vdd_cmp 0 comparator
+* AZ stays low. The stored nodes then have no DC path but the switches' leakage, so the
+* operating point leaves them on their zeroed levels at VX = VTHR.
+vaz az 0 0
+xcomparator vx vthr y vbp az vdd_cmp 0 comparator
 xsources out y 0 0 ibias vbp vdd 0 charging_sources
 vout out 0 0.7
 cy y 0 20f
@@ -34,15 +37,11 @@ op
 let tail_vsd = v(vdd) - v(xcomparator.tail)
 echo "tail v_sd at balance $&tail_vsd V"
 
-* trip point, VX swept slowly against VTHR
-dc vx 0.68 0.72 0.05m
-let vh = v(vdd)[0] / 2
-meas dc v_trip when v(y)=$&vh rise=1
-let offset_mv = 1000 * (v_trip - 0.7)
-echo "systematic offset $&offset_mv mV"
-set trip = "$&v_trip"
+* trip point
+* A DC sweep would zero the comparator again at every step, so the zeroed threshold is VTHR.
+set trip = "0.7"
 
-* delays, measured from the trip point so that offset does not count
+* delays, measured from the threshold
 tran 10p 200n
 let vh = v(vdd)[0] / 2
 meas tran t_fine_in when v(vx)=$trip fall=1 td=10n

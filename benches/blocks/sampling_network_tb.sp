@@ -48,8 +48,9 @@ VVIN vin_src 0 {vin_level}
 RVIN vin_src vin {rsig}
 
 * The top plates sample on VCM, so VTOP shares the 50 ohm VCM reference with the bottom plates.
-XDUT vin out vx ta tb vcm vcm refp refn clk track amp bank d_hi d_lo
-+ preset qa_hi qa_lo qb_hi qb_lo vdd 0 sampling_network
+* VX returns to VTHR between frames, here the same VCM source.
+XDUT vin out vx ta tb vcm vcm vcm refp refn clk track amp bank d_hi d_lo
++ preset az qa_hi qa_lo qb_hi qb_lo vdd 0 sampling_network
 
 * loads: comparator gate on VX, sub-ADC and charging-source drains and wiring on OUT,
 * preset and latch inputs of the other blocks on the digital outputs
