@@ -4,9 +4,9 @@
 * Every resistor is the same res_high_po unit, so the taps are fixed fractions of VREFP - VREFN
 * over process and temperature. The 52-unit fine string is placed across the four middle units
 * of an otherwise symmetric string (38 + 4 + 38 units), and one fine unit is 4/(304 + 80 * 52),
-* 0.000896 of the span. Its middle node, trim tap 16, and VMID both sit at exactly half the span.
-* The 10 units below tap 0 and the 11 above tap 31 pad the fine string so that tap 16 lands on
-* its middle.
+* 0.000896 of the span. Its middle node, trim tap 10, and VMID both sit at exactly half the span.
+* The untrimmed offsets of -1 to -4.5 LSB ask for codes 12 to 19, so the 16 units below tap 0
+* and the 5 above tap 31 put tap 10 on the middle and that spread near the centre of the range.
 
 * lower string
 XRL1 VREFN lower1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5 $ unit, about 1.7k
@@ -104,49 +104,49 @@ XRF6 pad5 pad6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF7 pad6 pad7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF8 pad7 pad8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF9 pad8 pad9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF10 pad9 fine0 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF11 fine0 fine1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF12 fine1 fine2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF13 fine2 fine3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF14 fine3 fine4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF15 fine4 fine5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF16 fine5 fine6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF17 fine6 fine7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF18 fine7 fine8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF19 fine8 fine9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF20 fine9 fine10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF21 fine10 fine11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF22 fine11 fine12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF23 fine12 fine13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF24 fine13 fine14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF25 fine14 fine15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF26 fine15 fine16 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF27 fine16 fine17 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF28 fine17 fine18 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF29 fine18 fine19 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF30 fine19 fine20 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF31 fine20 fine21 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF32 fine21 fine22 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF33 fine22 fine23 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF34 fine23 fine24 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF35 fine24 fine25 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF36 fine25 fine26 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF37 fine26 fine27 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF38 fine27 fine28 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF39 fine28 fine29 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF40 fine29 fine30 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF41 fine30 fine31 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF42 fine31 top1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF43 top1 top2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF44 top2 top3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF45 top3 top4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF46 top4 top5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF47 top5 top6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF48 top6 top7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF49 top7 top8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF50 top8 top9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF51 top9 top10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF52 top10 seg_hi VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF10 pad9 pad10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF11 pad10 pad11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF12 pad11 pad12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF13 pad12 pad13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF14 pad13 pad14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF15 pad14 pad15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF16 pad15 fine0 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF17 fine0 fine1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF18 fine1 fine2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF19 fine2 fine3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF20 fine3 fine4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF21 fine4 fine5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF22 fine5 fine6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF23 fine6 fine7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF24 fine7 fine8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF25 fine8 fine9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF26 fine9 fine10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF27 fine10 fine11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF28 fine11 fine12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF29 fine12 fine13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF30 fine13 fine14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF31 fine14 fine15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF32 fine15 fine16 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF33 fine16 fine17 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF34 fine17 fine18 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF35 fine18 fine19 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF36 fine19 fine20 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF37 fine20 fine21 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF38 fine21 fine22 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF39 fine22 fine23 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF40 fine23 fine24 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF41 fine24 fine25 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF42 fine25 fine26 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF43 fine26 fine27 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF44 fine27 fine28 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF45 fine28 fine29 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF46 fine29 fine30 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF47 fine30 fine31 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF48 fine31 top1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF49 top1 top2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF50 top2 top3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF51 top3 top4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF52 top4 seg_hi VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 
 * trim bit complements
 XPI0 trim0_n TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, static
