@@ -1,0 +1,340 @@
+"""Stage bench: one amplify period of residue_stage at each input and digit, and its fitted transfer."""
+
+import sys
+
+import numpy as np
+
+from . import conversion
+from .convert import bias_current, pwl
+from .spice import BenchError, Environment, TRANSIENT_OPTIONS, analysis_seconds, command, run
+
+ZERO_CODE = conversion.TRIM_ZERO_CODE
+TRIM_HIGH, TRIM_LOW = 31, 0
+INPUT_STEPS = 8
+RESIDUE_MARGIN = 0.05
+# The trim runs repeat only the first points, so those are the two with a mid-range residue,
+# one on each bank. Code 31 then lifts the residue to about VCM + 45 mV, well inside the swing.
+TRIM_POINTS = 2
+WARM_UP_PERIODS = 2
+SOURCE_OHMS = 500
+EDGE = 100e-12
+LAG = 0.5e-9
+SETTLE_READ = 1e-9
+SETTLE_CHECK = 4e-9
+DRIFT_LIMIT = 0.5e-3
+VTHR_DRIFT_LIMIT = 0.2e-3
+LEVELS = ("circuits/residue_stage.spice",)
+COLUMNS = ("time", "v(out)", "v(vx)", "v(vthr)")
+
+
+class Point:
+    def __init__(self, vin, digit, bank):
+        self.vin = vin
+        self.digit = digit
+        self.bank = bank
+
+    def ideal(self, vrefp, vrefn, vcm):
+        vref = (vrefp - vrefn) / 2
+        return 2 * (self.vin - vcm) - self.digit * vref + vcm
+
+    def __repr__(self):
+        return f"Point({self.vin:.4f}, {self.digit:+d}, {'AB'[self.bank]})"
+
+
+def plan(vrefp, vrefn, vcm):
+    """Inputs on an eighth of the span and every digit whose residue stays in range.
+
+    Banks alternate from point to point, so each bank sees every digit and both ends of the input.
+    """
+    inputs = [vrefn + step * (vrefp - vrefn) / INPUT_STEPS for step in range(INPUT_STEPS + 1)]
+    pairs = [(vin, digit) for digit in (1, 0, -1) for vin in inputs
+             if vrefn - RESIDUE_MARGIN <= Point(vin, digit, 0).ideal(vrefp, vrefn, vcm) <= vrefp + RESIDUE_MARGIN]
+
+    def distance_from_middle(pair):
+        return abs(Point(*pair, 0).ideal(vrefp, vrefn, vcm) - vcm)
+
+    # first the mid-range residue of the highest and of the lowest digit, for the trim runs
+    middle = [min((pair for pair in pairs if pair[1] == digit), key=distance_from_middle) for digit in (1, -1)]
+    ordered = middle + [pair for pair in pairs if pair not in middle]
+    return [Point(vin, digit, index % 2) for index, (vin, digit) in enumerate(ordered)]
+
+
+class Schedule:
+    """Edge k rises at (k + 1/4) periods; each point tracks for one period, then amplifies for one."""
+
+    def __init__(self, fclk):
+        self.period = 1 / fclk
+
+    def edge(self, index):
+        return (index + 0.25) * self.period
+
+    def track_edge(self, point):
+        return self.edge(WARM_UP_PERIODS + 2 * point)
+
+    def amplify_edge(self, point):
+        return self.edge(WARM_UP_PERIODS + 2 * point + 1)
+
+    def settled_time(self, point):
+        return self.edge(WARM_UP_PERIODS + 2 * point + 2) - SETTLE_READ
+
+    def stop(self, points):
+        return self.edge(WARM_UP_PERIODS + 2 * points)
+
+
+def step_source(initial, changes):
+    """PWL that starts at `initial` and moves to each (time, level) with a 100 ps edge."""
+    points = [(0, initial)]
+    level = initial
+    for time, new_level in changes:
+        if new_level != level:
+            points += [(time, level), (time + EDGE, new_level)]
+            level = new_level
+    return pwl(points)
+
+
+def sources(env, schedule, points):
+    """Input, digit and phase waveforms: VIN moves while the previous point amplifies and S_in is open."""
+    vdd = env.vdd
+    vin_changes, track, amp, bank, high, low = [], [], [], [], [], []
+    slew = 0.2 * schedule.period
+    for index, point in enumerate(points):
+        start, middle = schedule.track_edge(index) + LAG, schedule.track_edge(index) + schedule.period / 2
+        if index:
+            moved = schedule.amplify_edge(index - 1) + 0.2 * schedule.period
+            vin_changes += [(moved, points[index - 1].vin), (moved + slew, point.vin)]
+        track.append((start, vdd))
+        amp.append((start, 0))
+        high.append((middle, vdd if point.digit > 0 else 0))
+        low.append((middle, vdd if point.digit >= 0 else 0))
+        amplify = schedule.amplify_edge(index) + LAG
+        track.append((amplify, 0))
+        amp.append((amplify, vdd))
+        bank.append((amplify, vdd * point.bank))
+    return {
+        "vin": pwl([(0, points[0].vin)] + vin_changes),
+        "track": step_source(vdd, track),
+        "amp": step_source(0, amp),
+        "bank": step_source(0, bank),
+        "d_hi": step_source(0, high),
+        "d_lo": step_source(0, low),
+    }
+
+
+def trim_sources(env):
+    """TRIM pins from the deck parameter `trim`, which alterparam changes between runs."""
+    lines = []
+    for bit, _ in conversion.trim_bits(0):
+        level = f"floor(trim / {2 ** bit}) - 2 * floor(trim / {2 ** (bit + 1)})"
+        lines.append(f"vtrim{bit} trim{bit}_source 0 {{{env.vdd} * ({level})}}")
+        lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
+    return lines
+
+
+def wave_file(code):
+    return f"stage_trim{code}.txt"
+
+
+def deck(env, schedule, points):
+    period = schedule.period
+    waves = sources(env, schedule, points)
+    full, short = schedule.stop(len(points)), schedule.stop(TRIM_POINTS)
+    lines = [
+        f"* stage run at {env.corner}",
+        env.includes(*LEVELS),
+        TRANSIENT_OPTIONS,
+        f".param trim = {ZERO_CODE}",
+        "",
+        "* supplies and references",
+        f"vsupply vdd 0 {env.vdd}",
+        f"vrefp vrefp_source 0 {env.vrefp}",
+        "rrefp vrefp_source vrefp 50",
+        f"vrefn vrefn_source 0 {env.vrefn}",
+        "rrefn vrefn_source vrefn 50",
+        f"vcm vcm_source 0 {env.vcm}",
+        "rcm vcm_source vcm 50",
+        f"ibias vdd ibias {bias_current(env.fclk):.6g}",
+        "",
+        "* input through the rail-sense source impedance",
+        f"vin vin_source 0 {waves['vin']}",
+        f"rin vin_source vin {SOURCE_OHMS}",
+        "",
+        "* clock, edge k at (k + 1/4) periods",
+        f"vclk clk_source 0 PULSE(0 {env.vdd} {period / 4 - EDGE / 2:.6e} {EDGE} {EDGE} "
+        f"{period / 2 - EDGE:.6e} {period:.6e})",
+        "rclk clk_source clk 50",
+        "",
+        "* phases and digit, as the sequencer and the sub-ADC would set them",
+    ]
+    for name in ("track", "amp", "bank", "d_hi", "d_lo"):
+        lines.append(f"v{name} {name}_source 0 {waves[name]}")
+        lines.append(f"r{name} {name}_source {name} 1k")
+    lines += [
+        "",
+        "* trim word",
+        *trim_sources(env),
+        "",
+        "* stage under test",
+        "xstage vin out vx ta tb vcm vthr vcm vrefp vrefn clk track amp bank d_hi d_lo",
+        "+ qa_hi qa_lo qb_hi qb_lo ibias vdd 0 residue_stage",
+        "cqa_hi qa_hi 0 20f",
+        "cqa_lo qa_lo 0 20f",
+        "cqb_hi qb_hi 0 20f",
+        "cqb_lo qb_lo 0 20f",
+        "",
+        "* next stage: the sub-ADC strobing every edge, with its decisions on their own nodes",
+        f"vlatch_en latch_en 0 {env.vdd}",
+        "xsubadc out vtl vmid vth clk latch_en 0 sub_hi sub_lo vdd 0 sub_adc",
+        "csub_hi sub_hi 0 20f",
+        "csub_lo sub_lo 0 20f",
+        "xladder vrefp vrefn trim4 trim3 trim2 trim1 trim0 vthr vtl vmid vth vdd 0 trim_ladder",
+        "",
+        "* wire load estimates of adc_core",
+        "cwire_out_subadc out 0 15f",
+        "cwire_vthr vthr 0 10f",
+        "cwire_vtl vtl 0 8f",
+        "cwire_vth vth 0 8f",
+        "cwire_vmid vmid 0 8f",
+        "",
+        ".save v(out) v(vx) v(vthr)",
+        f".tran 0.1n {full:.6e} 0 0.5n",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "rusage all",
+        f"wrdata {wave_file(ZERO_CODE)} v(out) v(vx) v(vthr)",
+    ]
+    # The trim runs stop after the first points; the operating point settles VTHR on the new tap.
+    for code in (TRIM_HIGH, TRIM_LOW):
+        lines += [
+            f"alterparam trim = {code}",
+            "reset",
+            f"tran 0.1n {short:.6e} 0 0.5n",
+            "rusage all",
+            f"wrdata {wave_file(code)} v(out) v(vx) v(vthr)",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_waves(path, stop):
+    """Time, OUT, VX and VTHR columns of one wrdata file, which must reach `stop`."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if tuple(header) != COLUMNS:
+        raise BenchError(f"{path} has columns {' '.join(header)}, not {' '.join(COLUMNS)}")
+    if data.shape[0] < 10 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds {data.shape} values or non-numbers")
+    if np.any(np.diff(data[:, 0]) < 0) or data[-1, 0] < stop * (1 - 1e-6):
+        raise BenchError(f"{path} ends at {data[-1, 0]:.4g} s, before {stop:.4g} s, or runs backwards")
+    return data.T
+
+
+def fine_trip(time, vx, vthr, start, stop):
+    """Time of the last fall of VX through VTHR in (start, stop), or None."""
+    window = (time > start) & (time < stop)
+    below = vx[window] < vthr[window]
+    falls = np.flatnonzero(~below[:-1] & below[1:])
+    if falls.size == 0:
+        return None
+    index = np.flatnonzero(window)[falls[-1]]
+    share = (vx[index] - vthr[index]) / ((vx[index] - vthr[index]) - (vx[index + 1] - vthr[index + 1]))
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def residues(waves, schedule, count):
+    """Settled residue, VTHR and fine overshoot of each amplify period; raises on an unsettled one."""
+    time, out, vx, vthr = waves
+    settled, thresholds, overshoots = [], [], []
+    for index in range(count):
+        start, read = schedule.amplify_edge(index), schedule.settled_time(index)
+        check = read - SETTLE_CHECK
+        trip = fine_trip(time, vx, vthr, start + SETTLE_CHECK, check)
+        if trip is None:
+            raise BenchError(f"point {index}: no fine trip before {check * 1e9:.1f} ns")
+        final = np.interp(read, time, out)
+        drift = final - np.interp(check, time, out)
+        if abs(drift) > DRIFT_LIMIT:
+            raise BenchError(f"point {index}: OUT still moves by {drift * 1e3:.2f} mV at the end of its period")
+        settled.append(final)
+        thresholds.append(np.interp(read, time, vthr))
+        overshoots.append(np.interp(trip, time, out) - final)
+    thresholds = np.array(thresholds)
+    if np.ptp(thresholds) > VTHR_DRIFT_LIMIT:
+        raise BenchError(f"VTHR moves by {np.ptp(thresholds) * 1e3:.2f} mV over the run; it has not settled")
+    return np.array(settled), thresholds, np.array(overshoots)
+
+
+def fit(points, settled, vrefp, vrefn, vcm):
+    """Gain of each bank and one offset at OUT, with the reference step tied to the gain.
+
+    A bank with C1/C2 = g - 1 gives r - VCM = g (x - VCM) - (g - 1) d Vref + offset, which is
+    linear in g and the offset once d Vref is moved to both sides.
+    """
+    vref = (vrefp - vrefn) / 2
+    digit = np.array([point.digit for point in points], dtype=float)
+    bank = np.array([point.bank for point in points])
+    if not np.all(np.isin(bank, (0, 1))) or len(set(bank)) != 2:
+        raise BenchError("the fit needs points on both banks")
+    shifted = np.array([point.vin for point in points]) - vcm - digit * vref
+    target = np.asarray(settled) - vcm - digit * vref
+    matrix = np.column_stack([shifted * (bank == 0), shifted * (bank == 1), np.ones(len(points))])
+    if np.linalg.matrix_rank(matrix) < 3:
+        raise BenchError("the points do not determine both gains and the offset")
+    (gain_a, gain_b, offset), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    deviation = np.max(np.abs(target - matrix @ (gain_a, gain_b, offset)))
+    return gain_a, gain_b, offset, deviation
+
+
+def trim_figures(high, low, vthr_high, vthr_low, span):
+    """Trim step in LSB a code, referred to the input as the residue shift itself, and the VX-to-OUT gain."""
+    shift = np.mean(np.asarray(high) - np.asarray(low))
+    threshold = np.mean(np.asarray(vthr_high) - np.asarray(vthr_low))
+    if not threshold > 0:
+        raise BenchError(f"VTHR does not rise from code {TRIM_LOW} to code {TRIM_HIGH}")
+    step = shift / (TRIM_HIGH - TRIM_LOW) / (span / conversion.CODES)
+    return step, shift / threshold
+
+
+def main():
+    env = Environment()
+    schedule = Schedule(env.fclk)
+    points = plan(env.vrefp, env.vrefn, env.vcm)
+    log = run(deck(env, schedule, points), "stage", env.directory)
+    seconds = analysis_seconds(log)
+
+    measured = {}
+    for code, count in ((ZERO_CODE, len(points)), (TRIM_HIGH, TRIM_POINTS), (TRIM_LOW, TRIM_POINTS)):
+        waves = read_waves(env.directory / wave_file(code), schedule.stop(count))
+        measured[code] = residues(waves, schedule, count)
+    settled, thresholds, overshoots = measured[ZERO_CODE]
+    gain_a, gain_b, offset, deviation = fit(points, settled, env.vrefp, env.vrefn, env.vcm)
+    step, vx_gain = trim_figures(measured[TRIM_HIGH][0], measured[TRIM_LOW][0],
+                                 measured[TRIM_HIGH][1], measured[TRIM_LOW][1], env.vrefp - env.vrefn)
+    worst_gain = max((gain_a, gain_b), key=lambda gain: abs(gain - 2))
+
+    for point, residue in zip(points, settled):
+        print(f"vin {point.vin:.4f} V, digit {point.digit:+d}, bank {'AB'[point.bank]}: residue {residue:.5f} V, "
+              f"ideal {point.ideal(env.vrefp, env.vrefn, env.vcm):.5f} V")
+    print(f"cpu {seconds:.1f} s in the last run (ngspice rusage)")
+    print(f"gain_error = {(worst_gain - 2) / 2:.6f}")
+    print(f"gain_a = {gain_a:.6f}")
+    print(f"gain_b = {gain_b:.6f}")
+    # offset_mv is referred to VX, the offset at OUT over the VX-to-OUT gain
+    print(f"offset_mv = {offset / vx_gain * 1e3:.4f}")
+    print(f"offset_out_mv = {offset * 1e3:.4f}")
+    print(f"deviation_mv = {deviation * 1e3:.4f}")
+    print(f"fine_overshoot_mv = {np.mean(overshoots) * 1e3:.4f}")
+    print(f"trim_step_lsb = {step:.5f}")
+    print(f"vx_to_out_gain = {vx_gain:.5f}")
+    print(f"vthr_mv = {np.mean(thresholds) * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(command("stage", main))
