@@ -6,15 +6,15 @@ import numpy as np
 
 from . import conversion
 from .convert import bias_current, pwl
-from .spice import BenchError, Environment, TRANSIENT_OPTIONS, analysis_seconds, command, run
+from .spice import ANALYSIS_TIME, BenchError, Environment, TRANSIENT_OPTIONS, command, run
 
 ZERO_CODE = conversion.TRIM_ZERO_CODE
 TRIM_HIGH, TRIM_LOW = 31, 0
 INPUT_STEPS = 8
 RESIDUE_MARGIN = 0.05
-# The trim runs repeat only the first points, so those are the two with a mid-range residue,
-# one on each bank. Code 31 then lifts the residue to about VCM + 45 mV, well inside the swing.
-TRIM_POINTS = 2
+# The trim runs repeat only the first point, which has a mid-range residue, so code 31
+# lifts it to about VCM + 45 mV, well inside the swing.
+TRIM_POINTS = 1
 WARM_UP_PERIODS = 2
 SOURCE_OHMS = 500
 EDGE = 100e-12
@@ -23,6 +23,9 @@ SETTLE_READ = 1e-9
 SETTLE_CHECK = 4e-9
 DRIFT_LIMIT = 0.5e-3
 VTHR_DRIFT_LIMIT = 0.2e-3
+# A 0.5 ns step moves single fine trips, and so residues, by up to 2 mV. At 0.2 ns the
+# residues scatter by up to 1 mV about the fitted line, against 0.3 mV at reltol 1e-4.
+MAX_STEP = 0.2e-9
 LEVELS = ("circuits/residue_stage.spice",)
 COLUMNS = ("time", "v(out)", "v(vx)", "v(vthr)")
 
@@ -53,9 +56,8 @@ def plan(vrefp, vrefn, vcm):
     def distance_from_middle(pair):
         return abs(Point(*pair, 0).ideal(vrefp, vrefn, vcm) - vcm)
 
-    # first the mid-range residue of the highest and of the lowest digit, for the trim runs
-    middle = [min((pair for pair in pairs if pair[1] == digit), key=distance_from_middle) for digit in (1, -1)]
-    ordered = middle + [pair for pair in pairs if pair not in middle]
+    first = min(pairs, key=distance_from_middle)
+    ordered = [first] + [pair for pair in pairs if pair != first]
     return [Point(vin, digit, index % 2) for index, (vin, digit) in enumerate(ordered)]
 
 
@@ -196,7 +198,7 @@ def deck(env, schedule, points):
         "cwire_vmid vmid 0 8f",
         "",
         ".save v(out) v(vx) v(vthr)",
-        f".tran 0.1n {full:.6e} 0 0.5n",
+        f".tran 0.1n {full:.6e} 0 {MAX_STEP:.3g}",
         "",
         ".control",
         "set wr_singlescale",
@@ -210,7 +212,7 @@ def deck(env, schedule, points):
         lines += [
             f"alterparam trim = {code}",
             "reset",
-            f"tran 0.1n {short:.6e} 0 0.5n",
+            f"tran 0.1n {short:.6e} 0 {MAX_STEP:.3g}",
             "rusage all",
             f"wrdata {wave_file(code)} v(out) v(vx) v(vthr)",
         ]
@@ -270,25 +272,26 @@ def residues(waves, schedule, count):
     return np.array(settled), thresholds, np.array(overshoots)
 
 
-def fit(points, settled, vrefp, vrefn, vcm):
-    """Gain of each bank and one offset at OUT, with the reference step tied to the gain.
+def fit(points, settled, vrefp, vcm):
+    """Gain of each bank, one reference step and one offset, all at OUT, by least squares.
 
-    A bank with C1/C2 = g - 1 gives r - VCM = g (x - VCM) - (g - 1) d Vref + offset, which is
-    linear in g and the offset once d Vref is moved to both sides.
+    The model is r - VCM = g (x - VCM) - d step + offset, with g taken from the point's bank.
+    The reference step is fitted rather than tied to C1/C2, because the bottom-plate switches
+    inject a different charge at VREFP, VCM and VREFN.
     """
-    vref = (vrefp - vrefn) / 2
     digit = np.array([point.digit for point in points], dtype=float)
     bank = np.array([point.bank for point in points])
     if not np.all(np.isin(bank, (0, 1))) or len(set(bank)) != 2:
         raise BenchError("the fit needs points on both banks")
-    shifted = np.array([point.vin for point in points]) - vcm - digit * vref
-    target = np.asarray(settled) - vcm - digit * vref
-    matrix = np.column_stack([shifted * (bank == 0), shifted * (bank == 1), np.ones(len(points))])
-    if np.linalg.matrix_rank(matrix) < 3:
-        raise BenchError("the points do not determine both gains and the offset")
-    (gain_a, gain_b, offset), *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    deviation = np.max(np.abs(target - matrix @ (gain_a, gain_b, offset)))
-    return gain_a, gain_b, offset, deviation
+    held = np.array([point.vin for point in points]) - vcm
+    matrix = np.column_stack([held * (bank == 0), held * (bank == 1), -digit, np.ones(len(points))])
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1] or len(points) <= matrix.shape[1]:
+        raise BenchError("the points do not determine both gains, the reference step and the offset")
+    target = np.asarray(settled) - vcm
+    coefficients, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    deviation = np.max(np.abs(target - matrix @ coefficients))
+    gain_a, gain_b, step, offset = coefficients
+    return gain_a, gain_b, step, offset, deviation
 
 
 def trim_figures(high, low, vthr_high, vthr_low, span):
@@ -301,19 +304,33 @@ def trim_figures(high, low, vthr_high, vthr_low, span):
     return step, shift / threshold
 
 
+def analysis_seconds(log, runs):
+    """CPU seconds of all runs, from their `rusage all` reports, one for each run."""
+    times = [match.group(1) for match in map(ANALYSIS_TIME.match, log.splitlines()) if match]
+    if len(times) != runs:
+        raise BenchError(f"{len(times)} analysis times in the log for {runs} runs")
+    try:
+        return sum(float(time) for time in times)
+    except ValueError:
+        raise BenchError(f"unparsed analysis time among {', '.join(times)}") from None
+
+
 def main():
     env = Environment()
     schedule = Schedule(env.fclk)
     points = plan(env.vrefp, env.vrefn, env.vcm)
+    codes = (ZERO_CODE, TRIM_HIGH, TRIM_LOW)
+    for code in codes:
+        (env.directory / wave_file(code)).unlink(missing_ok=True)
     log = run(deck(env, schedule, points), "stage", env.directory)
-    seconds = analysis_seconds(log)
+    seconds = analysis_seconds(log, len(codes))
 
     measured = {}
     for code, count in ((ZERO_CODE, len(points)), (TRIM_HIGH, TRIM_POINTS), (TRIM_LOW, TRIM_POINTS)):
         waves = read_waves(env.directory / wave_file(code), schedule.stop(count))
         measured[code] = residues(waves, schedule, count)
     settled, thresholds, overshoots = measured[ZERO_CODE]
-    gain_a, gain_b, offset, deviation = fit(points, settled, env.vrefp, env.vrefn, env.vcm)
+    gain_a, gain_b, reference_step, offset, deviation = fit(points, settled, env.vrefp, env.vcm)
     step, vx_gain = trim_figures(measured[TRIM_HIGH][0], measured[TRIM_LOW][0],
                                  measured[TRIM_HIGH][1], measured[TRIM_LOW][1], env.vrefp - env.vrefn)
     worst_gain = max((gain_a, gain_b), key=lambda gain: abs(gain - 2))
@@ -321,13 +338,14 @@ def main():
     for point, residue in zip(points, settled):
         print(f"vin {point.vin:.4f} V, digit {point.digit:+d}, bank {'AB'[point.bank]}: residue {residue:.5f} V, "
               f"ideal {point.ideal(env.vrefp, env.vrefn, env.vcm):.5f} V")
-    print(f"cpu {seconds:.1f} s in the last run (ngspice rusage)")
+    print(f"cpu {seconds:.1f} s over the three runs (ngspice rusage)")
     print(f"gain_error = {(worst_gain - 2) / 2:.6f}")
     print(f"gain_a = {gain_a:.6f}")
     print(f"gain_b = {gain_b:.6f}")
     # offset_mv is referred to VX, the offset at OUT over the VX-to-OUT gain
     print(f"offset_mv = {offset / vx_gain * 1e3:.4f}")
     print(f"offset_out_mv = {offset * 1e3:.4f}")
+    print(f"reference_step_v = {reference_step:.6f}")
     print(f"deviation_mv = {deviation * 1e3:.4f}")
     print(f"fine_overshoot_mv = {np.mean(overshoots) * 1e3:.4f}")
     print(f"trim_step_lsb = {step:.5f}")

@@ -62,9 +62,7 @@ def test_plan_covers_the_range_with_every_digit_on_both_banks():
         assert {point.digit for point in points if point.bank == bank} == {-1, 0, 1}
     assert min(point.vin for point in points) == pytest.approx(VREFN)
     assert max(point.vin for point in points) == pytest.approx(VREFP)
-    first = points[:stage.TRIM_POINTS]
-    assert {point.bank for point in first} == {0, 1}
-    for point in first:
+    for point in points[:stage.TRIM_POINTS]:
         assert point.ideal(VREFP, VREFN, VCM) == pytest.approx(VCM)
 
 
@@ -129,32 +127,32 @@ def test_period_without_a_fine_trip_fails():
         stage.residues([time, out, np.maximum(vx, vthr + 1e-3), vthr], schedule, 1)
 
 
-def test_fit_recovers_bank_gains_and_offset():
+def test_fit_recovers_bank_gains_reference_step_and_offset():
     points = stage.plan(VREFP, VREFN, VCM)
-    gains, offset, vref = (1.98, 2.03), -0.012, (VREFP - VREFN) / 2
-    settled = [VCM + gains[p.bank] * (p.vin - VCM) - (gains[p.bank] - 1) * p.digit * vref + offset
-               for p in points]
-    gain_a, gain_b, fitted_offset, deviation = stage.fit(points, settled, VREFP, VREFN, VCM)
+    gains, step, offset = (1.98, 2.03), 0.497, -0.012
+    settled = [VCM + gains[p.bank] * (p.vin - VCM) - p.digit * step + offset for p in points]
+    gain_a, gain_b, fitted_step, fitted_offset, deviation = stage.fit(points, settled, VREFP, VCM)
     assert (gain_a, gain_b) == pytest.approx(gains, abs=1e-9)
+    assert fitted_step == pytest.approx(step, abs=1e-9)
     assert fitted_offset == pytest.approx(offset, abs=1e-9)
     assert deviation == pytest.approx(0, abs=1e-9)
     settled[4] += 3e-3
-    assert stage.fit(points, settled, VREFP, VREFN, VCM)[3] == pytest.approx(3e-3, rel=0.2)
+    assert 1.5e-3 < stage.fit(points, settled, VREFP, VCM)[4] <= 3e-3
 
 
-def test_fit_sees_a_swapped_digit():
+def test_fit_of_the_ideal_stage():
     points = stage.plan(VREFP, VREFN, VCM)
-    swapped = [stage.Point(p.vin, p.digit, p.bank) for p in points]
     settled = [p.ideal(VREFP, VREFN, VCM) for p in points]
-    for point in swapped:
-        point.digit = -point.digit
-    assert stage.fit(swapped, settled, VREFP, VREFN, VCM)[3] > 0.1
+    gain_a, gain_b, step, offset, deviation = stage.fit(points, settled, VREFP, VCM)
+    assert (gain_a, gain_b, step, offset) == pytest.approx((2, 2, 0.5, 0), abs=1e-9)
+    swapped = [stage.Point(p.vin, -p.digit, p.bank) for p in points]
+    assert stage.fit(swapped, settled, VREFP, VCM)[2] == pytest.approx(-0.5, abs=1e-9)
 
 
 def test_fit_needs_both_banks():
     points = [stage.Point(p.vin, p.digit, 0) for p in stage.plan(VREFP, VREFN, VCM)]
     with pytest.raises(spice.BenchError):
-        stage.fit(points, [p.ideal(VREFP, VREFN, VCM) for p in points], VREFP, VREFN, VCM)
+        stage.fit(points, [p.ideal(VREFP, VREFN, VCM) for p in points], VREFP, VCM)
 
 
 def test_trim_step_is_the_residue_shift_per_code_in_lsb():
@@ -191,3 +189,10 @@ def test_wave_file_must_be_whole(tmp_path):
     garbled.write_text(good.read_text().replace("5.000000000e-01", "5.0.0", 1))
     with pytest.raises(spice.BenchError):
         stage.read_waves(garbled, 1e-7)
+
+
+def test_every_run_reports_its_time():
+    log = "".join(f"Total analysis time (seconds) = {seconds}\n" for seconds in (40.5, 6, 6.5))
+    assert stage.analysis_seconds(log, 3) == pytest.approx(53)
+    with pytest.raises(spice.BenchError):
+        stage.analysis_seconds(log, 4)
