@@ -20,8 +20,13 @@ SOURCE_OHMS = 500
 EDGE = 100e-12
 LAG = 0.5e-9
 SETTLE_READ = 1e-9
-SETTLE_CHECK = 4e-9
-DRIFT_LIMIT = 0.5e-3
+# OUT sags by up to 0.6 mV over the last few ns of a period while the sink's tail current dies
+# away. The next bank samples that too, so the drift limit only catches a fine phase that has
+# not ended (the fine ramp moves OUT by about 14 mV in 2 ns).
+SETTLE_CHECK = 2e-9
+DRIFT_LIMIT = 2e-3
+PRESET_TIME = 5e-9
+COARSE_RISE = 10e-3
 VTHR_DRIFT_LIMIT = 0.2e-3
 # A 0.5 ns step moves single fine trips, and so residues, by up to 2 mV. At 0.2 ns the
 # residues scatter by up to 1 mV about the fitted line, against 0.3 mV at reltol 1e-4.
@@ -237,61 +242,62 @@ def read_waves(path, stop):
     return data.T
 
 
-def fine_trip(time, vx, vthr, start, stop):
-    """Time of the last fall of VX through VTHR in (start, stop), or None."""
-    window = (time > start) & (time < stop)
-    below = vx[window] < vthr[window]
-    falls = np.flatnonzero(~below[:-1] & below[1:])
-    if falls.size == 0:
-        return None
-    index = np.flatnonzero(window)[falls[-1]]
-    share = (vx[index] - vthr[index]) / ((vx[index] - vthr[index]) - (vx[index + 1] - vthr[index + 1]))
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def residues(waves, schedule, count):
-    """Settled residue, VTHR and fine overshoot of each amplify period; raises on an unsettled one."""
+    """Settled OUT, VTHR and VX of each amplify period; raises where a period did not finish.
+
+    VX is read rather than the time that it crosses VTHR, because with mismatch the comparator
+    can trip with VX still above VTHR, and then there is no crossing at all.
+    """
     time, out, vx, vthr = waves
-    settled, thresholds, overshoots = [], [], []
+    settled, thresholds, held = [], [], []
     for index in range(count):
         start, read = schedule.amplify_edge(index), schedule.settled_time(index)
-        check = read - SETTLE_CHECK
-        trip = fine_trip(time, vx, vthr, start + SETTLE_CHECK, check)
-        if trip is None:
-            raise BenchError(f"point {index}: no fine trip before {check * 1e9:.1f} ns")
         final = np.interp(read, time, out)
-        drift = final - np.interp(check, time, out)
+        ramp = (time > start + PRESET_TIME) & (time < read)
+        if not np.any(ramp) or np.max(out[ramp]) < final + COARSE_RISE:
+            raise BenchError(f"point {index}: OUT never rose above its residue, so there was no coarse phase")
+        drift = final - np.interp(read - SETTLE_CHECK, time, out)
         if abs(drift) > DRIFT_LIMIT:
             raise BenchError(f"point {index}: OUT still moves by {drift * 1e3:.2f} mV at the end of its period")
         settled.append(final)
         thresholds.append(np.interp(read, time, vthr))
-        overshoots.append(np.interp(trip, time, out) - final)
+        held.append(np.interp(read, time, vx))
     thresholds = np.array(thresholds)
     if np.ptp(thresholds) > VTHR_DRIFT_LIMIT:
         raise BenchError(f"VTHR moves by {np.ptp(thresholds) * 1e3:.2f} mV over the run; it has not settled")
-    return np.array(settled), thresholds, np.array(overshoots)
+    return np.array(settled), thresholds, np.array(held)
 
 
-def fit(points, settled, vrefp, vcm):
-    """Gain of each bank, one reference step and one offset, all at OUT, by least squares.
+class Line:
+    """Fitted transfer of one bank, all at OUT: r - VCM = gain (x - VCM) - d step + offset."""
 
-    The model is r - VCM = g (x - VCM) - d step + offset, with g taken from the point's bank.
-    The reference step is fitted rather than tied to C1/C2, because the bottom-plate switches
-    inject a different charge at VREFP, VCM and VREFN.
+    def __init__(self, gain, step, offset, deviation):
+        self.gain = gain
+        self.step = step
+        self.offset = offset
+        self.deviation = deviation
+
+
+def fit(points, settled, vcm):
+    """One line for each bank, by least squares.
+
+    Each bank has its own capacitor ratio and its own switch charge, so gain, reference step and
+    offset are all fitted for each. The reference step is not tied to C1/C2, because the
+    bottom-plate switches inject a different charge at VREFP, VCM and VREFN.
     """
-    digit = np.array([point.digit for point in points], dtype=float)
-    bank = np.array([point.bank for point in points])
-    if not np.all(np.isin(bank, (0, 1))) or len(set(bank)) != 2:
-        raise BenchError("the fit needs points on both banks")
-    held = np.array([point.vin for point in points]) - vcm
-    matrix = np.column_stack([held * (bank == 0), held * (bank == 1), -digit, np.ones(len(points))])
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1] or len(points) <= matrix.shape[1]:
-        raise BenchError("the points do not determine both gains, the reference step and the offset")
-    target = np.asarray(settled) - vcm
-    coefficients, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    deviation = np.max(np.abs(target - matrix @ coefficients))
-    gain_a, gain_b, step, offset = coefficients
-    return gain_a, gain_b, step, offset, deviation
+    lines = []
+    for bank in (0, 1):
+        chosen = [index for index, point in enumerate(points) if point.bank == bank]
+        held = np.array([points[index].vin for index in chosen]) - vcm
+        digit = np.array([points[index].digit for index in chosen], dtype=float)
+        matrix = np.column_stack([held, -digit, np.ones(len(chosen))])
+        if len(chosen) <= matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+            raise BenchError(f"the points of bank {'AB'[bank]} do not determine its gain, reference step and offset")
+        target = np.asarray(settled)[chosen] - vcm
+        coefficients, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        deviation = np.max(np.abs(target - matrix @ coefficients))
+        lines.append(Line(*coefficients, deviation))
+    return lines
 
 
 def trim_figures(high, low, vthr_high, vthr_low, span):
@@ -329,25 +335,28 @@ def main():
     for code, count in ((ZERO_CODE, len(points)), (TRIM_HIGH, TRIM_POINTS), (TRIM_LOW, TRIM_POINTS)):
         waves = read_waves(env.directory / wave_file(code), schedule.stop(count))
         measured[code] = residues(waves, schedule, count)
-    settled, thresholds, overshoots = measured[ZERO_CODE]
-    gain_a, gain_b, reference_step, offset, deviation = fit(points, settled, env.vrefp, env.vcm)
+    settled, thresholds, held = measured[ZERO_CODE]
+    lines = fit(points, settled, env.vcm)
     step, vx_gain = trim_figures(measured[TRIM_HIGH][0], measured[TRIM_LOW][0],
                                  measured[TRIM_HIGH][1], measured[TRIM_LOW][1], env.vrefp - env.vrefn)
-    worst_gain = max((gain_a, gain_b), key=lambda gain: abs(gain - 2))
+    worst_gain = max((line.gain for line in lines), key=lambda gain: abs(gain - 2))
+    offset = np.mean([line.offset for line in lines])
 
     for point, residue in zip(points, settled):
         print(f"vin {point.vin:.4f} V, digit {point.digit:+d}, bank {'AB'[point.bank]}: residue {residue:.5f} V, "
               f"ideal {point.ideal(env.vrefp, env.vrefn, env.vcm):.5f} V")
     print(f"cpu {seconds:.1f} s over the three runs (ngspice rusage)")
     print(f"gain_error = {(worst_gain - 2) / 2:.6f}")
-    print(f"gain_a = {gain_a:.6f}")
-    print(f"gain_b = {gain_b:.6f}")
-    # offset_mv is referred to VX, the offset at OUT over the VX-to-OUT gain
+    # offset_mv is the mean of the banks' offsets, referred to VX by the VX-to-OUT gain
     print(f"offset_mv = {offset / vx_gain * 1e3:.4f}")
     print(f"offset_out_mv = {offset * 1e3:.4f}")
-    print(f"reference_step_v = {reference_step:.6f}")
-    print(f"deviation_mv = {deviation * 1e3:.4f}")
-    print(f"fine_overshoot_mv = {np.mean(overshoots) * 1e3:.4f}")
+    print(f"deviation_mv = {max(line.deviation for line in lines) * 1e3:.4f}")
+    for bank, line in zip("ab", lines):
+        print(f"gain_{bank} = {line.gain:.6f}")
+        print(f"reference_step_{bank}_v = {line.step:.6f}")
+        print(f"offset_out_{bank}_mv = {line.offset * 1e3:.4f}")
+    # how far the fine phase carries OUT past the level where VX equals VTHR
+    print(f"fine_overshoot_mv = {np.mean(thresholds - held) * vx_gain * 1e3:.4f}")
     print(f"trim_step_lsb = {step:.5f}")
     print(f"vx_to_out_gain = {vx_gain:.5f}")
     print(f"vthr_mv = {np.mean(thresholds) * 1e3:.4f}")

@@ -103,56 +103,61 @@ def test_trim_pins_follow_the_trim_parameter_msb_first():
     assert "alterparam trim = 31" in deck and "alterparam trim = 0" in deck
 
 
-def test_residues_read_the_held_level_and_the_fine_overshoot():
+def test_residues_read_the_held_levels():
     schedule = stage.Schedule(20e6)
     levels = [0.2, 0.7, 1.2]
-    settled, thresholds, overshoots = stage.residues(waves_of(schedule, levels), schedule, 3)
+    settled, thresholds, held = stage.residues(waves_of(schedule, levels), schedule, 3)
     assert settled == pytest.approx(levels, abs=1e-6)
     assert thresholds == pytest.approx([VCM] * 3)
-    assert overshoots == pytest.approx([0.02] * 3, abs=2e-4)
+    assert held == pytest.approx([VCM - 0.47 * 0.02] * 3, abs=1e-6)
 
 
-def test_residue_that_still_moves_fails():
+def test_slow_sag_passes_and_a_running_ramp_fails():
     schedule = stage.Schedule(20e6)
     time, out, vx, vthr = waves_of(schedule, [0.5])
-    out = out - 2e-3 * (time > schedule.settled_time(0) - 2e-9)
+    late = np.clip((time - (schedule.settled_time(0) - 4e-9)) / 4e-9, 0, None)
+    sagging = out - 0.6e-3 * late
+    assert stage.residues([time, sagging, vx, vthr], schedule, 1)[0][0] == pytest.approx(0.5 - 0.6e-3, abs=1e-5)
+    ramping = out - 7e-3 * late
     with pytest.raises(spice.BenchError, match="still moves"):
-        stage.residues([time, out, vx, vthr], schedule, 1)
+        stage.residues([time, ramping, vx, vthr], schedule, 1)
 
 
-def test_period_without_a_fine_trip_fails():
+def test_period_without_a_coarse_phase_fails():
     schedule = stage.Schedule(20e6)
     time, out, vx, vthr = waves_of(schedule, [0.5])
-    with pytest.raises(spice.BenchError, match="no fine trip"):
-        stage.residues([time, out, np.maximum(vx, vthr + 1e-3), vthr], schedule, 1)
+    with pytest.raises(spice.BenchError, match="no coarse phase"):
+        stage.residues([time, np.full_like(out, 0.5), vx, vthr], schedule, 1)
 
 
-def test_fit_recovers_bank_gains_reference_step_and_offset():
+def test_fit_recovers_each_bank_line():
     points = stage.plan(VREFP, VREFN, VCM)
-    gains, step, offset = (1.98, 2.03), 0.497, -0.012
-    settled = [VCM + gains[p.bank] * (p.vin - VCM) - p.digit * step + offset for p in points]
-    gain_a, gain_b, fitted_step, fitted_offset, deviation = stage.fit(points, settled, VREFP, VCM)
-    assert (gain_a, gain_b) == pytest.approx(gains, abs=1e-9)
-    assert fitted_step == pytest.approx(step, abs=1e-9)
-    assert fitted_offset == pytest.approx(offset, abs=1e-9)
-    assert deviation == pytest.approx(0, abs=1e-9)
+    gains, steps, offsets = (1.98, 2.03), (0.497, 0.502), (-0.012, 0.004)
+    settled = [VCM + gains[p.bank] * (p.vin - VCM) - p.digit * steps[p.bank] + offsets[p.bank] for p in points]
+    lines = stage.fit(points, settled, VCM)
+    assert [line.gain for line in lines] == pytest.approx(gains, abs=1e-9)
+    assert [line.step for line in lines] == pytest.approx(steps, abs=1e-9)
+    assert [line.offset for line in lines] == pytest.approx(offsets, abs=1e-9)
+    assert [line.deviation for line in lines] == pytest.approx([0, 0], abs=1e-9)
     settled[4] += 3e-3
-    assert 1.5e-3 < stage.fit(points, settled, VREFP, VCM)[4] <= 3e-3
+    deviations = [line.deviation for line in stage.fit(points, settled, VCM)]
+    assert 1.5e-3 < deviations[points[4].bank] <= 3e-3
 
 
 def test_fit_of_the_ideal_stage():
     points = stage.plan(VREFP, VREFN, VCM)
     settled = [p.ideal(VREFP, VREFN, VCM) for p in points]
-    gain_a, gain_b, step, offset, deviation = stage.fit(points, settled, VREFP, VCM)
-    assert (gain_a, gain_b, step, offset) == pytest.approx((2, 2, 0.5, 0), abs=1e-9)
+    for line in stage.fit(points, settled, VCM):
+        assert (line.gain, line.step, line.offset) == pytest.approx((2, 0.5, 0), abs=1e-9)
     swapped = [stage.Point(p.vin, -p.digit, p.bank) for p in points]
-    assert stage.fit(swapped, settled, VREFP, VCM)[2] == pytest.approx(-0.5, abs=1e-9)
+    for line in stage.fit(swapped, settled, VCM):
+        assert line.step == pytest.approx(-0.5, abs=1e-9)
 
 
 def test_fit_needs_both_banks():
     points = [stage.Point(p.vin, p.digit, 0) for p in stage.plan(VREFP, VREFN, VCM)]
     with pytest.raises(spice.BenchError):
-        stage.fit(points, [p.ideal(VREFP, VREFN, VCM) for p in points], VREFP, VCM)
+        stage.fit(points, [p.ideal(VREFP, VREFN, VCM) for p in points], VCM)
 
 
 def test_trim_step_is_the_residue_shift_per_code_in_lsb():
