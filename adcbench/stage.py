@@ -16,6 +16,7 @@ RESIDUE_MARGIN = 0.05
 # lifts it to about VCM + 45 mV, well inside the swing.
 TRIM_POINTS = 1
 WARM_UP_PERIODS = 2
+TRACK_PERIODS = 1
 SOURCE_OHMS = 500
 EDGE = 100e-12
 LAG = 0.5e-9
@@ -67,25 +68,29 @@ def plan(vrefp, vrefn, vcm):
 
 
 class Schedule:
-    """Edge k rises at (k + 1/4) periods; each point tracks for one period, then amplifies for one."""
+    """Edge k rises at (k + 1/4) periods; each point tracks, then amplifies for one period."""
 
-    def __init__(self, fclk):
+    def __init__(self, fclk, track_periods=TRACK_PERIODS):
         self.period = 1 / fclk
+        self.track_periods = track_periods
 
     def edge(self, index):
         return (index + 0.25) * self.period
 
+    def first_edge(self, point):
+        return WARM_UP_PERIODS + (self.track_periods + 1) * point
+
     def track_edge(self, point):
-        return self.edge(WARM_UP_PERIODS + 2 * point)
+        return self.edge(self.first_edge(point))
 
     def amplify_edge(self, point):
-        return self.edge(WARM_UP_PERIODS + 2 * point + 1)
+        return self.edge(self.first_edge(point) + self.track_periods)
 
     def settled_time(self, point):
-        return self.edge(WARM_UP_PERIODS + 2 * point + 2) - SETTLE_READ
+        return self.edge(self.first_edge(point + 1)) - SETTLE_READ
 
     def stop(self, points):
-        return self.edge(WARM_UP_PERIODS + 2 * points)
+        return self.edge(self.first_edge(points))
 
 
 def step_source(initial, changes):
@@ -105,7 +110,8 @@ def sources(env, schedule, points):
     vin_changes, track, amp, bank, high, low = [], [], [], [], [], []
     slew = 0.2 * schedule.period
     for index, point in enumerate(points):
-        start, middle = schedule.track_edge(index) + LAG, schedule.track_edge(index) + schedule.period / 2
+        start = schedule.track_edge(index) + LAG
+        middle = schedule.amplify_edge(index) - schedule.period / 2
         if index:
             moved = schedule.amplify_edge(index - 1) + 0.2 * schedule.period
             vin_changes += [(moved, points[index - 1].vin), (moved + slew, point.vin)]

@@ -72,15 +72,17 @@ def test_ideal_residue_signs():
     assert stage.Point(0.45, -1, 0).ideal(VREFP, VREFN, VCM) == pytest.approx(0.70)
 
 
-def test_sources_hold_input_digit_and_bank_over_each_amplify_edge():
-    schedule = stage.Schedule(20e6)
+@pytest.mark.parametrize("track_periods", [1, 3])
+def test_sources_hold_input_digit_and_bank_over_each_amplify_edge(track_periods):
+    schedule = stage.Schedule(20e6, track_periods)
     points = stage.plan(VREFP, VREFN, VCM)
     deck = stage.deck(FakeEnvironment(), schedule, points)
     vin, track, amp = pwl_points(deck, "vin"), pwl_points(deck, "vtrack"), pwl_points(deck, "vamp")
     bank, high, low = pwl_points(deck, "vbank"), pwl_points(deck, "vd_hi"), pwl_points(deck, "vd_lo")
     for index, point in enumerate(points):
         edge = schedule.amplify_edge(index)
-        assert level_at(vin, edge - schedule.period / 4) == pytest.approx(point.vin)
+        assert level_at(vin, schedule.track_edge(index)) == pytest.approx(point.vin)
+        assert level_at(track, schedule.track_edge(index) + 1e-9) == pytest.approx(1.8)
         assert level_at(vin, edge) == pytest.approx(point.vin)
         assert level_at(track, edge - 1e-9) == pytest.approx(1.8)
         assert level_at(amp, edge - 1e-9) == pytest.approx(0.0)
