@@ -12,9 +12,11 @@ ZERO_CODE = conversion.TRIM_ZERO_CODE
 TRIM_HIGH, TRIM_LOW = 31, 0
 INPUT_STEPS = 8
 RESIDUE_MARGIN = 0.05
-# The trim runs repeat only the first point, which has a mid-range residue, so code 31
-# lifts it to about VCM + 45 mV, well inside the swing.
-TRIM_POINTS = 1
+# The trim runs repeat only the first points, whose residues sit at VCM and half a Vref either
+# side of it. The step per code varies by about 0.01 LSB with the residue, so it is averaged
+# over the middle of the swing, and code 0 keeps the lowest of them clear of the sink's headroom.
+TRIM_RESIDUES = (0, -0.5, 0.5)
+TRIM_POINTS = len(TRIM_RESIDUES)
 WARM_UP_PERIODS = 2
 TRACK_PERIODS = 1
 SOURCE_OHMS = 500
@@ -51,19 +53,22 @@ class Point:
 
 
 def plan(vrefp, vrefn, vcm):
-    """Inputs on an eighth of the span and every digit whose residue stays in range.
+    """Inputs on an eighth of the span, with every digit whose residue stays in range.
 
-    Banks alternate from point to point, so each bank sees every digit and both ends of the input.
+    The points for the trim runs come first. Banks alternate from point to point, so each bank
+    sees every digit.
     """
     inputs = [vrefn + step * (vrefp - vrefn) / INPUT_STEPS for step in range(INPUT_STEPS + 1)]
     pairs = [(vin, digit) for digit in (1, 0, -1) for vin in inputs
              if vrefn - RESIDUE_MARGIN <= Point(vin, digit, 0).ideal(vrefp, vrefn, vcm) <= vrefp + RESIDUE_MARGIN]
 
-    def distance_from_middle(pair):
-        return abs(Point(*pair, 0).ideal(vrefp, vrefn, vcm) - vcm)
-
-    first = min(pairs, key=distance_from_middle)
-    ordered = [first] + [pair for pair in pairs if pair != first]
+    vref = (vrefp - vrefn) / 2
+    first = []
+    for share in TRIM_RESIDUES:
+        target = vcm + share * vref
+        first.append(min((pair for pair in pairs if pair not in first),
+                         key=lambda pair: abs(Point(*pair, 0).ideal(vrefp, vrefn, vcm) - target)))
+    ordered = first + [pair for pair in pairs if pair not in first]
     return [Point(vin, digit, index % 2) for index, (vin, digit) in enumerate(ordered)]
 
 

@@ -62,8 +62,9 @@ def test_plan_covers_the_range_with_every_digit_on_both_banks():
         assert {point.digit for point in points if point.bank == bank} == {-1, 0, 1}
     assert min(point.vin for point in points) == pytest.approx(VREFN)
     assert max(point.vin for point in points) == pytest.approx(VREFP)
-    for point in points[:stage.TRIM_POINTS]:
-        assert point.ideal(VREFP, VREFN, VCM) == pytest.approx(VCM)
+    trimmed = [point.ideal(VREFP, VREFN, VCM) for point in points[:stage.TRIM_POINTS]]
+    assert trimmed == pytest.approx([0.70, 0.45, 0.95])
+    assert {point.bank for point in points[:stage.TRIM_POINTS]} == {0, 1}
 
 
 def test_ideal_residue_signs():

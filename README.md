@@ -121,7 +121,7 @@ lacks them.
 | rtl/ | the sequencer |
 | sim/ | the adc level with the sequencer in d_cosim |
 | benches/ | ngspice decks of the rows; block benches in benches/blocks/ |
-| adcbench/ | the command benches (convert, recovery, noise) and their measurements |
+| adcbench/ | the command benches (convert, recovery, noise, stage) and their measurements |
 | signoff/ | adc.toml, the locked limits (adc.limits.toml, and residue.limits.toml for the drawn core to come) and the pending list |
 | tests/ | pytest, the sequencer testbench, planted faults |
 | doc/ | datasheet, design review, design notes |
