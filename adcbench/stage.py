@@ -30,7 +30,10 @@ SETTLE_CHECK = 2e-9
 DRIFT_LIMIT = 2e-3
 PRESET_TIME = 5e-9
 COARSE_RISE = 10e-3
-VTHR_DRIFT_LIMIT = 0.2e-3
+# VX rests on VTHR while the stage tracks, so each tracking period dumps VX's parasitic charge
+# onto VTHR and it sags by about 0.2 mV over the first points. A ladder that had not settled
+# after the operating point would move it by far more.
+VTHR_DRIFT_LIMIT = 0.5e-3
 # A 0.5 ns step moves single fine trips, and so residues, by up to 2 mV. At 0.2 ns the
 # residues scatter by up to 1 mV about the fitted line, against 0.3 mV at reltol 1e-4.
 MAX_STEP = 0.2e-9
