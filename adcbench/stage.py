@@ -202,6 +202,15 @@ def deck(env, schedule, points):
         "cqb_hi qb_hi 0 20f",
         "cqb_lo qb_lo 0 20f",
         "",
+        # The operating point leaves VX wherever the open switches put it (0.9 V in one seed),
+        # and the first tracking period would dump that onto VTHR, which then takes about 1 us
+        # to recover through the ladder. This switch holds VX on VTHR through the operating
+        # point and opens before the first edge.
+        "* VX starts on VTHR, as after the idle periods that follow power-up",
+        "vrest rest 0 PWL(0 1 1n 1 1.1n 0)",
+        "srest vx vthr rest 0 rest",
+        ".model rest sw vt=0.5 ron=1k roff=1e12",
+        "",
         "* next stage: the sub-ADC strobing every edge, with its decisions on their own nodes",
         f"vlatch_en latch_en 0 {env.vdd}",
         "xsubadc out vtl vmid vth clk latch_en 0 sub_hi sub_lo vdd 0 sub_adc",
