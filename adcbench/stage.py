@@ -13,8 +13,8 @@ TRIM_HIGH, TRIM_LOW = 31, 0
 INPUT_STEPS = 8
 RESIDUE_MARGIN = 0.05
 # The trim runs repeat only the first points, whose residues sit at VCM and half a Vref either
-# side of it. The step per code varies by about 0.01 LSB with the residue, so it is averaged
-# over the middle of the swing, and code 0 keeps the lowest of them clear of the sink's headroom.
+# side of it. The step per code moves by a few hundredths of an LSB with the residue, so it is
+# averaged over the middle of the swing, where code 0 keeps OUT clear of the sink's headroom.
 TRIM_RESIDUES = (0, -0.5, 0.5)
 TRIM_POINTS = len(TRIM_RESIDUES)
 WARM_UP_PERIODS = 2
@@ -113,7 +113,7 @@ def step_source(initial, changes):
 
 
 def sources(env, schedule, points):
-    """Input, digit and phase waveforms: VIN moves while the previous point amplifies and S_in is open."""
+    """Input, digit and phase waveforms. VIN moves while the previous point amplifies, with S_in open."""
     vdd = env.vdd
     vin_changes, track, amp, bank, high, low = [], [], [], [], [], []
     slew = 0.2 * schedule.period
@@ -216,6 +216,8 @@ def deck(env, schedule, points):
         "xsubadc out vtl vmid vth clk latch_en 0 sub_hi sub_lo vdd 0 sub_adc",
         "csub_hi sub_hi 0 20f",
         "csub_lo sub_lo 0 20f",
+        "",
+        "* threshold ladder",
         "xladder vrefp vrefn trim4 trim3 trim2 trim1 trim0 vthr vtl vmid vth vdd 0 trim_ladder",
         "",
         "* wire load estimates of adc_core",
@@ -235,7 +237,7 @@ def deck(env, schedule, points):
         "rusage all",
         f"wrdata {wave_file(ZERO_CODE)} v(out) v(vx) v(vthr)",
     ]
-    # The trim runs stop after the first points; the operating point settles VTHR on the new tap.
+    # The trim runs stop after the first points. Each new operating point puts VTHR on its tap.
     for code in (TRIM_HIGH, TRIM_LOW):
         lines += [
             f"alterparam trim = {code}",
