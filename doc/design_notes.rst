@@ -90,3 +90,42 @@ still 4 mV low at tt and 12 mV low at slow_cold. It is within 0.2 mV of its
 level by 1.9 µs at slow_cold. The first START now waits 1.5 µs after VDD, so
 the first amplify period comes 2.05 µs after VDD. The convert and recovery
 benches use the same wait, and the datasheet gives it as the power-up time.
+
+Trim step read at one residue
+-----------------------------
+
+The trim_step bench ran one amplify period at codes 31 and 0 with a full-scale
+input, so it read the step at a single residue near 1.2 V. The stage bench
+(`signoff sim signoff/adc.toml stage --corner tt`) now replaces it. It runs
+residue_stage alone, loaded by the sub-ADC and fed VTHR by the trim ladder,
+for one amplify period at fifteen points (nine inputs from 0.2 to 1.2 V, each
+with every digit whose residue stays in range, on alternate banks). It fits a
+line to each bank and prints the gains, the reference steps, the offset at
+OUT and referred to VX, and the trim step.
+
+Before the comparator zeroed its offset, the stage bench read the step at
+fast_hot at five residues. It was 0.546 LSB at 0.2, 0.45 and 0.7 V, 0.559 LSB
+at 0.95 V and 0.518 LSB at 1.2 V, so the old bench sat at the low end. The
+step now comes from the mean shift of the residues at VCM and VCM ± Vref/2.
+With the zeroed comparator and the 52-unit fine string it reads 0.510 LSB at
+tt, 0.486 LSB at slow_cold and 0.519 LSB at fast_hot.
+
+Three things in the bench are worth knowing before changing it:
+
+- The supplies are DC, so the operating point already puts VTHR on its tap
+  and no power-up wait is needed. The operating point leaves VX wherever the
+  open switches put it, though (0.9 V with mismatch seed 2), and the first
+  tracking period then dumped that onto VTHR, which took about 1 µs to
+  recover. A bench switch holds VX on VTHR until 1 ns, before the first edge.
+- With the converter decks' 0.5 ns step, single residues scatter by up to
+  2 mV about the fitted line, because the fine trip lands on the time grid.
+  The bench caps the step at 0.2 ns, which leaves about 1 mV (0.3 mV at
+  reltol 1e-4, which costs half as much again). The deviation figure is
+  mostly this scatter.
+- With mismatch, the comparator can trip with VX still above VTHR, so the
+  fine phase need not cross VTHR at all. The bench reads the fine overshoot
+  from the VX that is held at the end of the period.
+
+OUT also sags by 0.1 to 0.6 mV over the last 4 ns of a period, more at high
+residues, while the sink's tail current dies away. The next bank samples it,
+so it is part of the residue that the bench reads.
