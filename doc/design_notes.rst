@@ -107,8 +107,8 @@ Before the comparator zeroed its offset, the stage bench read the step at
 fast_hot at five residues. It was 0.546 LSB at 0.2, 0.45 and 0.7 V, 0.559 LSB
 at 0.95 V and 0.518 LSB at 1.2 V, so the old bench sat at the low end. The
 step now comes from the mean shift of the residues at VCM and VCM ± Vref/2.
-With the zeroed comparator and the 52-unit fine string it reads 0.510 LSB at
-tt, 0.486 LSB at slow_cold and 0.519 LSB at fast_hot.
+With the zeroed comparator and the 52-unit fine string it reads 0.508 LSB at
+tt, 0.489 LSB at slow_cold and 0.521 LSB at fast_hot.
 
 Three things in the bench are worth knowing before changing it:
 
