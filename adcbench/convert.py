@@ -1,4 +1,4 @@
-"""Convert bench: power-up, one-shot trim at the corner, then eight DC inputs."""
+"""Convert bench: power-up, one-shot trim at the corner, then eight DC inputs on the trimmed converter."""
 
 import math
 import sys
@@ -12,6 +12,9 @@ FRAME = 20
 # after VDD rises and is within 0.2 mV of its level by about 1.9 us at slow_cold.
 POWER_UP_SECONDS = 1.5e-6
 RESET_EDGES = 4
+# A run that starts on a powered, settled converter (the DC operating point) only waits for the
+# reset and for a few zeroing windows of the comparator.
+SETTLED_START_EDGES = 8
 BIAS_BY_CLOCK = {20e6: 10e-6, 40e6: 25e-6}
 SOURCE_OHMS = 500
 LEVELS = ("circuits/residue_stage.spice", "circuits/adc_core.spice", "sim/adc.spice")
@@ -20,10 +23,14 @@ LEVELS = ("circuits/residue_stage.spice", "circuits/adc_core.spice", "sim/adc.sp
 class Schedule:
     """CLK edges and frame timing; edge k rises at (k + 1/4) periods."""
 
-    def __init__(self, fclk, frames):
+    def __init__(self, fclk, frames, power_up=True):
         self.period = 1 / fclk
         self.frames = frames
-        self.first_frame_edge = math.ceil(POWER_UP_SECONDS * fclk - 1e-9)
+        self.power_up = power_up
+        if power_up:
+            self.first_frame_edge = math.ceil(POWER_UP_SECONDS * fclk - 1e-9)
+        else:
+            self.first_frame_edge = SETTLED_START_EDGES
 
     def edge(self, index):
         return (index + 0.25) * self.period
@@ -90,7 +97,7 @@ def deck(env, schedule, voltages, trim, measure_power, read_frames=None, resets=
         TRANSIENT_OPTIONS,
         "",
         "* supplies and references",
-        f"vsupply vdd_source 0 PWL(0 0 100n {vdd})",
+        f"vsupply vdd_source 0 PWL(0 0 100n {vdd})" if schedule.power_up else f"vsupply vdd_source 0 {vdd}",
         "rsupply vdd_source vdd 0.5",
         f"vrefp vrefp_source 0 {env.vrefp}",
         "rrefp vrefp_source vrefp 50",
@@ -156,9 +163,10 @@ class Cost:
         return self.seconds / self.periods
 
 
-def convert(env, name, positions, trim, measure_power=False, read_frames=None, resets=(), cost=None):
+def convert(env, name, positions, trim, measure_power=False, read_frames=None, resets=(), cost=None,
+            power_up=True):
     """Codes of the frames read, and mean power over all frames (W) when asked."""
-    schedule = Schedule(env.fclk, len(positions))
+    schedule = Schedule(env.fclk, len(positions), power_up)
     voltages = [conversion.input_voltage(position, env.vrefp, env.vrefn) for position in positions]
     read_frames = list(range(len(positions))) if read_frames is None else list(read_frames)
     text = deck(env, schedule, voltages, trim, measure_power, read_frames, resets)
@@ -191,7 +199,9 @@ def main():
     trim_codes, _ = convert(env, "trim", conversion.TRIM_POINTS, zero, cost=cost)
     untrimmed = conversion.offset_estimate(trim_codes, conversion.TRIM_POINTS)
     word = conversion.trim_word(untrimmed)
-    codes, power = convert(env, "points", conversion.TEST_POINTS, word, measure_power=True, cost=cost)
+    # The tester writes the word into a converter that is already powered and settled.
+    codes, power = convert(env, "points", conversion.TEST_POINTS, word, measure_power=True, cost=cost,
+                           power_up=False)
     errors = conversion.code_errors(codes, conversion.TEST_POINTS)
 
     print(f"trim inputs read {trim_codes[0]} and {trim_codes[1]}, trim word {word}")

@@ -129,3 +129,69 @@ Three things in the bench are worth knowing before changing it:
 OUT also sags by 0.1 to 0.6 mV over the last 4 ns of a period, more at high
 residues, while the sink's tail current dies away. The next bank samples it,
 so it is part of the residue that the bench reads.
+
+Comparator offset beyond the trim range
+---------------------------------------
+
+With fixed-seed mismatch, the untrimmed offset of the first converter moved by
+−8.5 to +9.5 LSB from seed to seed, so the trim word clipped at 0 or 31 in four
+of nine runs and codes missed by up to 8 LSB. The low-Vt PMOS pair (the kit's
+worst matching), the l = 0.25 µm mirror and the threshold inverter together
+gave about 8 LSB rms at the input. A bench with the comparator alone (VX ramped
+slowly through VTHR, seven seeds) moved the trip point by up to 17 mV at tt.
+
+Area alone would have needed about eight times the gate area on VX, which
+lowers the feedback factor, so the comparator now zeroes itself while the stage
+is idle or tracking. The first try stored the offset on the mirror's output
+gate (N2 made a diode, a 200 fF capacitor to N1's gate). It failed twice. At
+slow_cold the standard-Vt switch did not pass the 0.74 V gate level, and the
+trip points spread by 40 mV. With a low-Vt switch, about 1.8 mV rms remained,
+because the threshold inverter's own offset was divided only by the
+preamplifier's gain of about 8, and the noise bench read 0.36 LSB, because
+the sampled noise on that gate reaches VX about three times larger.
+
+The working version stores the offset ahead of the threshold inverter, as the
+plan suggested. While AZ is high, VX sits on VTHR through its own switch (it
+used to rest on VCM) and the inverter's NMOS is a diode, so CC (100 fF) holds
+the difference between the preamplifier's balanced output and the inverter's
+threshold. With a gain of only about 8 at balance, O stays well inside the
+clamps while zeroing even for a 3σ pair offset. AZ runs from the end of PRESET
+to the CLK fall in every period in which no bank amplifies, so it ends half a
+period before the sampling edge, and Y is held low meanwhile. The same
+seven-seed bench moves the trip point by at most 0.4 mV at any corner. The
+zeroing row of the project (benches/zeroing.sp) shows the loop settling from
+VX held 0.1 V low; the noise bench carries the sampled kT/C of CC as its own
+term (43 µV at tt).
+
+Trim step after VX moved to VTHR
+--------------------------------
+
+With VX resting on VCM, VX's own parasitic capacitance entered the first
+amplify period's charge balance with the trim shift, and the gain from a
+threshold shift at VX to OUT read 2.58 at tt. Resting on VTHR it starts and ends
+each period at the threshold, so only the banks' top-plate parasitics count,
+and the trim_step bench read 2.21 and a step of 0.43 LSB, below the row. The
+fine string went from 62 to 52 units, so a code is 0.896 mV at VX, and the stage
+bench now reads 0.49 to 0.52 LSB over the corners. The nominal untrimmed
+offsets with the zeroed comparator are −4.0, −4.5 and −1.0 LSB at tt,
+slow_cold and fast_hot, so the zero-shift code moved to 10 and those offsets
+ask for codes 12 to 19.
+
+Decision bench caught the zeroed VX
+-----------------------------------
+
+Once VX rested on VTHR, the decision bench's first crossing of VX through VTHR
+was a few-millivolt wiggle at the period's first edge, and it printed a fine
+delay of 0.14 ns. Crossings now count only from 6 ns after the edge, when
+PRESET has pulled VX down, and the bench reads 2.91 ns at slow_cold.
+
+Sink off level behind poly
+--------------------------
+
+VCN_LO, the gate level that turns the fine sink's N2 and N3 off, sat behind
+about 1 MΩ of poly. Both gate swaps of every fine phase dump charge into it, so
+it was pumped from 0.35 to 0.45 V at tt during every frame. It now sits on a
+low-Vt diode (w = 32 µm, l = 0.5 µm) fed 2.5 µA by its own cascoded mirror, 0.19
+to 0.26 V below VCN over the corners, with a time constant of about 7 ns on its
+0.5 pF. XPM3 went from 5 to 3.1 µA, so VCN itself stays where it was and the
+headroom row still reads 12.6 mV at slow_cold.

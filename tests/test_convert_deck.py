@@ -82,3 +82,12 @@ def test_first_start_waits_for_power_up(fclk):
     assert convert.POWER_UP_SECONDS <= schedule.frame_edge(0) < convert.POWER_UP_SECONDS + 1.5 / fclk
     points = pwl_points(source_line(convert.deck(FakeEnvironment(), schedule, [0.5], 6, False), "vstart"))
     assert level_at(points, convert.POWER_UP_SECONDS - schedule.period) == pytest.approx(0.0)
+
+
+def test_settled_start_has_a_steady_supply_and_an_early_first_frame():
+    schedule = convert.Schedule(20e6, 1, power_up=False)
+    deck = convert.deck(FakeEnvironment(), schedule, [0.5], 6, False)
+    assert source_line(deck, "vsupply").split()[-1] == "1.8"
+    assert schedule.edge(convert.RESET_EDGES) < schedule.frame_edge(0) < convert.POWER_UP_SECONDS / 2
+    powered = convert.deck(FakeEnvironment(), convert.Schedule(20e6, 1), [0.5], 6, False)
+    assert "PWL(0 0 100n 1.8)" in source_line(powered, "vsupply")
