@@ -40,7 +40,7 @@ test: sim packages
 convert: sim packages
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 		*) echo "make: CORNER must be one of $(CORNERS), not '$(CORNER)'" >&2; exit 2 ;; esac
-	@echo "convert: one whole-converter run at $(CORNER), about 15 minutes on one core"
+	@echo "convert: one whole-converter run at $(CORNER), 10 to 20 minutes on one core depending on the load"
 	-signoff sim signoff/adc.toml convert --corner $(CORNER) --samples 0 --at fclk=20e6 --out $(CONVERT_DIR)
 	@grep -h -E "^(trim inputs|codes|errors|cpu)" $(CONVERT_DIR)/spec/convert/$(CORNER)_fclk_*/command.log || \
 		{ echo "make: the conversion did not run; see $(CONVERT_DIR)/spec/convert" >&2; exit 1; }

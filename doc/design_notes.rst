@@ -195,3 +195,33 @@ low-Vt diode (w = 32 µm, l = 0.5 µm) fed 2.5 µA by its own cascoded mirror, 0
 to 0.26 V below VCN over the corners, with a time constant of about 7 ns on its
 0.5 pF. XPM3 went from 5 to 3.1 µA, so VCN itself stays where it was and the
 headroom row still reads 12.6 mV at slow_cold.
+
+Whole-converter runs still slow
+-------------------------------
+
+After the comparator started zeroing itself, one convert run (262 periods)
+cost 4.1 to 4.3 s of CPU a period by ngspice's rusage on a machine running
+about ten simulations on eight cores. The trim run's 71 periods took 25,600
+time points, a quarter of them rejected, at about four iterations each, and
+its 30 power-up periods cost about as much as frame periods. Idle and tracking
+periods are nearly as busy as amplify periods, because every CLK edge still
+runs the delay chain, the break window, the top-plate and input switches and
+now the zeroing switch.
+
+We tried the simulator's settings on the trim run at tt, all under the same
+load, and compared iteration counts, which the load does not change:
+
+- Gear integration took 38 % more time points. Dropped.
+- A 1 ns step cap in place of 0.5 ns saved 4 % of the iterations and left the
+  codes alone. Not worth giving back the margin that the phase latch needs.
+- trtol = 10 gave exactly the same time points as the default.
+- chgtol = 1e-13 halved the iterations but moved the second trim code by one
+  LSB. Dropped.
+
+What helped is to stop paying for power-up twice. Only the trim frames start
+from a supply ramp now. The tester writes the word into a converter that is
+already powered, so the eight test frames start from the DC operating point
+with the word applied, eight periods after the start of the run, and the
+recovery bench's lone reference conversion does the same. A run is 240
+periods instead of 262, and the codes at tt were unchanged (17.6 CPU-minutes
+under the same load against 18.2).

@@ -42,8 +42,8 @@ it.
      - Stale charge on VX after power-up or a reset shifts the first code by
        about 7 LSB, so the trim word is wrong.
      - serious
-     - TA, TB and VX sit on VTOP whenever the stage is idle, in reset or
-       tracking, so every frame starts from the same charge.
+     - TA and TB sit on VTOP, and VX on VTHR, whenever the stage is idle, in
+       reset or tracking, so every frame starts from the same charge.
      - convert (starts from power-up); recovery row
    * - 4
      - With device and wiring capacitance the coarse ramp misses the clock's
@@ -138,25 +138,29 @@ it.
        −8.5 to +9.5 LSB from seed to seed, so the trim word clips and codes
        miss by up to 8 LSB.
      - serious
-     - Open. The plan is at most 1.3 LSB rms of random offset at the input,
-       by cancelling the comparator's offset while the stage tracks, or by
-       area.
-     - codes_corners and offset_after_trim with three seeds a corner (pending)
+     - The comparator zeroes its offset while the stage is idle or tracking:
+       VX sits on VTHR and the threshold inverter is a diode, so a 100 fF
+       capacitor ahead of it stores the preamplifier's balanced output
+       against the inverter's threshold. XTN runs at N2's current density.
+     - codes_corners and offset_after_trim with three seeds a corner; zeroing
+       row; stage bench with seeds
    * - 18
      - The first conversion after power-up reads low (1 LSB at tt, 5 LSB at
        slow_cold), because VTHR charges through the ladder for about 2 µs,
        and VCN_LO is pumped by each frame.
      - serious
      - The first START waits 1.5 µs after VDD in every bench and in the
-       datasheet. VCN_LO still needs a defined source (pending).
-     - convert and recovery from power-up
+       datasheet. VCN_LO sits on a low-Vt diode with its own 2.5 µA.
+     - power_up row (settling of VTHR, VCN, VCN_LO and the comparator's
+       stored level); convert and recovery from power-up
    * - 19
      - One trim code moved the offset by 0.55 to 0.6 LSB, not 0.5, because VX
        carries more capacitance than budgeted.
      - serious
-     - The fine string has 62 units, sized from the measured VX-to-OUT gain,
-       and the zero-shift code is 8.
-     - trim_step row at every corner; convert
+     - The fine string is sized from the gain measured by the stage bench
+       (52 units, 0.896 mV a code at VX), and the zero-shift code, 10, sits at
+       the centre of the nominal untrimmed offsets.
+     - trim_step row on the stage bench at every corner; convert
    * - 20
      - A met power row stood on the pending list, so a machine that finished
        the run failed CI.
@@ -168,11 +172,15 @@ it.
      - A whole-converter run costs 3.3 s of CPU a clock period, too slow for
        the corners and the extracted core to come.
      - moderate
-     - Open (pending). `make convert` prints the cost from ngspice's own report.
-     - make convert
+     - The trimmed points and the recovery bench's reference conversion start
+       on a settled converter, so only the trim frames pay for the 1.5 µs
+       power-up. `make convert` prints the cost from ngspice's own report.
+     - make convert; CI wall time in the README
    * - 22
      - The headroom bench reads device internals, which an extracted netlist
        renames.
      - moderate
-     - Open until the core is drawn.
+     - The headroom bench stays on the schematic of charging_sources, which
+       remains a listed cell beside the drawn residue stage. V_DS and V_DSAT
+       of each device are what it judges.
      - headroom at slow_cold
