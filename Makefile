@@ -2,14 +2,17 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+# the layout script needs the klayout module, which the EDA Python has
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYTHON_PACKAGES := numpy scipy matplotlib pytest
 SIM_DIR := build/sim
 CONVERT_DIR := build/convert
 SEQUENCER_SOURCES := rtl/adc_sequencer.sv sim/adc_sequencer_cosim.sv
 CORNERS := tt slow_cold fast_hot
 CORNER ?= tt
+CORE_CIRCUITS := $(addprefix circuits/,residue_stage.spice sampling_network.spice comparator.spice charging_sources.spice)
 
-.PHONY: all sim test convert tools packages clean
+.PHONY: all sim gds test convert tools packages clean
 
 all: sim
 
@@ -30,6 +33,11 @@ sim: $(SIM_DIR)/adc_sequencer_cosim.vvp
 $(SIM_DIR)/adc_sequencer_cosim.vvp: $(SEQUENCER_SOURCES) | tools
 	mkdir -p $(SIM_DIR)
 	$(IVERILOG) -g2012 -s adc_sequencer_cosim -o $@ $(SEQUENCER_SOURCES)
+
+gds: build/gds/residue_stage.gds
+
+build/gds/residue_stage.gds: layout/residue_stage.py $(CORE_CIRCUITS)
+	$(KLAYOUT_PYTHON) layout/residue_stage.py
 
 test: sim packages
 	$(PYTHON) -m pytest -q tests

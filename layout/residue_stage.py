@@ -1,0 +1,485 @@
+"""Layout of the residue stage: rows of devices with a wiring channel above each row."""
+import math
+import os
+import re
+import sys
+from collections import defaultdict
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CIRCUITS = ["residue_stage", "sampling_network", "comparator", "charging_sources"]
+OUTPUT = os.path.join(ROOT, "build", "gds", "residue_stage.gds")
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20),
+    "polyres": (66, 13), "met2_label": (69, 5),
+}
+
+# device geometry, um
+FINGER = 4.0        # widest finger
+SD = 0.42           # source or drain strip between gates
+GATE_PAD = 0.3      # gate contact column from the device's left edge
+DIFF_START = 0.75   # first diffusion edge from the device's left edge
+GAP = 0.3           # between devices in a row
+ROW_WIDTH = 110.0
+TAP_EVERY = 12.0
+STUB = 0.26         # met1 stub width
+TRACK = 0.3         # met2 track width
+PITCH = 0.5         # met2 track pitch
+TRUNK = 0.7         # met3 trunk pitch
+
+
+# schematic
+
+def read_circuits():
+    cells = {}
+    for name in CIRCUITS:
+        lines = []
+        for raw in open(os.path.join(ROOT, "circuits", f"{name}.spice")):
+            text = raw.split("$")[0].rstrip()
+            if not text.strip() or text.lstrip().startswith("*"):
+                continue
+            if text.startswith("+"):
+                lines[-1] += " " + text[1:]
+            else:
+                lines.append(text)
+        body = None
+        for text in lines:
+            words = text.split()
+            if words[0].lower() == ".subckt":
+                ports = [w for w in words[2:] if "=" not in w]
+                defaults = dict(w.split("=", 1) for w in words[2:] if "=" in w)
+                body = cells[words[1]] = (ports, defaults, [])
+            elif words[0].lower() == ".ends":
+                body = None
+            elif body is not None and words[0][0] in "xX":
+                body[2].append(words)
+    return cells
+
+
+def value(text, scope):
+    return float(eval(text.strip("{}"), {}, dict(scope)))
+
+
+class Device:
+    def __init__(self, name, model, nets, size):
+        self.name, self.model, self.nets = name, model, nets
+        self.w, self.l, self.m = size.get("w", 0), size.get("l", 0), int(size.get("m", 1))
+        self.kind = ("p" if "pfet" in model else "n" if "nfet" in model
+                     else "mim" if "cap_mim" in model else "res")
+
+
+def flatten(cells, name, nets, scope, prefix, found):
+    ports, defaults, body = cells[name]
+    local = dict(zip(ports, nets))
+    values = {key: value(text, scope) for key, text in defaults.items()}
+    values.update(scope)
+    for words in body:
+        pins = [w for w in words[1:] if "=" not in w]
+        given = {k: value(v, values) for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
+        master, pins = pins[-1], [local.get(p) or f"{prefix}{p}" for p in pins[:-1]]
+        if master in cells:
+            inner = {k: v for k, v in given.items() if k in cells[master][1]}
+            flatten(cells, master, pins, inner, f"{prefix}{words[0]}.", found)
+        else:
+            found[f"{prefix}{words[0]}"] = Device(f"{prefix}{words[0]}", master, pins, given)
+
+
+# drawing primitives
+
+class Canvas:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("residue_stage")
+        self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, text, x, y):
+        self.top.shapes(self.index["met2_label"]).insert(db.DText(text, x, y))
+
+
+def snap(x):
+    return round(x * 200) / 200
+
+
+# units: something drawn in a row, with terminals that rise to the channel above
+
+class Unit:
+    """A drawn piece. Terminals are (x, y, net, layer) relative to the unit's origin."""
+    def __init__(self, width, height, terminals, draw, kind="n", lvt=False):
+        self.width, self.height, self.terminals, self.draw = width, height, terminals, draw
+        self.kind, self.lvt = kind, lvt
+
+
+def contact_column(canvas, x, y1, y2):
+    count = max(1, int((y2 - y1 - 0.16 + 0.17) // 0.34))
+    start = snap((y1 + y2) / 2 - (count - 1) * 0.17)
+    for k in range(count):
+        canvas.square("licon", x, start + k * 0.34, 0.085)
+    canvas.box("li", x - 0.085, start - 0.085 - 0.08, x + 0.085, start + (count - 1) * 0.34 + 0.085 + 0.08)
+    top = start + (count - 1) * 0.34
+    canvas.square("mcon", x, top, 0.085)
+    return top - 0.085 - 0.06
+
+
+def contact_y(finger):
+    count = max(1, int((finger - 0.16 + 0.17) // 0.34))
+    return snap(finger / 2 - (count - 1) * 0.17) + (count - 1) * 0.34 - 0.145
+
+
+def mos(kind, w, l, fingers, nets, lvt=False):
+    """Fingers side by side, strips alternating source and drain, gates joined by a poly bar above."""
+    finger = snap(w / fingers)
+    drain, gate, source = nets
+    length = (fingers + 1) * SD + fingers * l
+    bar = finger + 0.435
+    columns = [DIFF_START + SD / 2 + k * (SD + l) for k in range(fingers + 1)]
+    terminals = [(GATE_PAD, bar - 0.145, gate, "met1")]
+    terminals += [(x, contact_y(finger), source if k % 2 == 0 else drain, "met1") for k, x in enumerate(columns)]
+
+    def draw(canvas, x0, y0):
+        x1, x2 = x0 + DIFF_START, x0 + DIFF_START + length
+        canvas.box("diff", x1, y0, x2, y0 + finger)
+        canvas.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y0 - 0.125, x2 + 0.125, y0 + finger + 0.125)
+        if lvt:
+            canvas.box("lvtn", x1 - 0.18, y0 - 0.18, x2 + 0.18, y0 + finger + 0.18)
+        for k in range(fingers):
+            gx = x1 + SD + k * (SD + l)
+            canvas.box("poly", gx, y0 - 0.15, gx + l, y0 + bar + 0.185)
+        canvas.box("poly", x0 + GATE_PAD - 0.185, y0 + bar - 0.185, gx + l, y0 + bar + 0.185)
+        canvas.square("licon", x0 + GATE_PAD, y0 + bar, 0.085)
+        canvas.square("npc", x0 + GATE_PAD, y0 + bar, 0.185)
+        canvas.square("li", x0 + GATE_PAD, y0 + bar, 0.165)
+        canvas.square("mcon", x0 + GATE_PAD, y0 + bar, 0.085)
+        for x in columns:
+            contact_column(canvas, x0 + x, y0, y0 + finger)
+
+    return Unit(DIFF_START + length + GAP, bar + 0.185, terminals, draw, kind, lvt)
+
+
+def tap(kind, net):
+    """A well or substrate contact: n+ in the n-well for PMOS rows, p+ elsewhere."""
+    def draw(canvas, x0, y0):
+        canvas.box("tap", x0 + 0.1, y0, x0 + 0.6, y0 + 0.5)
+        canvas.box("nsdm" if kind == "p" else "psdm", x0 - 0.025, y0 - 0.125, x0 + 0.725, y0 + 0.625)
+        contact_column(canvas, x0 + 0.35, y0, y0 + 0.5)
+    return Unit(0.7 + GAP, 0.5, [(0.35, contact_y(0.5), net, "met1")], draw, kind)
+
+
+def mim(w, l, top, bottom):
+    """cap_mim_m3_1: met3 bottom plate, capm and a met4 top plate through via3."""
+    def draw(canvas, x0, y0):
+        canvas.box("met3", x0, y0, x0 + w + 0.28, y0 + l + 0.28)
+        canvas.box("capm", x0 + 0.14, y0 + 0.14, x0 + 0.14 + w, y0 + 0.14 + l)
+        canvas.box("met4", x0 + 0.14, y0 + 0.14, x0 + 0.14 + w, y0 + 0.14 + l)
+        count_x, count_y = int((w - 0.6) // 0.4) + 1, int((l - 0.6) // 0.4) + 1
+        for i in range(count_x):
+            for j in range(count_y):
+                cx = x0 + 0.14 + w / 2 + (i - (count_x - 1) / 2) * 0.4
+                cy = y0 + 0.14 + l / 2 + (j - (count_y - 1) / 2) * 0.4
+                canvas.square("via3", cx, cy, 0.1)
+    return Unit(w + 0.28 + 2.0, l + 0.28, [(0.75, l + 0.28, bottom, "met3"), (w - 0.5, l, top, "met4")], draw, "mim")
+
+
+def resistor(l, ends):
+    """res_high_po_0p35 along x, with a 2.16 um contact head at each end."""
+    head, width = 2.16, 0.35
+    length = l + 2 * head
+
+    def draw(canvas, x0, y0):
+        x1, y1 = x0 + 0.6, y0 + 0.6
+        canvas.box("poly", x1, y1, x1 + length, y1 + width)
+        canvas.box("polyres", x1 + head, y1, x1 + head + l, y1 + width)
+        canvas.box("rpm", x1 - 0.5, y1 - 0.5, x1 + length + 0.5, y1 + width + 0.5)
+        canvas.box("psdm", x1 - 0.2, y1 - 0.2, x1 + length + 0.2, y1 + width + 0.2)
+        canvas.box("npc", x1 - 0.1, y1 - 0.1, x1 + length + 0.1, y1 + width + 0.1)
+        for start in (x1, x1 + head + l):
+            canvas.box("licon", start + 0.08, y1 + 0.08, start + head - 0.08, y1 + width - 0.08)
+            canvas.box("li", start, y1, start + head, y1 + width)
+            for k in range(3):
+                canvas.square("mcon", start + 0.5 + k * 0.58, y1 + width / 2, 0.085)
+            canvas.box("met1", start + 0.3, y1 + width / 2 - 0.145, start + head - 0.3, y1 + width / 2 + 0.145)
+    stub_y = 0.6 + width / 2 - 0.145
+    terminals = [(0.6 + 0.3 + STUB / 2, stub_y, ends[0], "met1"), (0.6 + head + l + head - 0.3 - STUB / 2, stub_y, ends[1], "met1")]
+    return Unit(length + 1.2 + 1.0, width + 1.2, terminals, draw, "res")
+
+
+# devices to units
+
+def pieces(device, count=None, nets=None):
+    """Split a device into count units of equal width; m copies become separate units."""
+    count = count or device.m
+    width = device.w * device.m / count
+    fingers = math.ceil(width / FINGER - 1e-9)
+    drain, gate, source = (nets or device.nets)[:3]
+    return [mos(device.kind, width, device.l, fingers, (drain, gate, source), "lvt" in device.model) for _ in range(count)]
+
+
+def dummy(like, net):
+    return mos(like.kind, min(like.w, FINGER), like.l, 1, (net, net, net), "lvt" in like.model)
+
+
+def interleave(*groups):
+    """Spread the units of each group evenly along a row."""
+    order = []
+    for group in groups:
+        order += [((k + 0.5) / len(group), -len(group), id(unit), unit) for k, unit in enumerate(group)]
+    return [entry[-1] for entry in sorted(order, key=lambda entry: entry[:3])]
+
+
+# rows and channels
+
+class Row:
+    def __init__(self, units, kind, body, well=True):
+        self.units, self.kind, self.body = units, kind, body
+        if kind in "np" and well:
+            self.units = with_taps(units, kind, body)
+
+
+def with_taps(units, kind, body):
+    placed, run = [tap(kind, body)], 0.0
+    for unit in units:
+        if run > TAP_EVERY:
+            placed.append(tap(kind, body))
+            run = 0.0
+        placed.append(unit)
+        run += unit.width
+    return placed
+
+
+def fill_rows(units, kind, body, width=ROW_WIDTH):
+    rows, current, used = [], [], 0.0
+    for unit in units:
+        if current and used + unit.width > width:
+            rows.append(Row(current, kind, body))
+            current, used = [], 0.0
+        current.append(unit)
+        used += unit.width
+    if current:
+        rows.append(Row(current, kind, body))
+    return rows
+
+
+def logic_rows(devices):
+    """NMOS and PMOS of a block in netlist order, alternating rows."""
+    nmos = [unit for d in devices if d.kind == "n" for unit in pieces(d)]
+    pmos = [unit for d in devices if d.kind == "p" for unit in pieces(d)]
+    n_rows, p_rows = fill_rows(nmos, "n", "VSS"), fill_rows(pmos, "p", "VDD")
+    rows = []
+    for k in range(max(len(n_rows), len(p_rows))):
+        rows += n_rows[k:k + 1] + p_rows[k:k + 1]
+    return rows
+
+
+# blocks
+
+def taker(devices, placed, prefix):
+    def take(name):
+        placed.add(prefix + name)
+        return devices[prefix + name]
+    return take
+
+
+def leftovers(devices, placed, prefix):
+    rest = [d for name, d in devices.items() if name.startswith(prefix) and name not in placed and d.kind in "np"]
+    placed.update(d.name for d in rest)
+    return logic_rows(rest)
+
+
+def capacitor_array(devices, placed):
+    """C1A, C2A, C1B, C2B as a 4 x 4 common centroid inside a ring of dummies on VSS."""
+    take = taker(devices, placed, "xsampling.")
+    banks = {letter: [take(f"XC{bank}{k}") for k in range(1, 5)] for letter, bank in zip("abcd", ("1A", "2A", "1B", "2B"))}
+    pattern = ["abcd", "cdab", "badc", "dcba"]
+    rows = []
+    for r in range(6):
+        units = []
+        for c in range(6):
+            if r in (0, 5) or c in (0, 5):
+                units.append(mim(5, 5, "VSS", "VSS"))
+            else:
+                unit = banks[pattern[r - 1][c - 1]].pop()
+                units.append(mim(unit.w, unit.l, *unit.nets[:2]))
+        rows.append(Row(units, "mim", None))
+    return rows
+
+
+def sampling_block(devices, placed):
+    return leftovers(devices, placed, "xsampling.")
+
+
+def comparator_block(devices, placed):
+    take = taker(devices, placed, "xcomparator.")
+    tail = "xcomparator.TAIL"
+    m1, m2 = take("XM1"), take("XM2")
+    a, b = pieces(m1, 2), pieces(m2, 2)
+
+    # input pair, common centroid with dummies
+    rows = [Row([dummy(m1, tail), a[0], b[0], dummy(m1, tail)], "p", tail),
+            Row([dummy(m1, tail), b[1], a[1], dummy(m1, tail)], "p", tail)]
+
+    # tail mirror with its diode from the charging sources
+    diode = devices["xcharging.XPT"]
+    placed.add(diode.name)
+    tail_units = interleave(pieces(take("XMT")), pieces(take("XTP")), pieces(diode))
+    rows.append(Row(tail_units, "p", "VDD"))
+
+    # loads, interdigitated
+    loads = interleave(pieces(take("XN1"), 2), pieces(take("XN2"), 2))
+    rows.append(Row(loads + pieces(take("XC1")) + pieces(take("XC2")), "n", "VSS"))
+    return rows + leftovers(devices, placed, "xcomparator.")
+
+
+def charging_block(devices, placed):
+    take = taker(devices, placed, "xcharging.")
+    prefix = "xcharging."
+
+    # passives
+    capacitors = [d for name, d in devices.items() if name.startswith(prefix) and d.kind == "mim"]
+    resistors = [d for name, d in devices.items() if name.startswith(prefix) and d.kind == "res"]
+    placed.update(d.name for d in capacitors + resistors)
+    rows = [Row([mim(d.w, d.l, *d.nets[:2]) for d in capacitors], "mim", None),
+            Row([resistor(d.l, d.nets[:2]) for d in resistors], "res", None)]
+
+    # PMOS mirror on VBC and its cascodes on VCP
+    sources = interleave(pieces(take("XP1"), 10), pieces(take("XPB1"), 2), pieces(take("XPM2")), pieces(take("XPM3")))
+    cascodes = interleave(pieces(take("XP2")), pieces(take("XPB2")), pieces(take("XPM2C")), pieces(take("XPM3C")))
+    rows += [Row(sources, "p", "VDD"), Row(cascodes, "p", "VDD")]
+
+    # NMOS mirror on VBN, then the fine sink and its replica
+    bias = interleave(*(pieces(take(name)) for name in ("XNB", "XNT", "XNM1", "XNM2", "XNCL")))
+    sink = interleave(pieces(take("XN1"), 2), pieces(take("XNS1"), 2))
+    rows += [Row(bias + sink, "n", "VSS")]
+    return rows + leftovers(devices, placed, prefix)
+
+
+# channels and trunks
+
+def assemble(canvas, rows, ports):
+    terminals = []
+    for r, row in enumerate(rows):
+        x = 0.0
+        for unit in row.units:
+            unit.x = x
+            terminals += [(r, x + tx, ty, net, layer, unit) for tx, ty, net, layer in unit.terminals]
+            x += unit.width
+        row.extent = x
+
+    # trunks, one met3 column per net that reaches several channels
+    reach = defaultdict(set)
+    spread = defaultdict(list)
+    for r, x, _, net, _, _ in terminals:
+        reach[net].add(r)
+        spread[net].append(x)
+    blocked = [(r, row.extent + 1.3) for r, row in enumerate(rows) if row.kind == "mim"]
+    columns, trunks = defaultdict(list), {}
+    for net in sorted((n for n in reach if len(reach[n]) > 1), key=lambda n: -(max(reach[n]) - min(reach[n]))):
+        low, high = min(reach[net]), max(reach[net])
+        edge = max([limit for r, limit in blocked if low <= r <= high], default=0.0)
+        wanted = sum(spread[net]) / len(spread[net])
+        candidates = sorted(range(2000), key=lambda c: abs(0.4 + c * TRUNK - wanted))
+        column = next(c for c in candidates if 0.4 + c * TRUNK - 0.2 > edge
+                      and all(high < start or low > stop for start, stop in columns[c]))
+        columns[column].append((low, high))
+        trunks[net] = 0.4 + column * TRUNK
+
+    # tracks, packed by the left-edge rule
+    tracks = {}
+    counts = []
+    for r, row in enumerate(rows):
+        spans = defaultdict(list)
+        for rr, x, _, net, _, _ in terminals:
+            if rr == r:
+                spans[net].append(x)
+        for net in spans:
+            if net in trunks:
+                spans[net].append(trunks[net])
+        ends = []
+        for net, xs in sorted(spans.items(), key=lambda item: min(item[1])):
+            left, right = min(xs) - 0.3, max(xs) + 0.3
+            slot = next((k for k, end in enumerate(ends) if end + 0.4 < left), len(ends))
+            if slot == len(ends):
+                ends.append(right)
+            ends[slot] = right
+            tracks[(r, net)] = (slot, left, right)
+        counts.append(len(ends))
+
+    # rows and channels from the bottom up
+    y = 0.0
+    for r, row in enumerate(rows):
+        row.y0 = y
+        top = y + max(unit.height for unit in row.units)
+        row.first = top + (1.6 if row.kind == "mim" else 0.6)
+        last = row.first + (counts[r] - 1) * PITCH
+        above_mim = r + 1 < len(rows) and rows[r + 1].kind == "mim"
+        y = last + (1.7 if row.kind == "mim" or above_mim else 1.0)
+
+    def track_y(r, net):
+        return rows[r].first + tracks[(r, net)][0] * PITCH
+
+    # devices, wells and taps
+    for row in rows:
+        for unit in row.units:
+            unit.draw(canvas, unit.x, row.y0)
+        if row.kind == "p":
+            height = max(unit.height - 0.62 if unit.kind == "p" else 0.5 for unit in row.units)
+            canvas.box("nwell", -0.4, row.y0 - 0.4, row.extent + 0.1, row.y0 + height + 0.4)
+
+    # wiring
+    for (r, net), (slot, left, right) in tracks.items():
+        ty = track_y(r, net)
+        canvas.box("met2", left, ty - TRACK / 2, right, ty + TRACK / 2)
+    for r, x, ty, net, layer, unit in terminals:
+        y1, y2 = rows[r].y0 + ty, track_y(r, net)
+        if layer == "met1":
+            canvas.box("met1", x - STUB / 2, y1, x + STUB / 2, y2 + 0.16)
+            canvas.square("via1", x, y2, 0.075)
+        else:
+            canvas.box(layer, x - 0.25, y1, x + 0.25, y2 + 0.25)
+            if layer == "met4":
+                canvas.square("via3", x, y2, 0.1)
+                canvas.square("met3", x, y2, 0.25)
+            canvas.square("via2", x, y2, 0.1)
+    for net, x in trunks.items():
+        levels = [track_y(r, net) for r in reach[net]]
+        canvas.box("met3", x - 0.18, min(levels) - 0.25, x + 0.18, max(levels) + 0.25)
+        for level in levels:
+            canvas.square("via2", x, level, 0.1)
+
+    # port labels
+    for port in ports:
+        r = min(reach[port])
+        canvas.label(port, tracks[(r, port)][1] + 0.2, track_y(r, port))
+
+
+def main():
+    cells = read_circuits()
+    ports = cells["residue_stage"][0]
+    devices, placed = {}, set()
+    flatten(cells, "residue_stage", ports, {}, "", devices)
+    # the comparator's tail row also holds the bias diode of the charging sources
+    comparator = comparator_block(devices, placed)
+    rows = charging_block(devices, placed) + comparator + sampling_block(devices, placed) + capacitor_array(devices, placed)
+    missing = sorted(set(devices) - placed)
+    if missing:
+        sys.exit(f"residue_stage.py: not placed: {', '.join(missing)}")
+    canvas = Canvas()
+    assemble(canvas, rows, ports)
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    canvas.layout.write(OUTPUT)
+    box = canvas.top.dbbox()
+    print(f"residue_stage: {len(devices)} devices, {box.width():.1f} x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()
