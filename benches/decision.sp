@@ -1,6 +1,7 @@
 * decision: coarse and fine decisions of the residue stage at trim code 31
 .include circuits/residue_stage.spice
-.include circuits/adc_core.spice
+.include circuits/trim_ladder.spice
+.include circuits/sub_adc.spice
 
 .param period = {1 / fclk}
 .param edge = 100p
@@ -45,35 +46,47 @@ rtrim2 trim2 vdd 1k
 rtrim1 trim1 vdd 1k
 rtrim0 trim0 vdd 1k
 
-xcore vin vrefp vrefn vcm ibias clk track amp bank latch_en final
-+ trim4 trim3 trim2 trim1 trim0 qa_hi qa_lo qb_hi qb_lo d_hi d_lo vdd 0 adc_core
+* residue stage and its next stage, wired as in adc_core
+xresidue vin out vx ta tb vcm vthr vcm vrefp vrefn clk track amp bank d_hi d_lo
++ qa_hi qa_lo qb_hi qb_lo ibias vdd 0 residue_stage
+xladder vrefp vrefn trim4 trim3 trim2 trim1 trim0 vthr vtl vmid vth vdd 0 trim_ladder
+xsubadc out vtl vmid vth clk latch_en final d_hi d_lo vdd 0 sub_adc
+
+* wire estimates of adc_core
+cwire_out_subadc out 0 15f
+cwire_vthr vthr 0 10f
+cwire_vtl vtl 0 8f
+cwire_vth vth 0 8f
+cwire_vmid vmid 0 8f
+
+* digit outputs
 cqa_hi qa_hi 0 20f
 cqa_lo qa_lo 0 20f
 cqb_hi qb_hi 0 20f
 cqb_lo qb_lo 0 20f
 
-.save v(xcore.vx) v(xcore.vthr) v(xcore.out) v(clk)
+.save v(vx) v(vthr) v(out) v(clk)
 .tran 20p {6.25 * period} 0 0.2n
 
 .control
 run
-wrdata decision_waves.txt v(xcore.out) v(xcore.vx) v(xcore.vthr) v(clk)
+wrdata decision_waves.txt v(out) v(vx) v(vthr) v(clk)
 let start = 4.25 * clock_period
 let stop = 5.25 * clock_period
 * VX sits on VTHR until the preset pulls it down, so crossings count only after the preset.
 let after_preset = start + 6n
-let slope = deriv(v(xcore.out))
-meas tran t_up when v(xcore.vx)=v(xcore.vthr) rise=1 td=$&after_preset
-meas tran t_down when v(xcore.vx)=v(xcore.vthr) fall=1 td=$&t_up
+let slope = deriv(v(out))
+meas tran t_up when v(vx)=v(vthr) rise=1 td=$&after_preset
+meas tran t_down when v(vx)=v(vthr) fall=1 td=$&t_up
 meas tran ramp_up find slope at=$&t_up
 meas tran ramp_down find slope at=$&t_down
 let half_up = ramp_up / 2
 let half_down = ramp_down / 2
 meas tran t_source_off when slope=$&half_up fall=1 td=$&t_up
 meas tran t_sink_off when slope=$&half_down rise=1 td=$&t_down
-meas tran out_trip find v(xcore.out) at=$&t_down
+meas tran out_trip find v(out) at=$&t_down
 let settle = stop - 1n
-meas tran out_final find v(xcore.out) at=$&settle
+meas tran out_final find v(out) at=$&settle
 let coarse = (t_source_off - t_up) * 1e9
 let fine = (t_sink_off - t_down) * 1e9
 let overshoot = (out_trip - out_final) * 1e3

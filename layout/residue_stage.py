@@ -25,12 +25,13 @@ SD = 0.42           # source or drain strip between gates
 GATE_PAD = 0.3      # gate contact column from the device's left edge
 DIFF_START = 0.75   # first diffusion edge from the device's left edge
 GAP = 0.3           # between devices in a row
-ROW_WIDTH = 110.0
-TAP_EVERY = 12.0
+ROW_WIDTH = float(os.environ.get("ROW_WIDTH", 70))
+TAP_EVERY = 8.0
 STUB = 0.26         # met1 stub width
 TRACK = 0.3         # met2 track width
-PITCH = 0.5         # met2 track pitch
+PITCH = float(os.environ.get("PITCH", 0.5))         # met2 track pitch
 TRUNK = 0.7         # met3 trunk pitch
+SUPPLIES = ("VDD", "VSS")
 
 
 # schematic
@@ -116,9 +117,10 @@ def snap(x):
 
 class Unit:
     """A drawn piece. Terminals are (x, y, net, layer) relative to the unit's origin."""
-    def __init__(self, width, height, terminals, draw, kind="n", lvt=False):
+    def __init__(self, width, height, terminals, draw, kind="n", body=None):
         self.width, self.height, self.terminals, self.draw = width, height, terminals, draw
-        self.kind, self.lvt = kind, lvt
+        self.kind, self.body = kind, body
+        self.diff = height - 0.62 if kind in "np" else 0
 
 
 def contact_column(canvas, x, y1, y2):
@@ -137,7 +139,7 @@ def contact_y(finger):
     return snap(finger / 2 - (count - 1) * 0.17) + (count - 1) * 0.34 - 0.145
 
 
-def mos(kind, w, l, fingers, nets, lvt=False):
+def mos(kind, w, l, fingers, nets, lvt=False, body=None):
     """Fingers side by side, strips alternating source and drain, gates joined by a poly bar above."""
     finger = snap(w / fingers)
     drain, gate, source = nets
@@ -164,16 +166,22 @@ def mos(kind, w, l, fingers, nets, lvt=False):
         for x in columns:
             contact_column(canvas, x0 + x, y0, y0 + finger)
 
-    return Unit(DIFF_START + length + GAP, bar + 0.185, terminals, draw, kind, lvt)
+    return Unit(DIFF_START + length + GAP, bar + 0.185, terminals, draw, kind, body)
 
 
 def tap(kind, net):
-    """A well or substrate contact: n+ in the n-well for PMOS rows, p+ elsewhere."""
+    """A well or substrate contact: n+ in the n-well for PMOS, p+ beside NMOS."""
     def draw(canvas, x0, y0):
-        canvas.box("tap", x0 + 0.1, y0, x0 + 0.6, y0 + 0.5)
-        canvas.box("nsdm" if kind == "p" else "psdm", x0 - 0.025, y0 - 0.125, x0 + 0.725, y0 + 0.625)
-        contact_column(canvas, x0 + 0.35, y0, y0 + 0.5)
-    return Unit(0.7 + GAP, 0.5, [(0.35, contact_y(0.5), net, "met1")], draw, kind)
+        canvas.box("tap", x0 + 0.5, y0, x0 + 1.0, y0 + 0.5)
+        canvas.box("nsdm" if kind == "p" else "psdm", x0 + 0.375, y0 - 0.125, x0 + 1.125, y0 + 0.625)
+        contact_column(canvas, x0 + 0.75, y0, y0 + 0.5)
+    unit = Unit(1.0 + GAP, 0.5, [(0.75, contact_y(0.5), net, "met1")], draw, kind, net)
+    unit.diff, unit.is_tap = 0.5, True
+    return unit
+
+
+def spacer(width):
+    return Unit(width, 0.5, [], lambda canvas, x0, y0: None, "gap")
 
 
 def mim(w, l, top, bottom):
@@ -221,12 +229,12 @@ def pieces(device, count=None, nets=None):
     count = count or device.m
     width = device.w * device.m / count
     fingers = math.ceil(width / FINGER - 1e-9)
-    drain, gate, source = (nets or device.nets)[:3]
-    return [mos(device.kind, width, device.l, fingers, (drain, gate, source), "lvt" in device.model) for _ in range(count)]
+    drain, gate, source, body = (nets or device.nets)[:4]
+    return [mos(device.kind, width, device.l, fingers, (drain, gate, source), "lvt" in device.model, body) for _ in range(count)]
 
 
 def dummy(like, net):
-    return mos(like.kind, min(like.w, FINGER), like.l, 1, (net, net, net), "lvt" in like.model)
+    return mos(like.kind, min(like.w, FINGER), like.l, 1, (net, net, net), "lvt" in like.model, like.nets[3])
 
 
 def interleave(*groups):
@@ -240,45 +248,66 @@ def interleave(*groups):
 # rows and channels
 
 class Row:
-    def __init__(self, units, kind, body, well=True):
-        self.units, self.kind, self.body = units, kind, body
-        if kind in "np" and well:
-            self.units = with_taps(units, kind, body)
+    def __init__(self, units, kind="mos"):
+        self.kind = kind
+        self.units = with_taps(units) if kind == "mos" else units
 
 
-def with_taps(units, kind, body):
-    placed, run = [tap(kind, body)], 0.0
+def with_taps(units):
+    """An n-tap opens every run of PMOS, whose well it biases; both kinds repeat along the row."""
+    placed, since, previous = [], {"n": TAP_EVERY, "p": TAP_EVERY}, None
     for unit in units:
-        if run > TAP_EVERY:
-            placed.append(tap(kind, body))
-            run = 0.0
+        kind = unit.kind
+        if kind in since and (since[kind] >= TAP_EVERY or kind == "p" and (previous is None or previous.kind != "p")):
+            placed.append(tap(kind, unit.body if kind == "p" else "VSS"))
+            since[kind] = 0.0
         placed.append(unit)
-        run += unit.width
+        for key in since:
+            since[key] += unit.width
+        previous = unit
     return placed
 
 
-def fill_rows(units, kind, body, width=ROW_WIDTH):
+def fill_rows(groups, width=ROW_WIDTH, lead=()):
+    """Groups of units in order, a new row when the next would pass the width, every other row reversed."""
     rows, current, used = [], [], 0.0
-    for unit in units:
-        if current and used + unit.width > width:
-            rows.append(Row(current, kind, body))
+    for group in groups:
+        size = 1.25 * sum(unit.width for unit in group)
+        if current and used + size > width:
+            rows.append(current)
             current, used = [], 0.0
-        current.append(unit)
-        used += unit.width
+        current.append(group)
+        used += size
     if current:
-        rows.append(Row(current, kind, body))
-    return rows
+        rows.append(current)
+    return [Row(list(lead) + [unit for group in (row[::-1] if k % 2 else row) for unit in group]) for k, row in enumerate(rows)]
 
 
-def logic_rows(devices):
-    """NMOS and PMOS of a block in netlist order, alternating rows."""
-    nmos = [unit for d in devices if d.kind == "n" for unit in pieces(d)]
-    pmos = [unit for d in devices if d.kind == "p" for unit in pieces(d)]
-    n_rows, p_rows = fill_rows(nmos, "n", "VSS"), fill_rows(pmos, "p", "VDD")
-    rows = []
-    for k in range(max(len(n_rows), len(p_rows))):
-        rows += n_rows[k:k + 1] + p_rows[k:k + 1]
-    return rows
+def chained(groups):
+    """Order groups so that each follows the ones it shares most signals with."""
+    signals = [{net for unit in group for _, _, net, _ in unit.terminals} - {"VDD", "VSS"} for group in groups]
+    order, left = [0], list(range(1, len(groups)))
+    while left:
+        recent = set().union(*(signals[k] for k in order[-3:]))
+        best = max(left, key=lambda k: (len(signals[k] & recent), -k))
+        order.append(best)
+        left.remove(best)
+    return [groups[k] for k in order]
+
+
+def logic_rows(devices, width=ROW_WIDTH, lead=(), first=()):
+    """Each gate's NMOS then its PMOS; the gates named in first lead in that order, the rest are
+    chained by the signals they share."""
+    groups = defaultdict(list)
+    for device in devices:
+        groups[device.name if device.name.rsplit(".", 1)[-1] in first else device.name.rsplit(".", 1)[0]].append(device)
+    ranked = sorted(groups, key=lambda key: first.index(key.rsplit(".", 1)[-1]) if key.rsplit(".", 1)[-1] in first else len(first))
+    ordered = []
+    for key in ranked:
+        members = sorted(groups[key], key=lambda d: d.kind != "n")
+        ordered.append([unit for d in members for unit in pieces(d)])
+    head = sum(1 for key in ranked if key.rsplit(".", 1)[-1] in first)
+    return fill_rows(ordered[:head] + chained(ordered[head:]), width, lead)
 
 
 # blocks
@@ -290,54 +319,123 @@ def taker(devices, placed, prefix):
     return take
 
 
-def leftovers(devices, placed, prefix):
+def leftovers(devices, placed, prefix, width=ROW_WIDTH, lead=(), first=()):
     rest = [d for name, d in devices.items() if name.startswith(prefix) and name not in placed and d.kind in "np"]
     placed.update(d.name for d in rest)
-    return logic_rows(rest)
+    return logic_rows(rest, width, lead, first)
 
 
 def capacitor_array(devices, placed):
-    """C1A, C2A, C1B, C2B as a 4 x 4 common centroid inside a ring of dummies on VSS."""
+    """C1A, C2A, C1B, C2B as a 4 x 4 common centroid inside a ring of shorted dummies.
+
+    Each gap between rows holds one met4 line, TA and TB in turn, and every unit reaches the
+    line of its own top plate above or below it. Bottom plates drop through via2 to met2 lines
+    under their row. Spines on the left (TA, bot_a, OUT, bot_b) and right (TB) rise to the channel.
+    """
     take = taker(devices, placed, "xsampling.")
     banks = {letter: [take(f"XC{bank}{k}") for k in range(1, 5)] for letter, bank in zip("abcd", ("1A", "2A", "1B", "2B"))}
     pattern = ["abcd", "cdab", "badc", "dcba"]
-    rows = []
-    for r in range(6):
-        units = []
-        for c in range(6):
-            if r in (0, 5) or c in (0, 5):
-                units.append(mim(5, 5, "VSS", "VSS"))
+    size, strip, step_x, step_y, origin = 5.0, 0.7, 7.28, 6.5, 4.2
+    grid = [[None] * 6 for _ in range(6)]
+    for r in range(1, 5):
+        for c in range(1, 5):
+            grid[r][c] = banks[pattern[r - 1][c - 1]].pop()
+    top_a, top_b = grid[1][1].nets[0], grid[1][3].nets[0]
+    bottoms = sorted({grid[r][c].nets[1] for r in range(1, 5) for c in range(1, 5)})
+    right = origin + 6 * step_x - 1.3
+    spine_x = {top_a: 0.5, bottoms[0]: 1.6, bottoms[1]: 2.4, bottoms[2]: 3.2, top_b: right + 0.8}
+    height = 6 * step_y - 1.22
+
+    def gap_y(y0, g):
+        return y0 + g * step_y + size + 0.28 + 0.6
+
+    def draw(canvas, x0, y0):
+        for r in range(6):
+            for c in range(6):
+                ux, uy = x0 + origin + strip + c * step_x, y0 + r * step_y
+                canvas.box("met3", ux - strip, uy, ux + size + 0.28, uy + size + 0.28)
+                canvas.box("capm", ux + 0.14, uy + 0.14, ux + 0.14 + size, uy + 0.14 + size)
+                canvas.box("met4", ux + 0.14, uy + 0.14, ux + 0.14 + size, uy + 0.14 + size)
+                for i in range(11):
+                    for j in range(11):
+                        canvas.square("via3", ux + 0.64 + i * 0.4, uy + 0.64 + j * 0.4, 0.1)
+                unit = grid[r][c]
+                if unit is None:
+                    # dummy: top plate shorted to its own bottom plate beside the capm
+                    canvas.square("via3", ux - strip / 2, uy + 2.6, 0.1)
+                    canvas.box("met4", ux - strip + 0.05, uy + 2.2, ux + 0.6, uy + 3.0)
+                    continue
+                top, bottom = unit.nets[:2]
+                # gap r - 1 lies below row r, gap r above it; TA takes the even gaps
+                gap = r if (r % 2 == 0) == (top == top_a) else r - 1
+                line = gap_y(y0, gap)
+                canvas.box("met4", ux + 2.14, min(line, uy + 1), ux + 3.14, max(line, uy + size))
+                level = uy + 1.0 + 1.4 * bottoms.index(bottom)
+                canvas.square("via2", ux - strip / 2, level, 0.1)
+
+        # top-plate lines in the gaps, TA joined on the left and TB on the right
+        for g in range(5):
+            line = gap_y(y0, g)
+            if g % 2 == 0:
+                canvas.box("met4", x0 + 0.2, line - 0.2, x0 + right - 0.5, line + 0.2)
             else:
-                unit = banks[pattern[r - 1][c - 1]].pop()
-                units.append(mim(unit.w, unit.l, *unit.nets[:2]))
-        rows.append(Row(units, "mim", None))
-    return rows
+                canvas.box("met4", x0 + 2.1, line - 0.2, x0 + right + 1.1, line + 0.2)
+        canvas.box("met4", x0 + 0.2, gap_y(y0, 0) - 0.2, x0 + 0.8, y0 + height)
+        canvas.box("met4", x0 + right + 0.5, gap_y(y0, 1) - 0.2, x0 + right + 1.1, y0 + height)
+
+        # bottom-plate lines under each row of units, and their spines
+        for r in range(1, 5):
+            for k, net in enumerate(bottoms):
+                level = y0 + r * step_y + 1.0 + 1.4 * k
+                canvas.box("met2", x0 + 1.3, level - 0.15, x0 + right, level + 0.15)
+                canvas.square("via1", x0 + spine_x[net], level, 0.075)
+        for net in bottoms:
+            canvas.box("met1", x0 + spine_x[net] - 0.13, y0 + step_y + 0.8, x0 + spine_x[net] + 0.13, y0 + height)
+
+    terminals = [(x, height, net, "met4" if net in (top_a, top_b) else "met1") for net, x in spine_x.items()]
+    return [Row([Unit(right + 2.0, height, terminals, draw, "mim")], "mim")]
 
 
 def sampling_block(devices, placed):
-    return leftovers(devices, placed, "xsampling.")
+    """Signal switches first, the top-plate switches around VX in the middle, then the logic."""
+    take = taker(devices, placed, "xsampling.")
+    order = ["XSOA", "XSPA", "XSMA", "XSNA", "XSIN", "XSTA", "XSXA", "XSXT", "XSXB", "XSTB",
+             "XSOB", "XSPB", "XSMB", "XSNB"]
+    groups = []
+    for name in order:
+        members = [d for key, d in devices.items() if key.startswith(f"xsampling.{name}.")]
+        placed.update(d.name for d in members)
+        members.sort(key=lambda d: d.kind != "n")
+        groups.append([unit for d in members for unit in pieces(d)])
+
+    # the path from CLK to PRESET leads the logic, in the row next to the charging sources
+    chain = ("XICLK1", "XICLK2", "XD1", "XD2", "XD3", "XTEN", "XPRE1", "XPRE3", "XPRE2", "XPRE", "XTPN", "XD4",
+             "XWIN", "XLD1", "XLD2", "XBRK", "XBRKN")
+    return fill_rows(groups, 120.0), leftovers(devices, placed, "xsampling.", first=chain)
 
 
 def comparator_block(devices, placed):
+    """Tail row, loads, then the input pair on top, all clear of the capacitor array below VX."""
     take = taker(devices, placed, "xcomparator.")
     tail = "xcomparator.TAIL"
     m1, m2 = take("XM1"), take("XM2")
     a, b = pieces(m1, 2), pieces(m2, 2)
+    clear = spacer(52.0)
 
-    # input pair, common centroid with dummies
-    rows = [Row([dummy(m1, tail), a[0], b[0], dummy(m1, tail)], "p", tail),
-            Row([dummy(m1, tail), b[1], a[1], dummy(m1, tail)], "p", tail)]
-
-    # tail mirror with its diode from the charging sources
+    # tail mirror with the bias diode of the charging sources
     diode = devices["xcharging.XPT"]
     placed.add(diode.name)
-    tail_units = interleave(pieces(take("XMT")), pieces(take("XTP")), pieces(diode))
-    rows.append(Row(tail_units, "p", "VDD"))
+    rows = [Row(interleave(pieces(take("XMT")), pieces(take("XTP")), pieces(diode)))]
 
-    # loads, interdigitated
+    # loads interdigitated, clamps beside them
     loads = interleave(pieces(take("XN1"), 2), pieces(take("XN2"), 2))
-    rows.append(Row(loads + pieces(take("XC1")) + pieces(take("XC2")), "n", "VSS"))
-    return rows + leftovers(devices, placed, "xcomparator.")
+    rows.append(Row([clear] + loads + pieces(take("XC1")) + pieces(take("XC2"))))
+    rows += leftovers(devices, placed, "xcomparator.", lead=[clear])
+
+    # input pair, common centroid with dummies
+    rows += [Row([clear, dummy(m1, tail), a[0], b[0], dummy(m1, tail)]),
+             Row([clear, dummy(m1, tail), b[1], a[1], dummy(m1, tail)])]
+    return rows
 
 
 def charging_block(devices, placed):
@@ -348,18 +446,18 @@ def charging_block(devices, placed):
     capacitors = [d for name, d in devices.items() if name.startswith(prefix) and d.kind == "mim"]
     resistors = [d for name, d in devices.items() if name.startswith(prefix) and d.kind == "res"]
     placed.update(d.name for d in capacitors + resistors)
-    rows = [Row([mim(d.w, d.l, *d.nets[:2]) for d in capacitors], "mim", None),
-            Row([resistor(d.l, d.nets[:2]) for d in resistors], "res", None)]
+    rows = [Row([mim(d.w, d.l, *d.nets[:2]) for d in capacitors], "mim"),
+            Row([resistor(d.l, d.nets[:2]) for d in resistors], "res")]
 
     # PMOS mirror on VBC and its cascodes on VCP
     sources = interleave(pieces(take("XP1"), 10), pieces(take("XPB1"), 2), pieces(take("XPM2")), pieces(take("XPM3")))
     cascodes = interleave(pieces(take("XP2")), pieces(take("XPB2")), pieces(take("XPM2C")), pieces(take("XPM3C")))
-    rows += [Row(sources, "p", "VDD"), Row(cascodes, "p", "VDD")]
+    rows += [Row(sources), Row(cascodes)]
 
     # NMOS mirror on VBN, then the fine sink and its replica
     bias = interleave(*(pieces(take(name)) for name in ("XNB", "XNT", "XNM1", "XNM2", "XNCL")))
     sink = interleave(pieces(take("XN1"), 2), pieces(take("XNS1"), 2))
-    rows += [Row(bias + sink, "n", "VSS")]
+    rows += [Row(bias + sink)]
     return rows + leftovers(devices, placed, prefix)
 
 
@@ -385,10 +483,14 @@ def assemble(canvas, rows, ports):
     columns, trunks = defaultdict(list), {}
     for net in sorted((n for n in reach if len(reach[n]) > 1), key=lambda n: -(max(reach[n]) - min(reach[n]))):
         low, high = min(reach[net]), max(reach[net])
-        edge = max([limit for r, limit in blocked if low <= r <= high], default=0.0)
+        # A trunk may not cross a capacitor row, and must clear the met3 and met4 stubs in the
+        # channel of the capacitor row where it starts.
+        edge = max([limit for r, limit in blocked if low < r <= high], default=0.0)
+        stubs = [u.x + tx for u in rows[low].units for tx, _, _, layer in u.terminals if layer != "met1"]
         wanted = sum(spread[net]) / len(spread[net])
         candidates = sorted(range(2000), key=lambda c: abs(0.4 + c * TRUNK - wanted))
         column = next(c for c in candidates if 0.4 + c * TRUNK - 0.2 > edge
+                      and all(abs(0.4 + c * TRUNK - x) > 1.5 for x in stubs)
                       and all(high < start or low > stop for start, stop in columns[c]))
         columns[column].append((low, high))
         trunks[net] = 0.4 + column * TRUNK
@@ -404,15 +506,16 @@ def assemble(canvas, rows, ports):
         for net in spans:
             if net in trunks:
                 spans[net].append(trunks[net])
-        ends = []
-        for net, xs in sorted(spans.items(), key=lambda item: min(item[1])):
+        # short nets take the tracks nearest the devices, which keeps their stubs short
+        taken = []
+        for net, xs in sorted(spans.items(), key=lambda item: (item[0] not in SUPPLIES, max(item[1]) - min(item[1]), min(item[1]))):
             left, right = min(xs) - 0.3, max(xs) + 0.3
-            slot = next((k for k, end in enumerate(ends) if end + 0.4 < left), len(ends))
-            if slot == len(ends):
-                ends.append(right)
-            ends[slot] = right
+            slot = next((k for k, used in enumerate(taken) if all(right + 0.4 < a or left > b + 0.4 for a, b in used)), len(taken))
+            if slot == len(taken):
+                taken.append([])
+            taken[slot].append((left, right))
             tracks[(r, net)] = (slot, left, right)
-        counts.append(len(ends))
+        counts.append(len(taken))
 
     # rows and channels from the bottom up
     y = 0.0
@@ -431,9 +534,17 @@ def assemble(canvas, rows, ports):
     for row in rows:
         for unit in row.units:
             unit.draw(canvas, unit.x, row.y0)
-        if row.kind == "p":
-            height = max(unit.height - 0.62 if unit.kind == "p" else 0.5 for unit in row.units)
-            canvas.box("nwell", -0.4, row.y0 - 0.4, row.extent + 0.1, row.y0 + height + 0.4)
+        runs = []
+        for unit in row.units:
+            if unit.kind == "p":
+                if runs and runs[-1][-1] is previous:
+                    runs[-1].append(unit)
+                else:
+                    runs.append([unit])
+            previous = unit
+        for run in runs:
+            height = max(unit.diff for unit in run)
+            canvas.box("nwell", run[0].x + 0.2, row.y0 - 0.4, run[-1].x + run[-1].width - GAP + 0.3, row.y0 + height + 0.4)
 
     # wiring
     for (r, net), (slot, left, right) in tracks.items():
@@ -467,9 +578,13 @@ def main():
     ports = cells["residue_stage"][0]
     devices, placed = {}, set()
     flatten(cells, "residue_stage", ports, {}, "", devices)
-    # the comparator's tail row also holds the bias diode of the charging sources
+    # The sampling logic sits between the charging sources and the comparator, so that PRESET
+    # stays short, and the array lies between VX's pair and its switches.
     comparator = comparator_block(devices, placed)
-    rows = charging_block(devices, placed) + comparator + sampling_block(devices, placed) + capacitor_array(devices, placed)
+    charging = charging_block(devices, placed)
+    array = capacitor_array(devices, placed)
+    switches, logic = sampling_block(devices, placed)
+    rows = charging + logic + comparator + array + switches
     missing = sorted(set(devices) - placed)
     if missing:
         sys.exit(f"residue_stage.py: not placed: {', '.join(missing)}")
