@@ -73,10 +73,11 @@ run
 wrdata decision_waves.txt v(out) v(vx) v(vthr) v(clk)
 let start = 4.25 * clock_period
 let stop = 5.25 * clock_period
-* VX sits on VTHR until the preset pulls it down, so crossings count only after the preset.
-let after_preset = start + 6n
+* VX sits on VTHR until the preset pulls it down, and the coarse source may run briefly
+* before the preset, so crossings count only once OUT has been preset.
 let slope = deriv(v(out))
-meas tran t_up when v(vx)=v(vthr) rise=1 td=$&after_preset
+meas tran t_preset when v(out)=0.1 fall=1 td=$&start
+meas tran t_up when v(vx)=v(vthr) rise=1 td=$&t_preset
 meas tran t_down when v(vx)=v(vthr) fall=1 td=$&t_up
 meas tran ramp_up find slope at=$&t_up
 meas tran ramp_down find slope at=$&t_down

@@ -120,17 +120,18 @@ class Unit:
     def __init__(self, width, height, terminals, draw, kind="n", body=None):
         self.width, self.height, self.terminals, self.draw = width, height, terminals, draw
         self.kind, self.body = kind, body
-        self.diff = height - 0.62 if kind in "np" else 0
+        self.diff = 0
 
 
-def contact_column(canvas, x, y1, y2):
+def contact_column(canvas, x, y1, y2, via=True):
     count = max(1, int((y2 - y1 - 0.16 + 0.17) // 0.34))
     start = snap((y1 + y2) / 2 - (count - 1) * 0.17)
     for k in range(count):
         canvas.square("licon", x, start + k * 0.34, 0.085)
     canvas.box("li", x - 0.085, start - 0.085 - 0.08, x + 0.085, start + (count - 1) * 0.34 + 0.085 + 0.08)
     top = start + (count - 1) * 0.34
-    canvas.square("mcon", x, top, 0.085)
+    if via:
+        canvas.square("mcon", x, top, 0.085)
     return top - 0.085 - 0.06
 
 
@@ -140,14 +141,21 @@ def contact_y(finger):
 
 
 def mos(kind, w, l, fingers, nets, lvt=False, body=None):
-    """Fingers side by side, strips alternating source and drain, gates joined by a poly bar above."""
+    """Fingers side by side, strips alternating source and drain, gates joined by a poly bar above.
+
+    The sources join on li1 below the diffusion and the drains on met1 above the poly bar, so
+    each terminal rises to the channel through one stub.
+    """
     finger = snap(w / fingers)
     drain, gate, source = nets
     length = (fingers + 1) * SD + fingers * l
     bar = finger + 0.435
+    strap = bar + 0.185 + 0.2
     columns = [DIFF_START + SD / 2 + k * (SD + l) for k in range(fingers + 1)]
-    terminals = [(GATE_PAD, bar - 0.145, gate, "met1")]
-    terminals += [(x, contact_y(finger), source if k % 2 == 0 else drain, "met1") for k, x in enumerate(columns)]
+    sources, drains = columns[0::2], columns[1::2]
+    middle = drains[len(drains) // 2]
+    terminals = [(GATE_PAD, bar - 0.145, gate, "met1"), (sources[0], contact_y(finger), source, "met1"),
+                 (middle, strap if len(drains) > 1 else contact_y(finger), drain, "met1")]
 
     def draw(canvas, x0, y0):
         x1, x2 = x0 + DIFF_START, x0 + DIFF_START + length
@@ -164,9 +172,23 @@ def mos(kind, w, l, fingers, nets, lvt=False, body=None):
         canvas.square("li", x0 + GATE_PAD, y0 + bar, 0.165)
         canvas.square("mcon", x0 + GATE_PAD, y0 + bar, 0.085)
         for x in columns:
-            contact_column(canvas, x0 + x, y0, y0 + finger)
+            contact_column(canvas, x0 + x, y0, y0 + finger, x not in sources[1:])
 
-    return Unit(DIFF_START + length + GAP, bar + 0.185, terminals, draw, kind, body)
+        # source strap
+        if len(sources) > 1:
+            for x in sources:
+                canvas.box("li", x0 + x - 0.085, y0 - 0.65, x0 + x + 0.085, y0 + finger / 2)
+            canvas.box("li", x0 + sources[0] - 0.085, y0 - 0.65, x0 + sources[-1] + 0.085, y0 - 0.48)
+
+        # drain strap
+        if len(drains) > 1:
+            for x in drains:
+                canvas.box("met1", x0 + x - STUB / 2, y0 + contact_y(finger), x0 + x + STUB / 2, y0 + strap + 0.26)
+            canvas.box("met1", x0 + drains[0] - STUB / 2, y0 + strap, x0 + drains[-1] + STUB / 2, y0 + strap + 0.26)
+
+    unit = Unit(DIFF_START + length + GAP, strap + 0.26, terminals, draw, kind, body)
+    unit.diff = finger
+    return unit
 
 
 def tap(kind, net):
@@ -285,6 +307,8 @@ def fill_rows(groups, width=ROW_WIDTH, lead=()):
 
 def chained(groups):
     """Order groups so that each follows the ones it shares most signals with."""
+    if not groups:
+        return []
     signals = [{net for unit in group for _, _, net, _ in unit.terminals} - {"VDD", "VSS"} for group in groups]
     order, left = [0], list(range(1, len(groups)))
     while left:
@@ -314,6 +338,8 @@ def logic_rows(devices, width=ROW_WIDTH, lead=(), first=()):
 
 def taker(devices, placed, prefix):
     def take(name):
+        if prefix + name in placed:
+            sys.exit(f"residue_stage.py: {prefix}{name} is drawn twice")
         placed.add(prefix + name)
         return devices[prefix + name]
     return take
@@ -387,7 +413,8 @@ def capacitor_array(devices, placed):
         for r in range(1, 5):
             for k, net in enumerate(bottoms):
                 level = y0 + r * step_y + 1.0 + 1.4 * k
-                canvas.box("met2", x0 + 1.3, level - 0.15, x0 + right, level + 0.15)
+                last = max(c for c in range(1, 5) if grid[r][c].nets[1] == net)
+                canvas.box("met2", x0 + 1.3, level - 0.15, x0 + origin + last * step_x + strip + 0.1, level + 0.15)
                 canvas.square("via1", x0 + spine_x[net], level, 0.075)
         for net in bottoms:
             canvas.box("met1", x0 + spine_x[net] - 0.13, y0 + step_y + 0.8, x0 + spine_x[net] + 0.13, y0 + height)
@@ -408,56 +435,66 @@ def sampling_block(devices, placed):
         members.sort(key=lambda d: d.kind != "n")
         groups.append([unit for d in members for unit in pieces(d)])
 
-    # the path from CLK to PRESET leads the logic, in the row next to the charging sources
+    # the path from CLK to PRESET gets rows of its own next to the charging sources
     chain = ("XICLK1", "XICLK2", "XD1", "XD2", "XD3", "XTEN", "XPRE1", "XPRE3", "XPRE2", "XPRE", "XTPN", "XD4",
              "XWIN", "XLD1", "XLD2", "XBRK", "XBRKN")
-    return fill_rows(groups, 120.0), leftovers(devices, placed, "xsampling.", first=chain)
+    members = [d for name, d in devices.items() if name.split(".")[1] in chain and name.startswith("xsampling.")]
+    placed.update(d.name for d in members)
+    return fill_rows(groups, 120.0), logic_rows(members, first=chain), leftovers(devices, placed, "xsampling.")
+
+
+def passives(devices, placed, prefix):
+    """Rows of the block's capacitors and resistors that no other row holds."""
+    capacitors = [d for name, d in devices.items() if name.startswith(prefix) and name not in placed and d.kind == "mim"]
+    resistors = [d for name, d in devices.items() if name.startswith(prefix) and name not in placed and d.kind == "res"]
+    placed.update(d.name for d in capacitors + resistors)
+    rows = [Row([mim(d.w, d.l, *d.nets[:2]) for d in capacitors], "mim")] if capacitors else []
+    return rows + ([Row([resistor(d.l, d.nets[:2]) for d in resistors], "res")] if resistors else [])
 
 
 def comparator_block(devices, placed):
-    """Tail row, loads, then the input pair on top, all clear of the capacitor array below VX."""
+    """The input pair next to the switches below, then the loads with the threshold inverter and
+    buffer, then the tail."""
     take = taker(devices, placed, "xcomparator.")
     tail = "xcomparator.TAIL"
     m1, m2 = take("XM1"), take("XM2")
     a, b = pieces(m1, 2), pieces(m2, 2)
-    clear = spacer(52.0)
-
-    # tail mirror with the bias diode of the charging sources
-    diode = devices["xcharging.XPT"]
-    placed.add(diode.name)
-    rows = [Row(interleave(pieces(take("XMT")), pieces(take("XTP")), pieces(diode)))]
-
-    # loads interdigitated, clamps beside them
-    loads = interleave(pieces(take("XN1"), 2), pieces(take("XN2"), 2))
-    rows.append(Row([clear] + loads + pieces(take("XC1")) + pieces(take("XC2"))))
-    rows += leftovers(devices, placed, "xcomparator.", lead=[clear])
+    clear = spacer(40.0)
 
     # input pair, common centroid with dummies
-    rows += [Row([clear, dummy(m1, tail), a[0], b[0], dummy(m1, tail)]),
-             Row([clear, dummy(m1, tail), b[1], a[1], dummy(m1, tail)])]
-    return rows
+    rows = [Row([clear, dummy(m1, tail), a[0], b[0], dummy(m1, tail)]),
+            Row([clear, dummy(m1, tail), b[1], a[1], dummy(m1, tail)])]
+
+    # threshold inverter and buffer beside the interdigitated loads and their clamps
+    core = pieces(take("XTN")) + [unit for name in ("XBN1", "XBP1", "XBN2", "XBP2") for unit in pieces(take(name))]
+    loads = interleave(pieces(take("XN1"), 2), pieces(take("XN2"), 2))
+    rows.append(Row([clear] + core + loads + pieces(take("XC1")) + pieces(take("XC2"))))
+
+    # tail mirror with the bias diode of the charging sources, the inverter's source at the end near T
+    diode = devices["xcharging.XPT"]
+    placed.add(diode.name)
+    tail_row = Row([clear] + pieces(take("XTP")) + interleave(pieces(take("XMT")), pieces(diode)))
+    rows += leftovers(devices, placed, "xcomparator.", lead=[clear]) + [tail_row]
+    return rows + passives(devices, placed, "xcomparator.")
 
 
 def charging_block(devices, placed):
+    """Passives and bias mirrors at the bottom, the steering logic on top next to the comparator."""
     take = taker(devices, placed, "xcharging.")
     prefix = "xcharging."
-
-    # passives
-    capacitors = [d for name, d in devices.items() if name.startswith(prefix) and d.kind == "mim"]
-    resistors = [d for name, d in devices.items() if name.startswith(prefix) and d.kind == "res"]
-    placed.update(d.name for d in capacitors + resistors)
-    rows = [Row([mim(d.w, d.l, *d.nets[:2]) for d in capacitors], "mim"),
-            Row([resistor(d.l, d.nets[:2]) for d in resistors], "res")]
+    rows = passives(devices, placed, prefix)
 
     # PMOS mirror on VBC and its cascodes on VCP
     sources = interleave(pieces(take("XP1"), 10), pieces(take("XPB1"), 2), pieces(take("XPM2")), pieces(take("XPM3")))
     cascodes = interleave(pieces(take("XP2")), pieces(take("XPB2")), pieces(take("XPM2C")), pieces(take("XPM3C")))
-    rows += [Row(sources), Row(cascodes)]
+    rows += [Row(sources), Row(cascodes + pieces(take("XP3")))]
 
-    # NMOS mirror on VBN, then the fine sink and its replica
+    # NMOS mirror on VBN, then the fine sink and its replica with the sink's cascode and switches
     bias = interleave(*(pieces(take(name)) for name in ("XNB", "XNT", "XNM1", "XNM2", "XNCL")))
     sink = interleave(pieces(take("XN1"), 2), pieces(take("XNS1"), 2))
     rows += [Row(bias + sink)]
+    switches = [unit for name in ("XN2", "XN3", "XGN2_A", "XGN2_B", "XGN3_A", "XGN3_B") for unit in pieces(take(name))]
+    rows += [Row(switches)]
     return rows + leftovers(devices, placed, prefix)
 
 
@@ -578,13 +615,14 @@ def main():
     ports = cells["residue_stage"][0]
     devices, placed = {}, set()
     flatten(cells, "residue_stage", ports, {}, "", devices)
-    # The sampling logic sits between the charging sources and the comparator, so that PRESET
-    # stays short, and the array lies between VX's pair and its switches.
+    # The array and its switches sit on the charging sources, which keeps OUT short, and the
+    # comparator's pair sits on the switches, which keeps VX short. PRESET's own path lies
+    # between the charging sources and the array.
     comparator = comparator_block(devices, placed)
     charging = charging_block(devices, placed)
     array = capacitor_array(devices, placed)
-    switches, logic = sampling_block(devices, placed)
-    rows = charging + logic + comparator + array + switches
+    switches, preset, logic = sampling_block(devices, placed)
+    rows = charging + preset + array + switches + comparator + logic + passives(devices, placed, "xsampling.")
     missing = sorted(set(devices) - placed)
     if missing:
         sys.exit(f"residue_stage.py: not placed: {', '.join(missing)}")
