@@ -485,14 +485,14 @@ def charging_block(devices, placed):
     rows = passives(devices, placed, prefix)
 
     # PMOS mirror on VBC and its cascodes on VCP
-    sources = interleave(pieces(take("XP1"), 10), pieces(take("XPB1"), 2), pieces(take("XPM2")), pieces(take("XPM3")))
-    cascodes = interleave(pieces(take("XP2")), pieces(take("XPB2")), pieces(take("XPM2C")), pieces(take("XPM3C")))
+    sources = interleave(pieces(take("XP1"), 10), pieces(take("XPB1"), 2), *(pieces(take(name)) for name in ("XPM2", "XPM3", "XPM4")))
+    cascodes = interleave(pieces(take("XP2")), *(pieces(take(name)) for name in ("XPB2", "XPM2C", "XPM3C", "XPM4C")))
     rows += [Row(sources), Row(cascodes + pieces(take("XP3")))]
 
     # NMOS mirror on VBN, then the fine sink and its replica with the sink's cascode and switches
-    bias = interleave(*(pieces(take(name)) for name in ("XNB", "XNT", "XNM1", "XNM2", "XNCL")))
+    bias = interleave(*(pieces(take(name)) for name in ("XNB", "XNT", "XNM1", "XNM2")))
     sink = interleave(pieces(take("XN1"), 2), pieces(take("XNS1"), 2))
-    rows += [Row(bias + sink)]
+    rows += [Row(bias + sink + pieces(take("XNL")))]
     switches = [unit for name in ("XN2", "XN3", "XGN2_A", "XGN2_B", "XGN3_A", "XGN3_B") for unit in pieces(take(name))]
     rows += [Row(switches)]
     return rows + leftovers(devices, placed, prefix)
