@@ -74,17 +74,18 @@ wrdata decision_waves.txt v(out) v(vx) v(vthr) v(clk)
 let start = 4.25 * clock_period
 let stop = 5.25 * clock_period
 * VX sits on VTHR until the preset pulls it down, and the coarse source may run briefly
-* before the preset, so crossings count only once OUT has been preset.
+* before the preset, so crossings count only once OUT has been preset. Every event must fall
+* inside the amplify period, else a measure fails and the run is void.
 let slope = deriv(v(out))
-meas tran t_preset when v(out)=0.1 fall=1 td=$&start
-meas tran t_up when v(vx)=v(vthr) rise=1 td=$&t_preset
-meas tran t_down when v(vx)=v(vthr) fall=1 td=$&t_up
+meas tran t_preset when v(out)=0.1 fall=1 td=$&start to=$&stop
+meas tran t_up when v(vx)=v(vthr) rise=1 td=$&t_preset to=$&stop
+meas tran t_down when v(vx)=v(vthr) fall=1 td=$&t_up to=$&stop
 meas tran ramp_up find slope at=$&t_up
 meas tran ramp_down find slope at=$&t_down
 let half_up = ramp_up / 2
 let half_down = ramp_down / 2
-meas tran t_source_off when slope=$&half_up fall=1 td=$&t_up
-meas tran t_sink_off when slope=$&half_down rise=1 td=$&t_down
+meas tran t_source_off when slope=$&half_up fall=1 td=$&t_up to=$&stop
+meas tran t_sink_off when slope=$&half_down rise=1 td=$&t_down to=$&stop
 meas tran out_trip find v(out) at=$&t_down
 let settle = stop - 1n
 meas tran out_final find v(out) at=$&settle
