@@ -290,8 +290,9 @@ def with_taps(units):
     return placed
 
 
-def fill_rows(groups, width=ROW_WIDTH, lead=()):
-    """Groups of units in order, a new row when the next would pass the width, every other row reversed."""
+def fill_rows(groups, width=ROW_WIDTH, lead=(), pull=None):
+    """Groups of units packed into rows of about the given width, then rearranged to shorten
+    the signals between them (pull: net -> -1 or +1, the side where it leaves the rows)."""
     rows, current, used = [], [], 0.0
     for group in groups:
         size = 1.25 * sum(unit.width for unit in group)
@@ -302,14 +303,60 @@ def fill_rows(groups, width=ROW_WIDTH, lead=()):
         used += size
     if current:
         rows.append(current)
-    return [Row(list(lead) + [unit for group in (row[::-1] if k % 2 else row) for unit in group]) for k, row in enumerate(rows)]
+    if pull is not None and len(groups) > 2:
+        rows = settled(rows, width, pull)
+    return [Row(list(lead) + [unit for group in row for unit in group]) for row in rows]
+
+
+def settled(rows, width, pull, steps=6000):
+    """Swap and move groups between and within rows while the summed spans of their signals
+    shrink, by simulated annealing with a fixed seed so that every build draws the same."""
+    groups = [group for row in rows for group in row]
+    size = [1.25 * sum(unit.width for unit in group) for group in groups]
+    signals = [{net for unit in group for _, _, net, _ in unit.terminals} - set(SUPPLIES) for group in groups]
+    slots = [[groups.index(group) for group in row] for row in rows]
+    height = 10.0
+
+    def cost(slots):
+        where, total = defaultdict(list), 0.0
+        for r, row in enumerate(slots):
+            x = 0.0
+            for g in row:
+                for net in signals[g]:
+                    where[net].append((r, x + size[g] / 2))
+                x += size[g]
+            total += 20.0 * max(0.0, x - 1.15 * width)
+        for net, points in where.items():
+            levels = [r for r, _ in points] + ([-1 if pull[net] < 0 else len(slots)] if net in pull else [])
+            total += max(x for _, x in points) - min(x for _, x in points) + height * (max(levels) - min(levels))
+        return total
+
+    chance = __import__("random").Random(7)
+    current = cost(slots)
+    for step in range(steps):
+        heat = 30.0 * (1 - step / steps) + 0.1
+        trial = [row[:] for row in slots]
+        r1, r2 = chance.randrange(len(trial)), chance.randrange(len(trial))
+        if not trial[r1]:
+            continue
+        k1 = chance.randrange(len(trial[r1]))
+        if chance.random() < 0.5 and trial[r2]:
+            k2 = chance.randrange(len(trial[r2]))
+            trial[r1][k1], trial[r2][k2] = trial[r2][k2], trial[r1][k1]
+        else:
+            moved = trial[r1].pop(k1)
+            trial[r2].insert(chance.randrange(len(trial[r2]) + 1), moved)
+        value = cost(trial)
+        if value < current or chance.random() < math.exp((current - value) / heat):
+            slots, current = trial, value
+    return [[groups[g] for g in row] for row in slots if row]
 
 
 def chained(groups):
     """Order groups so that each follows the ones it shares most signals with."""
     if not groups:
         return []
-    signals = [{net for unit in group for _, _, net, _ in unit.terminals} - {"VDD", "VSS"} for group in groups]
+    signals = [{net for unit in group for _, _, net, _ in unit.terminals} - set(SUPPLIES) for group in groups]
     order, left = [0], list(range(1, len(groups)))
     while left:
         recent = set().union(*(signals[k] for k in order[-3:]))
@@ -319,7 +366,13 @@ def chained(groups):
     return [groups[k] for k in order]
 
 
-def logic_rows(devices, width=ROW_WIDTH, lead=(), first=()):
+def outside(members, devices):
+    """The nets that members share with the rest of the stage."""
+    inside = {d.name for d in members}
+    return {net for d in devices.values() if d.name not in inside for net in d.nets} & {net for d in members for net in d.nets}
+
+
+def logic_rows(devices, width=ROW_WIDTH, lead=(), first=(), pull=None):
     """Each gate's NMOS then its PMOS; the gates named in first lead in that order, the rest are
     chained by the signals they share."""
     groups = defaultdict(list)
@@ -331,7 +384,7 @@ def logic_rows(devices, width=ROW_WIDTH, lead=(), first=()):
         members = sorted(groups[key], key=lambda d: d.kind != "n")
         ordered.append([unit for d in members for unit in pieces(d)])
     head = sum(1 for key in ranked if key.rsplit(".", 1)[-1] in first)
-    return fill_rows(ordered[:head] + chained(ordered[head:]), width, lead)
+    return fill_rows(ordered[:head] + chained(ordered[head:]), width, lead, pull)
 
 
 # blocks
@@ -345,10 +398,10 @@ def taker(devices, placed, prefix):
     return take
 
 
-def leftovers(devices, placed, prefix, width=ROW_WIDTH, lead=(), first=()):
+def leftovers(devices, placed, prefix, width=ROW_WIDTH, lead=(), first=(), pull=None):
     rest = [d for name, d in devices.items() if name.startswith(prefix) and name not in placed and d.kind in "np"]
     placed.update(d.name for d in rest)
-    return logic_rows(rest, width, lead, first)
+    return logic_rows(rest, width, lead, first, pull)
 
 
 def capacitor_array(devices, placed):
@@ -356,7 +409,7 @@ def capacitor_array(devices, placed):
 
     Each gap between rows holds one met4 line, TA and TB in turn, and every unit reaches the
     line of its own top plate above or below it. Bottom plates drop through via2 to met2 lines
-    under their row. Spines on the left (TA, bot_a, OUT, bot_b) and right (TB) rise to the channel.
+    under their row. Spines on the left (TA, bot_b) and right (TB, bot_a, OUT) rise to the channel.
     """
     take = taker(devices, placed, "xsampling.")
     banks = {letter: [take(f"XC{bank}{k}") for k in range(1, 5)] for letter, bank in zip("abcd", ("1A", "2A", "1B", "2B"))}
@@ -369,7 +422,10 @@ def capacitor_array(devices, placed):
     top_a, top_b = grid[1][1].nets[0], grid[1][3].nets[0]
     bottoms = sorted({grid[r][c].nets[1] for r in range(1, 5) for c in range(1, 5)})
     right = origin + 6 * step_x - 1.3
-    spine_x = {top_a: 0.5, bottoms[0]: 1.6, bottoms[1]: 2.4, bottoms[2]: 3.2, top_b: right + 0.8}
+    # bank A's switches lie to the right of its top-plate switches, bank B's to the left of its own
+    bottom_a, bottom_b = grid[1][1].nets[1], grid[1][3].nets[1]
+    shared = ({net for net in bottoms} - {bottom_a, bottom_b}).pop()
+    spine_x = {top_a: 0.5, bottom_b: 1.6, top_b: right + 0.8, bottom_a: right + 1.9, shared: right + 2.7}
     height = 6 * step_y - 1.22
 
     def gap_y(y0, g):
@@ -413,34 +469,43 @@ def capacitor_array(devices, placed):
         for r in range(1, 5):
             for k, net in enumerate(bottoms):
                 level = y0 + r * step_y + 1.0 + 1.4 * k
-                last = max(c for c in range(1, 5) if grid[r][c].nets[1] == net)
-                canvas.box("met2", x0 + 1.3, level - 0.15, x0 + origin + last * step_x + strip + 0.1, level + 0.15)
+                columns = [c for c in range(1, 5) if grid[r][c].nets[1] == net]
+                if spine_x[net] < origin:
+                    canvas.box("met2", x0 + 1.3, level - 0.15, x0 + origin + max(columns) * step_x + strip + 0.1, level + 0.15)
+                else:
+                    canvas.box("met2", x0 + origin + min(columns) * step_x + 0.1, level - 0.15, x0 + right + 3.0, level + 0.15)
                 canvas.square("via1", x0 + spine_x[net], level, 0.075)
         for net in bottoms:
             canvas.box("met1", x0 + spine_x[net] - 0.13, y0 + step_y + 0.8, x0 + spine_x[net] + 0.13, y0 + height)
 
     terminals = [(x, height, net, "met4" if net in (top_a, top_b) else "met1") for net, x in spine_x.items()]
-    return [Row([Unit(right + 2.0, height, terminals, draw, "mim")], "mim")]
+    return [Row([Unit(right + 3.4, height, terminals, draw, "mim")], "mim")]
 
 
 def sampling_block(devices, placed):
-    """Signal switches first, the top-plate switches around VX in the middle, then the logic."""
+    """Two rows of switches, the rows of the path from CLK to PRESET, then the rest of the logic."""
     take = taker(devices, placed, "xsampling.")
-    order = ["XSOA", "XSPA", "XSMA", "XSNA", "XSIN", "XSTA", "XSXA", "XSXT", "XSXB", "XSTB",
-             "XSOB", "XSPB", "XSMB", "XSNB"]
-    groups = []
-    for name in order:
-        members = [d for key, d in devices.items() if key.startswith(f"xsampling.{name}.")]
+    def group(name):
+        members = sorted((d for key, d in devices.items() if key.startswith(f"xsampling.{name}.")), key=lambda d: d.kind != "n")
         placed.update(d.name for d in members)
-        members.sort(key=lambda d: d.kind != "n")
-        groups.append([unit for d in members for unit in pieces(d)])
+        return [unit for d in members for unit in pieces(d)]
+
+    # each switch sits above the spine of the plate it serves
+    switches = [Row([unit for name in ("XSTA", "XSXA", "XSXT", "XSIN", "XSOA", "XSPA", "XSMA", "XSNA") for unit in group(name)]),
+                Row([unit for name in ("XSOB", "XSPB", "XSMB", "XSNB", "XSXB", "XSTB") for unit in group(name)])]
 
     # the path from CLK to PRESET gets rows of its own next to the charging sources
     chain = ("XICLK1", "XICLK2", "XD1", "XD2", "XD3", "XTEN", "XPRE1", "XPRE3", "XPRE2", "XPRE", "XTPN", "XD4",
              "XWIN", "XLD1", "XLD2", "XBRK", "XBRKN")
     members = [d for name, d in devices.items() if name.split(".")[1] in chain and name.startswith("xsampling.")]
     placed.update(d.name for d in members)
-    return fill_rows(groups, 120.0), logic_rows(members, first=chain), leftovers(devices, placed, "xsampling.")
+    charging = {net for name, d in devices.items() if name.startswith("xcharging.") for net in d.nets}
+    preset = logic_rows(members, first=chain, pull={net: -1 if net in charging else 1 for net in outside(members, devices)})
+
+    # the rest of the logic lies above the comparator, and everything it drives is below
+    rest = [d for name, d in devices.items() if name.startswith("xsampling.") and name not in placed and d.kind in "np"]
+    placed.update(d.name for d in rest)
+    return switches, preset, logic_rows(rest, pull={net: -1 for net in outside(rest, devices)})
 
 
 def passives(devices, placed, prefix):
