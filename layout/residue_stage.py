@@ -313,7 +313,7 @@ def settled(rows, width, pull, steps=6000):
     shrink, by simulated annealing with a fixed seed so that every build draws the same."""
     groups = [group for row in rows for group in row]
     size = [1.25 * sum(unit.width for unit in group) for group in groups]
-    signals = [{net for unit in group for _, _, net, _ in unit.terminals} - set(SUPPLIES) for group in groups]
+    signals = [sorted({net for unit in group for _, _, net, _ in unit.terminals} - set(SUPPLIES)) for group in groups]
     slots = [[groups.index(group) for group in row] for row in rows]
     height = 10.0
 
@@ -326,7 +326,7 @@ def settled(rows, width, pull, steps=6000):
                     where[net].append((r, x + size[g] / 2))
                 x += size[g]
             total += 20.0 * max(0.0, x - 1.15 * width)
-        for net, points in where.items():
+        for net, points in sorted(where.items()):
             levels = [r for r, _ in points] + ([-1 if pull[net] < 0 else len(slots)] if net in pull else [])
             total += max(x for _, x in points) - min(x for _, x in points) + height * (max(levels) - min(levels))
         return total
@@ -694,7 +694,9 @@ def main():
     canvas = Canvas()
     assemble(canvas, rows, ports)
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    canvas.layout.write(OUTPUT)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    canvas.layout.write(OUTPUT, options)
     box = canvas.top.dbbox()
     print(f"residue_stage: {len(devices)} devices, {box.width():.1f} x {box.height():.1f} um")
 
