@@ -14,7 +14,7 @@ CORE_CIRCUITS := $(addprefix circuits/,residue_stage.spice sampling_network.spic
 
 .PHONY: all sim gds test convert tools packages clean
 
-all: sim
+all: sim gds
 
 tools:
 	@for tool in $(IVERILOG) vvp ngspice signoff $(PYTHON); do \
