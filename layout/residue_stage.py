@@ -273,6 +273,7 @@ class Row:
     def __init__(self, units, kind="mos"):
         self.kind = kind
         self.units = with_taps(units) if kind == "mos" else units
+        self.has_mim = any(unit.kind == "mim" for unit in self.units)
 
 
 def with_taps(units):
@@ -496,7 +497,7 @@ def sampling_block(devices, placed):
 
     # the path from CLK to PRESET gets rows of its own next to the charging sources
     chain = ("XICLK1", "XICLK2", "XD1", "XD2", "XD3", "XTEN", "XPRE1", "XPRE3", "XPRE2", "XPRE", "XTPN", "XD4",
-             "XWIN", "XLD1", "XLD2", "XBRK", "XBRKN")
+             "XWIN", "XLD1", "XLD2", "XBRK", "XBRKN", "XAZ1", "XAZ2", "XRA")
     members = [d for name, d in devices.items() if name.split(".")[1] in chain and name.startswith("xsampling.")]
     placed.update(d.name for d in members)
     charging = {net for name, d in devices.items() if name.startswith("xcharging.") for net in d.nets}
@@ -518,8 +519,8 @@ def passives(devices, placed, prefix):
 
 
 def comparator_block(devices, placed):
-    """The input pair next to the switches below, then the loads with the threshold inverter and
-    buffer, then the tail."""
+    """The input pair next to the switches below, the tail above it, then the loads with the
+    zeroed threshold inverter and the buffer."""
     take = taker(devices, placed, "xcomparator.")
     tail = "xcomparator.TAIL"
     m1, m2 = take("XM1"), take("XM2")
@@ -530,17 +531,19 @@ def comparator_block(devices, placed):
     rows = [Row([clear, dummy(m1, tail), a[0], b[0], dummy(m1, tail)]),
             Row([clear, dummy(m1, tail), b[1], a[1], dummy(m1, tail)])]
 
-    # threshold inverter and buffer beside the interdigitated loads and their clamps
-    core = pieces(take("XTN")) + [unit for name in ("XBN1", "XBP1", "XBN2", "XBP2") for unit in pieces(take(name))]
-    loads = interleave(pieces(take("XN1"), 2), pieces(take("XN2"), 2))
-    rows.append(Row([clear] + core + loads + pieces(take("XC1")) + pieces(take("XC2"))))
-
-    # tail mirror with the bias diode of the charging sources, the inverter's source at the end near T
+    # tail mirror with the bias diode of the charging sources
     diode = devices["xcharging.XPT"]
     placed.add(diode.name)
-    tail_row = Row([clear] + pieces(take("XTP")) + interleave(pieces(take("XMT")), pieces(diode)))
-    rows += leftovers(devices, placed, "xcomparator.", lead=[clear]) + [tail_row]
-    return rows + passives(devices, placed, "xcomparator.")
+    rows.append(Row([clear] + interleave(pieces(take("XMT")), pieces(diode))))
+
+    # loads and clamps, CC and the threshold inverter with its zeroing switches, then the buffer
+    # The inverter's current source leaves the tail row to sit beside it, which keeps T short.
+    loads = interleave(pieces(take("XN1"), 2), pieces(take("XN2"), 2)) + pieces(take("XC1")) + pieces(take("XC2"))
+    storage = take("XCC")
+    inverter = [unit for name in ("XSCD", "XSC", "XTN", "XTP", "XBN1", "XBN1Z", "XBP1", "XBP1Z", "XBN2", "XBP2")
+                for unit in pieces(take(name))]
+    rows.append(Row([clear] + loads + [mim(storage.w, storage.l, *storage.nets[:2])] + inverter))
+    return rows + leftovers(devices, placed, "xcomparator.", lead=[clear]) + passives(devices, placed, "xcomparator.")
 
 
 def charging_block(devices, placed):
@@ -581,17 +584,17 @@ def assemble(canvas, rows, ports):
     for r, x, _, net, _, _ in terminals:
         reach[net].add(r)
         spread[net].append(x)
-    blocked = [(r, row.extent + 1.3) for r, row in enumerate(rows) if row.kind == "mim"]
+    blocked = [(r, u.x - 1.3, u.x + u.width + 1.3) for r, row in enumerate(rows) for u in row.units if u.kind == "mim"]
     columns, trunks = defaultdict(list), {}
     for net in sorted((n for n in reach if len(reach[n]) > 1), key=lambda n: -(max(reach[n]) - min(reach[n]))):
         low, high = min(reach[net]), max(reach[net])
         # A trunk may not cross a capacitor row, and must clear the met3 and met4 stubs in the
         # channel of the capacitor row where it starts.
-        edge = max([limit for r, limit in blocked if low < r <= high], default=0.0)
+        keep_out = [(x1, x2) for r, x1, x2 in blocked if low < r <= high]
         stubs = [u.x + tx for u in rows[low].units for tx, _, _, layer in u.terminals if layer != "met1"]
         wanted = sum(spread[net]) / len(spread[net])
         candidates = sorted(range(2000), key=lambda c: abs(0.4 + c * TRUNK - wanted))
-        column = next(c for c in candidates if 0.4 + c * TRUNK - 0.2 > edge
+        column = next(c for c in candidates if all(not x1 - 0.2 < 0.4 + c * TRUNK < x2 + 0.2 for x1, x2 in keep_out)
                       and all(abs(0.4 + c * TRUNK - x) > 1.5 for x in stubs)
                       and all(high < start or low > stop for start, stop in columns[c]))
         columns[column].append((low, high))
@@ -624,10 +627,10 @@ def assemble(canvas, rows, ports):
     for r, row in enumerate(rows):
         row.y0 = y
         top = y + max(unit.height for unit in row.units)
-        row.first = top + (1.6 if row.kind == "mim" else 0.6)
+        row.first = top + (1.6 if row.has_mim else 0.6)
         last = row.first + (counts[r] - 1) * PITCH
-        above_mim = r + 1 < len(rows) and rows[r + 1].kind == "mim"
-        y = last + (1.7 if row.kind == "mim" or above_mim else 1.0)
+        above_mim = r + 1 < len(rows) and rows[r + 1].has_mim
+        y = last + (1.7 if row.has_mim or above_mim else 1.0)
 
     def track_y(r, net):
         return rows[r].first + tracks[(r, net)][0] * PITCH
