@@ -119,9 +119,10 @@ lacks them.
 |---|---|
 | circuits/ | one block a file: sampling_network, comparator, charging_sources, trim_ladder, sub_adc, and the levels residue_stage and adc_core |
 | rtl/ | the sequencer |
+| layout/ | the klayout.db script that draws the residue stage (`make gds`), and the script of its picture |
 | sim/ | the adc level with the sequencer in d_cosim |
 | benches/ | ngspice decks of the rows; block benches in benches/blocks/ |
 | adcbench/ | the command benches (convert, recovery, noise, stage) and their measurements |
-| signoff/ | adc.toml, the locked limits (adc.limits.toml, and residue.limits.toml for the drawn core to come) and the pending list |
+| signoff/ | adc.toml, residue.toml for the drawn core, their locked limits (adc.limits.toml, residue.limits.toml) and the pending list |
 | tests/ | pytest, the sequencer testbench, planted faults |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, the picture of the drawn core |
