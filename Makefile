@@ -37,6 +37,8 @@ $(SIM_DIR)/adc_sequencer_cosim.vvp: $(SEQUENCER_SOURCES) | tools
 gds: build/gds/residue_stage.gds
 
 build/gds/residue_stage.gds: layout/residue_stage.py $(CORE_CIRCUITS)
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || \
+		{ echo "make: $(KLAYOUT_PYTHON) lacks the klayout module; set PYTHON_EXE or KLAYOUT_PYTHON" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/residue_stage.py
 
 test: sim packages
