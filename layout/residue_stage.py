@@ -32,6 +32,8 @@ TRACK = 0.3         # met2 track width
 PITCH = float(os.environ.get("PITCH", 0.5))         # met2 track pitch
 TRUNK = 0.7         # met3 trunk pitch
 SUPPLIES = ("VDD", "VSS")
+QUIET = ("VX", "TA", "TB", "OUT", "xsampling.bot_a", "xsampling.bot_b", "Y", "PRESET",
+         "xcomparator.O", "xcomparator.D", "xcomparator.GT", "xcomparator.T", "xcharging.GN2")
 
 
 # schematic
@@ -611,16 +613,20 @@ def assemble(canvas, rows, ports):
         for net in spans:
             if net in trunks:
                 spans[net].append(trunks[net])
-        # short nets take the tracks nearest the devices, which keeps their stubs short
-        taken = []
-        for net, xs in sorted(spans.items(), key=lambda item: (item[0] not in SUPPLIES, max(item[1]) - min(item[1]), min(item[1]))):
+        # Supplies, then the quiet nets, take the tracks nearest the devices, short nets before
+        # long ones. A quiet net keeps the tracks on either side of it empty along its length.
+        taken = defaultdict(list)
+        order = sorted(spans.items(), key=lambda item: (item[0] not in SUPPLIES, item[0] not in QUIET,
+                                                        max(item[1]) - min(item[1]), min(item[1])))
+        for net, xs in order:
             left, right = min(xs) - 0.3, max(xs) + 0.3
-            slot = next((k for k, used in enumerate(taken) if all(right + 0.4 < a or left > b + 0.4 for a, b in used)), len(taken))
-            if slot == len(taken):
-                taken.append([])
+            slot = next(k for k in range(len(spans) * 3 + 3) if all(right + 0.4 < a or left > b + 0.4 for a, b in taken[k]))
             taken[slot].append((left, right))
+            if net in QUIET:
+                taken[slot - 1].append((left, right))
+                taken[slot + 1].append((left, right))
             tracks[(r, net)] = (slot, left, right)
-        counts.append(len(taken))
+        counts.append(max(slot for slot, _, _ in (tracks[(r, net)] for net in spans)) + 1)
 
     # rows and channels from the bottom up
     y = 0.0
