@@ -25,12 +25,12 @@ SD = 0.42           # source or drain strip between gates
 GATE_PAD = 0.3      # gate contact column from the device's left edge
 DIFF_START = 0.75   # first diffusion edge from the device's left edge
 GAP = 0.3           # between devices in a row
-ROW_WIDTH = float(os.environ.get("ROW_WIDTH", 70))
+ROW_WIDTH = 70.0
 TAP_EVERY = 8.0
 STUB = 0.26         # met1 stub width
 TRACK = 0.3         # met2 track width
-PITCH = float(os.environ.get("PITCH", 0.5))         # met2 track pitch
-TRUNK = 0.7         # met3 trunk pitch
+PITCH = 0.5         # met2 track pitch
+TRUNK = 1.0         # met3 trunk pitch
 SUPPLIES = ("VDD", "VSS")
 QUIET = ("VX", "TA", "TB", "OUT", "xsampling.bot_a", "xsampling.bot_b", "Y", "PRESET",
          "xcomparator.O", "xcomparator.D", "xcomparator.GT", "xcomparator.T", "xcharging.GN2")
@@ -588,7 +588,7 @@ def assemble(canvas, rows, ports):
         spread[net].append(x)
     blocked = [(r, u.x - 1.3, u.x + u.width + 1.3) for r, row in enumerate(rows) for u in row.units if u.kind == "mim"]
     columns, trunks = defaultdict(list), {}
-    for net in sorted((n for n in reach if len(reach[n]) > 1), key=lambda n: -(max(reach[n]) - min(reach[n]))):
+    for net in sorted((n for n in reach if len(reach[n]) > 1), key=lambda n: (n not in QUIET, -(max(reach[n]) - min(reach[n])))):
         low, high = min(reach[net]), max(reach[net])
         # A trunk may not cross a capacitor row, and must clear the met3 and met4 stubs in the
         # channel of the capacitor row where it starts.
@@ -600,6 +600,9 @@ def assemble(canvas, rows, ports):
                       and all(abs(0.4 + c * TRUNK - x) > 1.5 for x in stubs)
                       and all(high < start or low > stop for start, stop in columns[c]))
         columns[column].append((low, high))
+        if net in QUIET:
+            columns[column - 1].append((low, high))
+            columns[column + 1].append((low, high))
         trunks[net] = 0.4 + column * TRUNK
 
     # tracks, packed by the left-edge rule
