@@ -32,6 +32,9 @@ TRACK = 0.3         # met2 track width
 PITCH = 0.5         # met2 track pitch
 TRUNK = 1.0         # met3 trunk pitch
 SUPPLIES = ("VDD", "VSS")
+# nets of the path from CLK to PRESET and of the latch window, whose delays the timing rests on
+TIMED = {f"xsampling.{net}" for net in ("clk_n", "clk_in", "tap_w", "tap_l", "tap_e", "tap_e_n", "tap_p", "tap_p_n",
+                                         "load", "load_n", "preset_n", "preset_g", "XD1.slow", "XD2.slow", "XD3.slow", "XD4.slow")}
 QUIET = ("VX", "TA", "TB", "OUT", "xsampling.bot_a", "xsampling.bot_b", "Y", "PRESET",
          "xcomparator.O", "xcomparator.D", "xcomparator.GT", "xcomparator.T", "xcharging.GN2")
 
@@ -283,7 +286,7 @@ def with_taps(units):
     placed, since, previous = [], {"n": TAP_EVERY, "p": TAP_EVERY}, None
     for unit in units:
         kind = unit.kind
-        if kind in since and (since[kind] >= TAP_EVERY or kind == "p" and (previous is None or previous.kind != "p")):
+        if kind in since and (since[kind] + unit.width > TAP_EVERY or kind == "p" and (previous is None or previous.kind != "p")):
             placed.append(tap(kind, unit.body if kind == "p" else "VSS"))
             since[kind] = 0.0
         placed.append(unit)
@@ -331,7 +334,8 @@ def settled(rows, width, pull, steps=6000):
             total += 20.0 * max(0.0, x - 1.15 * width)
         for net, points in sorted(where.items()):
             levels = [r for r, _ in points] + ([-1 if pull[net] < 0 else len(slots)] if net in pull else [])
-            total += max(x for _, x in points) - min(x for _, x in points) + height * (max(levels) - min(levels))
+            span = max(x for _, x in points) - min(x for _, x in points) + height * (max(levels) - min(levels))
+            total += span * (4.0 if net in TIMED else 1.0)
         return total
 
     chance = __import__("random").Random(7)
@@ -378,9 +382,12 @@ def outside(members, devices):
 def logic_rows(devices, width=ROW_WIDTH, lead=(), first=(), pull=None):
     """Each gate's NMOS then its PMOS; the gates named in first lead in that order, the rest are
     chained by the signals they share."""
+    # a gate is a subcircuit instance, or the devices of a block that share a name's stem (XSK_PA, XSK_NA)
     groups = defaultdict(list)
     for device in devices:
-        groups[device.name if device.name.rsplit(".", 1)[-1] in first else device.name.rsplit(".", 1)[0]].append(device)
+        path, own = device.name.rsplit(".", 1)
+        key = device.name if own in first else path if "." in path else f"{path}.{own.split('_')[0]}"
+        groups[key].append(device)
     ranked = sorted(groups, key=lambda key: first.index(key.rsplit(".", 1)[-1]) if key.rsplit(".", 1)[-1] in first else len(first))
     ordered = []
     for key in ranked:
@@ -498,17 +505,12 @@ def sampling_block(devices, placed):
                 Row([unit for name in ("XSOB", "XSPB", "XSMB", "XSNB", "XSXB", "XSTB") for unit in group(name)])]
 
     # the path from CLK to PRESET gets rows of its own next to the charging sources
-    chain = ("XICLK1", "XICLK2", "XD1", "XD2", "XD3", "XTEN", "XPRE1", "XPRE3", "XPRE2", "XPRE", "XTPN", "XD4",
-             "XWIN", "XLD1", "XLD2", "XBRK", "XBRKN", "XAZ1", "XAZ2", "XRA")
-    members = [d for name, d in devices.items() if name.split(".")[1] in chain and name.startswith("xsampling.")]
-    placed.update(d.name for d in members)
-    charging = {net for name, d in devices.items() if name.startswith("xcharging.") for net in d.nets}
-    preset = logic_rows(members, first=chain, pull={net: -1 if net in charging else 1 for net in outside(members, devices)})
+    chain = ("XICLK1", "XICLK2", "XD1", "XD2", "XD3", "XTEN", "XPRE1", "XPRE3", "XPRE2", "XPRE", "XTPN", "XD4")
 
-    # the rest of the logic lies above the comparator, and everything it drives is below
+    # the logic lies above the comparator, and everything it drives is below
     rest = [d for name, d in devices.items() if name.startswith("xsampling.") and name not in placed and d.kind in "np"]
     placed.update(d.name for d in rest)
-    return switches, preset, logic_rows(rest, pull={net: -1 for net in outside(rest, devices)})
+    return switches, logic_rows(rest, first=chain, pull={net: -1 for net in outside(rest, devices)})
 
 
 def passives(devices, placed, prefix):
@@ -563,9 +565,13 @@ def charging_block(devices, placed):
     bias = interleave(*(pieces(take(name)) for name in ("XNB", "XNT", "XNM1", "XNM2")))
     sink = interleave(pieces(take("XN1"), 2), pieces(take("XNS1"), 2))
     rows += [Row(bias + sink + pieces(take("XNL")))]
-    switches = [unit for name in ("XN2", "XN3", "XGN2_A", "XGN2_B", "XGN3_A", "XGN3_B") for unit in pieces(take(name))]
-    rows += [Row(switches)]
-    return rows + leftovers(devices, placed, prefix)
+    rows += [Row([unit for name in ("XN2", "XN3") for unit in pieces(take(name))])]
+
+    # steering logic with the gate switches of N2 and N3, pulled towards the rows that it drives
+    logic = [d for name, d in devices.items() if name.startswith(prefix) and name not in placed and d.kind in "np"]
+    placed.update(d.name for d in logic)
+    drawn = {net for name in placed if name.startswith(prefix) for net in devices[name].nets}
+    return rows + logic_rows(logic, pull={net: -1 if net in drawn else 1 for net in outside(logic, devices)})
 
 
 # channels and trunks
@@ -698,8 +704,8 @@ def main():
     comparator = comparator_block(devices, placed)
     charging = charging_block(devices, placed)
     array = capacitor_array(devices, placed)
-    switches, preset, logic = sampling_block(devices, placed)
-    rows = charging + preset + array + switches + comparator + logic + passives(devices, placed, "xsampling.")
+    switches, logic = sampling_block(devices, placed)
+    rows = charging + array + switches + comparator + logic + passives(devices, placed, "xsampling.")
     missing = sorted(set(devices) - placed)
     if missing:
         sys.exit(f"residue_stage.py: not placed: {', '.join(missing)}")
