@@ -523,8 +523,8 @@ def passives(devices, placed, prefix):
 
 
 def comparator_block(devices, placed):
-    """The input pair next to the switches below, the tail above it, then the loads with the
-    zeroed threshold inverter and the buffer."""
+    """The input pair next to the switches below, the loads with the zeroed threshold inverter
+    and the buffer right above it, then the tail."""
     take = taker(devices, placed, "xcomparator.")
     tail = "xcomparator.TAIL"
     m1, m2 = take("XM1"), take("XM2")
@@ -535,11 +535,6 @@ def comparator_block(devices, placed):
     rows = [Row([clear, dummy(m1, tail), a[0], b[0], dummy(m1, tail)]),
             Row([clear, dummy(m1, tail), b[1], a[1], dummy(m1, tail)])]
 
-    # tail mirror with the bias diode of the charging sources
-    diode = devices["xcharging.XPT"]
-    placed.add(diode.name)
-    rows.append(Row([clear] + interleave(pieces(take("XMT")), pieces(diode))))
-
     # loads and clamps, CC and the threshold inverter with its zeroing switches, then the buffer
     # The inverter's current source leaves the tail row to sit beside it, which keeps T short.
     loads = interleave(pieces(take("XN1"), 2), pieces(take("XN2"), 2)) + pieces(take("XC1")) + pieces(take("XC2"))
@@ -547,6 +542,11 @@ def comparator_block(devices, placed):
     inverter = [unit for name in ("XSCD", "XSC", "XTN", "XTP", "XBN1", "XBN1Z", "XBP1", "XBP1Z", "XBN2", "XBP2")
                 for unit in pieces(take(name))]
     rows.append(Row([clear] + loads + [mim(storage.w, storage.l, *storage.nets[:2])] + inverter))
+
+    # tail mirror with the bias diode of the charging sources
+    diode = devices["xcharging.XPT"]
+    placed.add(diode.name)
+    rows.append(Row([clear] + interleave(pieces(take("XMT")), pieces(diode))))
     return rows + leftovers(devices, placed, "xcomparator.", lead=[clear]) + passives(devices, placed, "xcomparator.")
 
 
@@ -565,9 +565,9 @@ def charging_block(devices, placed):
     bias = interleave(*(pieces(take(name)) for name in ("XNB", "XNT", "XNM1", "XNM2")))
     sink = interleave(pieces(take("XN1"), 2), pieces(take("XNS1"), 2))
     rows += [Row(bias + sink + pieces(take("XNL")))]
-    rows += [Row([unit for name in ("XN2", "XN3") for unit in pieces(take(name))])]
+    rows += [Row([unit for name in ("XGN2_A", "XGN2_B", "XN2", "XN3", "XGN3_A", "XGN3_B") for unit in pieces(take(name))])]
 
-    # steering logic with the gate switches of N2 and N3, pulled towards the rows that it drives
+    # steering logic, pulled towards the rows that it drives
     logic = [d for name, d in devices.items() if name.startswith(prefix) and name not in placed and d.kind in "np"]
     placed.update(d.name for d in logic)
     drawn = {net for name in placed if name.startswith(prefix) for net in devices[name].nets}
