@@ -438,6 +438,13 @@ def capacitor_array(devices, placed):
     spine_x = {top_a: 0.5, bottom_b: 1.6, top_b: right + 0.8, bottom_a: right + 1.9, shared: right + 2.7}
     height = 6 * step_y - 1.22
 
+    # stub positions of each gap's line, relative to the array's left edge
+    reach = defaultdict(list)
+    for r in range(1, 5):
+        for c in range(1, 5):
+            gap = r if (r % 2 == 0) == (grid[r][c].nets[0] == top_a) else r - 1
+            reach[gap].append(origin + strip + c * step_x)
+
     def gap_y(y0, g):
         return y0 + g * step_y + size + 0.28 + 0.6
 
@@ -458,20 +465,20 @@ def capacitor_array(devices, placed):
                     canvas.box("met4", ux - strip + 0.05, uy + 2.2, ux + 0.6, uy + 3.0)
                     continue
                 top, bottom = unit.nets[:2]
-                # gap r - 1 lies below row r, gap r above it; TA takes the even gaps
-                gap = r if (r % 2 == 0) == (top == top_a) else r - 1
-                line = gap_y(y0, gap)
+                # Gap r - 1 lies below row r and gap r above it, and TA takes the even gaps.
+                line = gap_y(y0, r if (r % 2 == 0) == (top == top_a) else r - 1)
                 canvas.box("met4", ux + 2.14, min(line, uy + 1), ux + 3.14, max(line, uy + size))
                 level = uy + 1.0 + 1.4 * bottoms.index(bottom)
                 canvas.square("via2", ux - strip / 2, level, 0.1)
 
-        # top-plate lines in the gaps, TA joined on the left and TB on the right
+        # top-plate lines in the gaps, TA joined on the left and TB on the right, each only as
+        # long as its stubs need
         for g in range(5):
-            line = gap_y(y0, g)
+            line, stubs = gap_y(y0, g), reach[g]
             if g % 2 == 0:
-                canvas.box("met4", x0 + 0.2, line - 0.2, x0 + right - 0.5, line + 0.2)
+                canvas.box("met4", x0 + 0.2, line - 0.2, x0 + max(stubs) + 3.14, line + 0.2)
             else:
-                canvas.box("met4", x0 + 2.1, line - 0.2, x0 + right + 1.1, line + 0.2)
+                canvas.box("met4", x0 + min(stubs) + 2.14, line - 0.2, x0 + right + 1.1, line + 0.2)
         canvas.box("met4", x0 + 0.2, gap_y(y0, 0) - 0.2, x0 + 0.8, y0 + height)
         canvas.box("met4", x0 + right + 0.5, gap_y(y0, 1) - 0.2, x0 + right + 1.1, y0 + height)
 
