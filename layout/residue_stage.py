@@ -1,7 +1,7 @@
 """Layout of the residue stage: rows of devices with a wiring channel above each row."""
 import math
 import os
-import re
+import random
 import sys
 from collections import defaultdict
 
@@ -203,7 +203,7 @@ def tap(kind, net):
         canvas.box("nsdm" if kind == "p" else "psdm", x0 + 0.375, y0 - 0.125, x0 + 1.125, y0 + 0.625)
         contact_column(canvas, x0 + 0.75, y0, y0 + 0.5)
     unit = Unit(1.0 + GAP, 0.5, [(0.75, contact_y(0.5), net, "met1")], draw, kind, net)
-    unit.diff, unit.is_tap = 0.5, True
+    unit.diff = 0.5
     return unit
 
 
@@ -251,12 +251,12 @@ def resistor(l, ends):
 
 # devices to units
 
-def pieces(device, count=None, nets=None):
+def pieces(device, count=None):
     """Split a device into count units of equal width; m copies become separate units."""
     count = count or device.m
     width = device.w * device.m / count
     fingers = math.ceil(width / FINGER - 1e-9)
-    drain, gate, source, body = (nets or device.nets)[:4]
+    drain, gate, source, body = device.nets[:4]
     return [mos(device.kind, width, device.l, fingers, (drain, gate, source), "lvt" in device.model, body) for _ in range(count)]
 
 
@@ -267,8 +267,8 @@ def dummy(like, net):
 def interleave(*groups):
     """Spread the units of each group evenly along a row."""
     order = []
-    for group in groups:
-        order += [((k + 0.5) / len(group), -len(group), id(unit), unit) for k, unit in enumerate(group)]
+    for index, group in enumerate(groups):
+        order += [((k + 0.5) / len(group), -len(group), index, unit) for k, unit in enumerate(group)]
     return [entry[-1] for entry in sorted(order, key=lambda entry: entry[:3])]
 
 
@@ -338,7 +338,7 @@ def settled(rows, width, pull, steps=6000):
             total += span * (4.0 if net in TIMED else 1.0)
         return total
 
-    chance = __import__("random").Random(7)
+    chance = random.Random(7)
     current = cost(slots)
     for step in range(steps):
         heat = 30.0 * (1 - step / steps) + 0.1
