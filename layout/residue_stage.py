@@ -531,7 +531,7 @@ def passives(devices, placed, prefix):
 
 def comparator_block(devices, placed):
     """The input pair next to the switches below, the loads with the zeroed threshold inverter
-    and the buffer right above it, then the tail."""
+    and the buffer right above it, then CC and the tail."""
     take = taker(devices, placed, "xcomparator.")
     tail = "xcomparator.TAIL"
     m1, m2 = take("XM1"), take("XM2")
@@ -542,18 +542,20 @@ def comparator_block(devices, placed):
     rows = [Row([clear, dummy(m1, tail), a[0], b[0], dummy(m1, tail)]),
             Row([clear, dummy(m1, tail), b[1], a[1], dummy(m1, tail)])]
 
-    # loads and clamps, CC and the threshold inverter with its zeroing switches, then the buffer
+    # loads and clamps, the threshold inverter with its zeroing switches, then the buffer
     # The inverter's current source leaves the tail row to sit beside it, which keeps T short.
+    # CC goes to the row above, because a capacitor in this row would push its channel up and
+    # lengthen every stub of O, GT and T.
     loads = interleave(pieces(take("XN1"), 2), pieces(take("XN2"), 2)) + pieces(take("XC1")) + pieces(take("XC2"))
     storage = take("XCC")
     inverter = [unit for name in ("XSCD", "XSC", "XTN", "XTP", "XBN1", "XBN1Z", "XBP1", "XBP1Z", "XBN2", "XBP2")
                 for unit in pieces(take(name))]
-    rows.append(Row([clear] + loads + [mim(storage.w, storage.l, *storage.nets[:2])] + inverter))
+    rows.append(Row([clear] + loads + inverter))
 
-    # tail mirror with the bias diode of the charging sources
+    # CC, then the tail mirror with the bias diode of the charging sources
     diode = devices["xcharging.XPT"]
     placed.add(diode.name)
-    rows.append(Row([clear] + interleave(pieces(take("XMT")), pieces(diode))))
+    rows.append(Row([clear, mim(storage.w, storage.l, *storage.nets[:2])] + interleave(pieces(take("XMT")), pieces(diode))))
     return rows + leftovers(devices, placed, "xcomparator.", lead=[clear]) + passives(devices, placed, "xcomparator.")
 
 
