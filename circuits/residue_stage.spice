@@ -7,11 +7,4 @@ xsampling VIN OUT VX TA TB VTOP VTHR VCM VREFP VREFN CLK TRACK AMP BANK D_HI D_L
 xcomparator VX VTHR Y VBP AZ VDD VSS comparator
 xcharging OUT Y AMP PRESET IBIAS VBP VDD VSS charging_sources
 
-* wire load estimates, removed once the core is drawn
-cwire_vx VX VSS 8f
-cwire_out OUT VSS 25f
-cwire_ta TA VSS 6f
-cwire_tb TB VSS 6f
-cwire_y Y VSS 4f
-cwire_preset PRESET VSS 6f
 .ends residue_stage
