@@ -12,6 +12,7 @@ SPICE_OPTIONS = ".options reltol=1e-3"
 # KLU takes a quarter off the whole-converter runs; it breaks .noise, so only transients use it
 TRANSIENT_OPTIONS = ".options reltol=1e-3 klu"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 RESULT = re.compile(r"^RESULT\s+(\w+)\s+(\S+)\s*$")
 ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$")
 FATAL = re.compile(r"(?i)^\s*(error\b|.*timestep too small|.*singular matrix|.*could not find|"
@@ -48,9 +49,23 @@ class Environment:
                 raise BenchError(f"missing {path}")
 
     def includes(self, *levels):
+        """Header, netlist, then each level that the netlist does not already define. A drawn
+        level (residue_stage) comes extracted in the netlist and must not be redefined."""
+        defined = subcircuits(self.netlist.read_text())
         lines = [f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {ROOT / level}" for level in levels]
+        for level in levels:
+            path = ROOT / level
+            names = subcircuits(path.read_text())
+            if not names:
+                raise BenchError(f"{path} defines no subcircuit")
+            if names <= defined:
+                continue
+            lines.append(f".include {path}")
         return "\n".join(lines)
+
+
+def subcircuits(text):
+    return {name.lower() for name in SUBCIRCUIT.findall(text)}
 
 
 def cosim_model(root=ROOT):

@@ -24,10 +24,10 @@ XPC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XCP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ holds VCP while P3 toggles
 
 * nmos sink reference leg
-XPM2 SNX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ 5 uA
+XPM2 SNX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6   $ 7.5 uA
 XPM2C VBS VCP SNX VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XNS2 VBS VCN NSX VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6   $ replica of N2
-XNS1 NSX VBS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6   $ replica of N1
+XNS2 VBS VCN NSX VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.6 ps=90.6   $ replica of N2
+XNS1 NSX VBS VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.6 ps=90.6   $ replica of N1
 XCS VBS VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * nmos cascode bias
@@ -45,23 +45,23 @@ XPM4C VCN_LO VCP LNX VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XNL VCN_LO VCN_LO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6   $ weak inversion, 14k at 2.5 uA
 XCNL VCN_LO VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF, 7 ns with the diode
 
-* coarse source, 50 uA
-XP1 PX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 m=5 ad=9.28 as=9.28 pd=64.6 ps=64.6   $ weak inversion, V_DSAT near 70 mV
-XP2 OUT VCP PX VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=5 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ saturated to OUT = 1.40 V at slow_cold
+* coarse source, 60 uA
+XP1 PX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 m=6 ad=9.28 as=9.28 pd=64.6 ps=64.6   $ 60 uA in weak inversion, V_DSAT near 70 mV
+XP2 OUT VCP PX VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=6 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ saturated to OUT = 1.40 V at slow_cold
 * The source is steered by pulling PX down, so nothing switches in the path to OUT.
 XP3 VSS SOURCE_ON PX VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ PX falls below VCP + |Vtp|
 
-* fine sink, 5 uA
-XN1 NX VBS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6   $ weak inversion, saturated at 0.16 V up to 125 C
-XN2 OUT GN2 NX VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6   $ wide for a low V_DSAT
-XN3 VDD GN3 NX VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6   $ equal to N2, so NX stays put
+* fine sink, 7.5 uA
+XN1 NX VBS VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.6 ps=90.6   $ weak inversion, saturated at 0.16 V up to 125 C
+XN2 OUT GN2 NX VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.6 ps=90.6   $ wide for a low V_DSAT
+XN3 VDD GN3 NX VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.6 ps=90.6   $ equal to N2, so NX stays put
 
 * N2 and N3 swap gates between VCN and VCN_LO. N1 then never leaves saturation, so N2 stays firmly off.
 * The N2 gate drops only to VCN_LO when the sink stops, so the kick through its overlap capacitance stays near 1.5 fC.
-XGN2_A GN2 SINK_ON VCN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGN2_B GN2 SINK_OFF VCN_LO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGN3_A GN3 SINK_OFF VCN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGN3_B GN3 SINK_ON VCN_LO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGN2_A GN2 SINK_ON VCN VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XGN2_B GN2 SINK_OFF VCN_LO VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XGN3_A GN3 SINK_OFF VCN VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XGN3_B GN3 SINK_ON VCN_LO VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * enable
 XIPR_P PRESET_B PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

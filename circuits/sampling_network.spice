@@ -18,7 +18,7 @@ XIBNK2 bank_n bank_in VDD VSS sampling_network_inv
 XD1 clk_in tap_w VDD VSS sampling_network_delay capw=8 $ BRK ends 1.7 ns at tt, 2.2 ns at slow_cold
 XD2 tap_w tap_l VDD VSS sampling_network_delay capw=0.5 $ window leads the latches
 XD3 tap_l tap_e VDD VSS sampling_network_delay capw=1.5 $ latches open for 0.4 ns
-XD4 tap_e tap_p VDD VSS sampling_network_delay capw=22 $ PRESET ends near 4 ns at tt
+XD4 tap_e tap_p VDD VSS sampling_network_delay capw=11 $ PRESET ends near 3 ns at tt
 
 * phases
 XBRK clk_n tap_e brk VDD VSS sampling_network_nor2

@@ -45,3 +45,24 @@ def test_missing_or_garbled_analysis_time_fails():
         spice.analysis_seconds("Total elapsed time (seconds) = 290.0\n")
     with pytest.raises(spice.BenchError):
         spice.analysis_seconds("Total analysis time (seconds) = 2.9.1\n")
+
+
+def environment(tmp_path, netlist):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(netlist)
+    return spice.Environment({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                              "SIGNOFF_NETLIST": str(cells), "SIGNOFF_CORNER": "tt",
+                              "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+
+
+def test_includes_leave_out_a_level_that_the_netlist_defines(tmp_path):
+    levels = ("circuits/residue_stage.spice", "circuits/adc_core.spice")
+    drawn = environment(tmp_path, "* extracted\n.SUBCKT residue_stage VIN OUT\n.ends\n").includes(*levels)
+    assert "residue_stage.spice" not in drawn
+    assert "adc_core.spice" in drawn
+    schematic = environment(tmp_path, ".subckt comparator VX VTHR\n.ends\n").includes(*levels)
+    assert "residue_stage.spice" in schematic and "adc_core.spice" in schematic
+    assert schematic.splitlines()[:2] == [f".include {tmp_path / 'header.spice'}",
+                                          f".include {tmp_path / 'cells.spice'}"]
