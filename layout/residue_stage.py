@@ -471,6 +471,21 @@ def capacitor_array(devices, placed):
                 level = uy + 1.0 + 1.4 * bottoms.index(bottom)
                 canvas.square("via2", ux - strip / 2, level, 0.1)
 
+        # The dummy ring is one net, tied to VSS, so no plate floats.
+        for c in range(5):
+            for r in (0, 5):
+                ux, uy = x0 + origin + strip + c * step_x, y0 + r * step_y
+                canvas.box("met3", ux + size, uy + 2.2, ux + step_x - strip + 0.1, uy + 3.0)
+        for r in range(5):
+            for c in (0, 5):
+                ux, uy = x0 + origin + strip + c * step_x, y0 + r * step_y
+                canvas.box("met3", ux + 1.6, uy + size, ux + 2.4, uy + step_y + 0.1)
+        tie_x, tie_y = x0 + origin + strip / 2 + 2 * step_x, y0 + 5 * step_y + 4.6
+        canvas.square("via2", tie_x, tie_y, 0.1)
+        canvas.box("met2", tie_x - 0.3, tie_y - 0.3, tie_x + 0.9, tie_y + 0.3)
+        canvas.square("via1", tie_x + 0.55, tie_y, 0.075)
+        canvas.box("met1", tie_x + 0.4, tie_y - 0.3, tie_x + 0.7, y0 + height)
+
         # top-plate lines in the gaps, TA joined on the left and TB on the right, each only as
         # long as its stubs need
         for g in range(5):
@@ -496,6 +511,7 @@ def capacitor_array(devices, placed):
             canvas.box("met1", x0 + spine_x[net] - 0.13, y0 + step_y + 0.8, x0 + spine_x[net] + 0.13, y0 + height)
 
     terminals = [(x, height, net, "met4" if net in (top_a, top_b) else "met1") for net, x in spine_x.items()]
+    terminals.append((origin + strip / 2 + 2 * step_x + 0.55, height, "VSS", "met1"))
     return [Row([Unit(right + 3.4, height, terminals, draw, "mim")], "mim")]
 
 
