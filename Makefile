@@ -47,7 +47,7 @@ test: sim packages
 # One nominal whole-converter run at one corner: power-up, trim, then the eight test inputs.
 # signoff sim exits non-zero when a row misses, so success here means the conversion ran;
 # the verdict belongs to signoff run.
-convert: sim packages
+convert: sim gds packages
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 		*) echo "make: CORNER must be one of $(CORNERS), not '$(CORNER)'" >&2; exit 2 ;; esac
 	@echo "convert: one whole-converter run at $(CORNER), 10 to 20 minutes on one core depending on the load"

@@ -11,7 +11,10 @@ converter, made by a reviewer with no part in the design, who read the
 netlists and the logs of a clean-clone CI run and reran the decision bench at
 the three corners. The table keeps each finding with the fix that went into
 the design, or the reason it is still open, and the bench or test that covers
-it.
+it. Cases 23 to 25 come from a review of the comparator's zeroing and the
+other changes that closed case 17, made the same way by a reviewer with no
+part in them, who reran the zeroing and decision benches and small decks of
+its own at both clock rates.
 
 .. list-table::
    :header-rows: 1
@@ -184,3 +187,34 @@ it.
        remains a listed cell beside the drawn residue stage. V_DS and V_DSAT
        of each device are what it judges.
      - headroom at slow_cold
+   * - 23
+     - With the source off, P3 holds PX at 0.75 to 1.1 V and the cascode P2
+       conducts backwards once OUT is above about VCP + |Vtp|: 85 nA at
+       1.2 V and 2.6 µA at 1.4 V at fast_hot. A held residue near 1.24 V
+       sags by about 5 mV over 25 ns at fast_hot, against 1.5 mV at
+       mid-range. N2 leaks 28 to 38 nA more since VCN_LO sits closer to VCN.
+     - moderate
+     - Open. Swapping P2's gate to VDD while the source is off stops it, but
+       dumps about 90 fF of gate charge into VCP at every trip and kicks OUT
+       by about 20 mV at the coarse trip; it waits for a bias that can take
+       that charge.
+     - stage bench (deviation from the fitted line at each corner); convert
+       at fast_hot
+   * - 24
+     - AMP arrives before PRESET in the first amplify period of a frame, so
+       the coarse source ran from OUT's sampled level while the sub-ADC was
+       still deciding the first digit (OUT rose by 0.18 V within 2 ns at
+       slow_cold, 40 MHz).
+     - minor
+     - A latch set by PRESET and cleared while AMP is low now gates the
+       charging sources' enable.
+     - decision bench (first amplify period after tracking); convert
+   * - 25
+     - The zeroing row runs at 20 MHz only. At 40 MHz the zeroing window is
+       8 ns at slow_cold, shorter than the 16.9 ns the bench needs from VX
+       held 0.1 V low.
+     - minor
+     - No change. The loop runs at 2.5 times the current in the fast mode and
+       gets eleven windows before every sampling edge, and the 40 MHz mode is
+       a stretch row.
+     - fast_mode_codes (stretch row)
