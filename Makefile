@@ -11,8 +11,11 @@ SEQUENCER_SOURCES := rtl/adc_sequencer.sv sim/adc_sequencer_cosim.sv
 CORNERS := tt slow_cold fast_hot
 CORNER ?= tt
 CORE_CIRCUITS := $(addprefix circuits/,residue_stage.spice sampling_network.spice comparator.spice charging_sources.spice)
+CROSSED_DIR := build/crossed
+CROSSED_CORNERS := slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high
+CROSSED_BENCHES := decision headroom switch_ron zeroing trim_step sub_adc_block
 
-.PHONY: all sim gds test convert tools packages clean
+.PHONY: all sim gds test convert crossed tools packages clean
 
 all: sim gds
 
@@ -54,6 +57,18 @@ convert: sim packages
 	-signoff sim signoff/adc.toml convert --corner $(CORNER) --samples 0 --at fclk=20e6 --out $(CONVERT_DIR)
 	@grep -h -E "^(trim inputs|codes|errors|cpu)" $(CONVERT_DIR)/spec/convert/$(CORNER)_fclk_*/command.log || \
 		{ echo "make: the conversion did not run; see $(CONVERT_DIR)/spec/convert" >&2; exit 1; }
+
+# Short benches at the five crossed corners of corners/crossed.toml, which CI never runs.
+# Misses are expected there, so signoff's exit code is ignored and the target fails only when a
+# bench left no figure at some corner.
+crossed: tools
+	@echo "crossed: $(words $(CROSSED_BENCHES)) benches at 5 corners on 3 cores, about 15 minutes"
+	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 3 --out $(CROSSED_DIR)
+	@cat $(CROSSED_DIR)/spec/table.md
+	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $$(echo $(CROSSED_CORNERS) | tr , ' '); do \
+		grep -q -E "^[a-z_]+ = [-+0-9.]" $(CROSSED_DIR)/spec/$$bench/$$corner/run.log 2>/dev/null || \
+			{ echo "make: $$bench printed no figure at $$corner" >&2; status=1; }; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
