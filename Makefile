@@ -13,7 +13,7 @@ CORNER ?= tt
 CORE_CIRCUITS := $(addprefix circuits/,residue_stage.spice sampling_network.spice comparator.spice charging_sources.spice)
 CROSSED_DIR := build/crossed
 CROSSED_CORNERS := slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high
-CROSSED_BENCHES := decision headroom switch_ron zeroing trim_step sub_adc_block
+CROSSED_BENCHES := decision headroom switch_ron zeroing stage sub_adc_block
 
 .PHONY: all sim gds test convert crossed tools packages clean
 
