@@ -59,15 +59,16 @@ convert: sim packages
 		{ echo "make: the conversion did not run; see $(CONVERT_DIR)/spec/convert" >&2; exit 1; }
 
 # Short benches at the five crossed corners of corners/crossed.toml, which CI never runs.
-# Misses are expected there, so signoff's exit code is ignored and the target fails only when a
-# bench left no figure at some corner.
+# Misses are expected there, so signoff's exit code is ignored, and the target fails only when
+# signoff reports a run at some corner that gave no figures (a crash or a bench's own refusal).
 crossed: tools
 	@echo "crossed: $(words $(CROSSED_BENCHES)) benches at 5 corners on 3 cores, about 15 minutes"
-	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 3 --out $(CROSSED_DIR)
-	@cat $(CROSSED_DIR)/spec/table.md
+	mkdir -p $(dir $(CROSSED_DIR))
+	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 3 --out $(CROSSED_DIR) \
+		2>&1 | tee $(CROSSED_DIR).log
 	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $$(echo $(CROSSED_CORNERS) | tr , ' '); do \
-		grep -q -E "^[a-z_]+ = [-+0-9.]" $(CROSSED_DIR)/spec/$$bench/$$corner/run.log 2>/dev/null || \
-			{ echo "make: $$bench printed no figure at $$corner" >&2; status=1; }; \
+		grep -q -E "^$$bench $$corner: [a-z_0-9]+=[-+0-9.]" $(CROSSED_DIR).log || \
+			{ echo "make: $$bench gave no figures at $$corner" >&2; status=1; }; \
 	done; done; exit $$status
 
 clean:
