@@ -26,14 +26,15 @@ Running them
 The corners are in corners/crossed.toml, which includes signoff/adc.toml and
 adds them. It sits outside signoff/ because CI runs ``signoff run`` on every
 configuration there. ``make crossed`` runs the short benches at the five
-corners, three simulations at a time, into build/crossed. It took 15 minutes
-on a shared machine::
+corners, three simulations at a time, into build/crossed. It takes about
+15 minutes on a shared machine, most of it in the sub-ADC testbench::
 
-    signoff sim corners/crossed.toml decision headroom switch_ron zeroing trim_step sub_adc_block \
+    signoff sim corners/crossed.toml decision headroom switch_ron zeroing stage sub_adc_block \
         --corner slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high -j 3 --out build/crossed
 
-The target prints signoff's table and fails when a bench leaves no figure at
-some corner. Misses alone do not fail it.
+The output of signoff is kept in build/crossed.log. The target fails when a run
+gives no figures at some corner, as switch_ron and stage do now. Misses alone
+do not fail it.
 
 The sub-ADC's block testbench, benches/blocks/sub_adc_tb.sp, runs under
 ``signoff sim`` as it is, because it instantiates sub_adc by name and takes
@@ -46,9 +47,12 @@ the edge.
 Results
 -------
 
-The figures below come from ``make crossed`` at commit 25cf9bc (main at
-f208470 with the crossed configuration on top), on the schematics with
-nominal devices.
+The figures below are from the schematics with nominal devices. All but the
+stage rows come from ``make crossed`` at commit 25cf9bc (main at f208470 with
+the crossed configuration on top). Main then replaced the trim_step bench by
+the stage bench and changed no circuit and no other bench, so only stage was
+run again, at commit 4052712, with
+``make crossed CROSSED_BENCHES=stage CROSSED_DIR=build/crossed_stage``.
 
 ===============  =============  ===========  ================  ===========
 figure           corner         value        limit             verdict
@@ -69,11 +73,11 @@ settle_ns        fast_cold      9.7 ns       at most 20 ns     met
 settle_ns        fast_low_hot   9.3 ns       at most 20 ns     met
 settle_ns        slow_cold_low  13.2 ns      at most 20 ns     met
 settle_ns        fast_hot_high  11.2 ns      at most 20 ns     met
-trim_step_lsb    slow_hot       0.350 LSB    0.45 to 0.55 LSB  missed
-trim_step_lsb    fast_cold      0.501 LSB    0.45 to 0.55 LSB  met
-trim_step_lsb    fast_low_hot   0.069 LSB    0.45 to 0.55 LSB  missed
-trim_step_lsb    slow_cold_low  0.485 LSB    0.45 to 0.55 LSB  met
-trim_step_lsb    fast_hot_high  0.488 LSB    0.45 to 0.55 LSB  met
+trim_step_lsb    slow_hot       no value     0.45 to 0.55 LSB  missed
+trim_step_lsb    fast_cold      0.515 LSB    0.45 to 0.55 LSB  met
+trim_step_lsb    fast_low_hot   no value     0.45 to 0.55 LSB  missed
+trim_step_lsb    slow_cold_low  0.495 LSB    0.45 to 0.55 LSB  met
+trim_step_lsb    fast_hot_high  0.508 LSB    0.45 to 0.55 LSB  met
 decision_errors  every corner   0            none wrong        met
 d_lo_1mv_ns      slow_hot       1.58 ns      1.7 ns (budget)   met
 d_lo_1mv_ns      fast_cold      0.66 ns      1.7 ns (budget)   met
@@ -81,6 +85,11 @@ d_lo_1mv_ns      fast_low_hot   1.04 ns      1.7 ns (budget)   met
 d_lo_1mv_ns      slow_cold_low  1.75 ns      1.7 ns (budget)   over budget
 d_lo_1mv_ns      fast_hot_high  0.79 ns      1.7 ns (budget)   met
 ===============  =============  ===========  ================  ===========
+
+At slow_hot and fast_low_hot the stage bench stops at its fourth point,
+because OUT still moves by −2.5 and −4.6 mV over the last 2 ns of the period
+(it allows 2 mV). The old trim_step bench, at 25cf9bc, read 0.350 and
+0.069 LSB there and 0.485 to 0.501 LSB at the other three corners.
 
 The sub-ADC's 1 mV decision is just as slow at the locked slow_cold corner
 (1.75 ns in a run of the same bench there), so that one is not a crossing
@@ -103,7 +112,7 @@ fast_hot_high  19.1 mV         7.5 V/µs     1.236 V
 Coarse source at 1.62 V and 125 °C
 ----------------------------------
 
-Every miss of decision, headroom and trim_step is at 1.62 V and 125 °C, and
+Every miss of decision, headroom and stage is at 1.62 V and 125 °C, and
 all of them come from the cascode of the coarse source (XP2 in
 charging_sources). We found it by saving node voltages and device currents in
 copies of the decks that signoff wrote, at d0da025 before main's ladder
@@ -119,7 +128,8 @@ phase, on top of the sink's 5 µA, and still 11, 5 and 1.5 µA at 26, 30 and
 49 ns after the edge, long after the fine trip. At slow_hot it drew up to
 9 µA in the fine phase and 1.3 µA at 49 ns. OUT therefore keeps falling after
 the fine trip, which the bench reads as the large overshoots above. The droop
-grows with OUT, so the trim step shrinks to 0.07 and 0.35 LSB. The same leak
+grows with OUT, so the old bench's trim step shrank to 0.07 and 0.35 LSB,
+and the stage bench refuses the unsettled residues. The same leak
 takes 1.6 µA from OUT while it tracks near 1.2 V at slow_hot, about 2 mV of
 sampling error through S_in.
 
@@ -157,8 +167,8 @@ fast_low_hot   22.2 mV         1.222 V  39.0 ns
 Note that at slow_hot the fine phase now ends 47.5 ns after the edge, past
 the 46 ns that the timing budget allows, because the leak no longer helps the
 fine ramp there. The fine sink needs a little more current at that corner, or
-the coarse phase an earlier start. We did not run trim_step or headroom with
-this change.
+the coarse phase an earlier start. We did not run stage or headroom with this
+change.
 
 The headroom miss needs more than a re-bias. Widening XPC from 4 to 16 µm
 lifts VCP and brings slow_hot to +0.4 mV, but it leaves fast_low_hot at
