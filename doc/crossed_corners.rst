@@ -27,7 +27,8 @@ The corners are in corners/crossed.toml, which includes signoff/adc.toml and
 adds them. It sits outside signoff/ because CI runs ``signoff run`` on every
 configuration there. ``make crossed`` runs the short benches at the five
 corners, three simulations at a time, into build/crossed. It takes about
-15 minutes on a shared machine, most of it in the sub-ADC testbench::
+15 minutes on a shared machine (13 in our run), most of it in the sub-ADC
+testbench::
 
     signoff sim corners/crossed.toml decision headroom switch_ron zeroing stage sub_adc_block \
         --corner slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high -j 3 --out build/crossed
@@ -47,12 +48,9 @@ the edge.
 Results
 -------
 
-The figures below are from the schematics with nominal devices. All but the
-stage rows come from ``make crossed`` at commit 25cf9bc (main at f208470 with
-the crossed configuration on top). Main then replaced the trim_step bench by
-the stage bench and changed no circuit and no other bench, so only stage was
-run again, at commit 4052712, with
-``make crossed CROSSED_BENCHES=stage CROSSED_DIR=build/crossed_stage``.
+The figures below come from ``make crossed`` at commit 5492a31 (main at
+c0a74e6 with the crossed configuration on top), on the schematics with
+nominal devices.
 
 ===============  =============  ===========  ================  ===========
 figure           corner         value        limit             verdict
@@ -88,8 +86,9 @@ d_lo_1mv_ns      fast_hot_high  0.79 ns      1.7 ns (budget)   met
 
 At slow_hot and fast_low_hot the stage bench stops at its fourth point,
 because OUT still moves by −2.5 and −4.6 mV over the last 2 ns of the period
-(it allows 2 mV). The old trim_step bench, at 25cf9bc, read 0.350 and
-0.069 LSB there and 0.485 to 0.501 LSB at the other three corners.
+(it allows 2 mV). Before main replaced it by the stage bench, the trim_step
+bench read 0.350 and 0.069 LSB there, and 0.485 to 0.501 LSB at the other
+three corners, on the same circuits.
 
 The sub-ADC's 1 mV decision is just as slow at the locked slow_cold corner
 (1.75 ns in a run of the same bench there), so that one is not a crossing
