@@ -61,7 +61,7 @@ convert: sim packages
 # Short benches at the five crossed corners of corners/crossed.toml, which CI never runs.
 # Misses are expected there, so signoff's exit code is ignored, and the target fails only when
 # signoff reports a run at some corner that gave no figures (a crash or a bench's own refusal).
-crossed: tools
+crossed: tools gds
 	@echo "crossed: $(words $(CROSSED_BENCHES)) benches at 5 corners on 3 cores, about 15 minutes"
 	mkdir -p $(dir $(CROSSED_DIR))
 	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 3 --out $(CROSSED_DIR) \

@@ -49,8 +49,16 @@ Results
 -------
 
 The figures below come from ``make crossed`` at commit 5492a31 (main at
-c0a74e6 with the crossed configuration on top), on the schematics with
-nominal devices.
+c0a74e6 with the crossed configuration on top, since rebased), on the
+schematics with nominal devices.
+
+Main then drew the residue stage and resized it (0c721a5): the source is now
+60 µA and the sink 7.5 µA, and every bench that instantiates residue_stage
+simulates it extracted, so ``make crossed`` builds the GDS first. The table
+has not been run again on that commit. Only headroom and decision at the two
+hot 1.62 V corners were, on the schematics, and both misses remain (headroom
+−55.1 and −116.8 mV, fine overshoot 72.9 and 192.2 mV, residue 1.168 and
+1.034 V at slow_hot and fast_low_hot). XP2 and XP3 are unchanged there.
 
 ===============  =============  ===========  ================  ===========
 figure           corner         value        limit             verdict
