@@ -55,10 +55,12 @@ schematics with nominal devices.
 Main then drew the residue stage and resized it (0c721a5): the source is now
 60 µA and the sink 7.5 µA, and every bench that instantiates residue_stage
 simulates it extracted, so ``make crossed`` builds the GDS first. The table
-has not been run again on that commit. Only headroom and decision at the two
-hot 1.62 V corners were, on the schematics, and both misses remain (headroom
-−55.1 and −116.8 mV, fine overshoot 72.9 and 192.2 mV, residue 1.168 and
-1.034 V at slow_hot and fast_low_hot). XP2 and XP3 are unchanged there.
+has not been run again on that commit. A partial run there (decision and
+headroom at every crossed corner, decision on the extracted stage) gave a
+fine delay of 1.15 to 3.67 ns (slowest at slow_cold_low), and both misses
+remain: headroom −55.1 and −116.8 mV, fine overshoot 66.6 and 188.1 mV and
+residue 1.196 and 1.060 V at slow_hot and fast_low_hot, against 23 to 39 mV
+elsewhere. XP2 and XP3 are unchanged there.
 
 ===============  =============  ===========  ================  ===========
 figure           corner         value        limit             verdict
