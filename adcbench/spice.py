@@ -12,6 +12,7 @@ SPICE_OPTIONS = ".options reltol=1e-3"
 # KLU takes a quarter off the whole-converter runs; it breaks .noise, so only transients use it
 TRANSIENT_OPTIONS = ".options reltol=1e-3 klu"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+EXTRACTED = re.compile(r"^\*\s*residue_stage, extracted", re.IGNORECASE | re.MULTILINE)
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 RESULT = re.compile(r"^RESULT\s+(\w+)\s+(\S+)\s*$")
 ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$")
@@ -62,6 +63,17 @@ class Environment:
                 continue
             lines.append(f".include {path}")
         return "\n".join(lines)
+
+
+def inner_node(path, netlist_text):
+    """A node inside residue_stage as the netlist names it. The extracted stage is flat, so
+    xcore.xresidue.xcomparator.t becomes xcore.xresidue.xcomparator_t there."""
+    head, marker, tail = path.partition("xresidue.")
+    if not marker:
+        raise BenchError(f"{path} is not inside the residue stage")
+    if EXTRACTED.search(netlist_text):
+        tail = tail.replace(".", "_")
+    return head + marker + tail
 
 
 def subcircuits(text):

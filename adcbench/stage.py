@@ -31,9 +31,10 @@ DRIFT_LIMIT = 2e-3
 PRESET_TIME = 5e-9
 COARSE_RISE = 10e-3
 # VX rests on VTHR while the stage tracks, so each tracking period dumps VX's parasitic charge
-# onto VTHR and it sags by about 0.2 mV over the first points. A ladder that had not settled
-# after the operating point would move it by far more.
-VTHR_DRIFT_LIMIT = 0.5e-3
+# onto VTHR, and it moves by up to 0.8 mV over the run with the drawn stage. Each residue is
+# taken back to the run's mean VTHR through the VX-to-OUT gain. A ladder that had not settled
+# after the operating point would move it by tens of millivolts.
+VTHR_DRIFT_LIMIT = 2e-3
 # A 0.5 ns step moves single fine trips, and so residues, by up to 2 mV. At 0.2 ns the
 # residues scatter by up to 1 mV about the fitted line, against 0.3 mV at reltol 1e-4.
 MAX_STEP = 0.2e-9
@@ -325,6 +326,12 @@ def fit(points, settled, vcm):
     return lines
 
 
+def at_mean_threshold(settled, thresholds, vx_gain):
+    """Residues as they would settle with VTHR at its mean over the run."""
+    thresholds = np.asarray(thresholds)
+    return np.asarray(settled) - vx_gain * (thresholds - np.mean(thresholds))
+
+
 def trim_figures(high, low, vthr_high, vthr_low, span):
     """Trim step in LSB a code, referred to the input as the residue shift itself, and the VX-to-OUT gain."""
     shift = np.mean(np.asarray(high) - np.asarray(low))
@@ -361,9 +368,10 @@ def main():
         waves = read_waves(env.directory / wave_file(code), schedule.stop(count))
         measured[code] = residues(waves, schedule, count)
     settled, thresholds, held = measured[ZERO_CODE]
-    lines = fit(points, settled, env.vcm)
     step, vx_gain = trim_figures(measured[TRIM_HIGH][0], measured[TRIM_LOW][0],
                                  measured[TRIM_HIGH][1], measured[TRIM_LOW][1], env.vrefp - env.vrefn)
+    settled = at_mean_threshold(settled, thresholds, vx_gain)
+    lines = fit(points, settled, env.vcm)
     worst_gain = max((line.gain for line in lines), key=lambda gain: abs(gain - 2))
     offset = np.mean([line.offset for line in lines])
 

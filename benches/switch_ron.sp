@@ -34,7 +34,7 @@ VINB vin_block 0 PWL(0 0.2 100n 0.2 100.1n 0.3 200n 0.3 200.1n 0.4 300n 0.4 300.
 + 400.1n 0.6 500n 0.6 500.1n 0.7 600n 0.7 600.1n 0.8 700n 0.8 700.1n 0.9 800n 0.9 800.1n 1.0
 + 900n 1.0 900.1n 1.1 1000n 1.1 1000.1n 1.2 1100n 1.2)
 ITEST out_block 0 10u
-XBLOCK vin_block out_block vx ta tb vcm vcm vrefp vrefn clk track amp bank d_hi d_lo preset
+XBLOCK vin_block out_block vx ta tb vcm vcm vcm vrefp vrefn clk track amp bank d_hi d_lo preset az
 + qa_hi qa_lo qb_hi qb_lo vdd 0 sampling_network
 
 .control

@@ -66,3 +66,14 @@ def test_includes_leave_out_a_level_that_the_netlist_defines(tmp_path):
     assert "residue_stage.spice" in schematic and "adc_core.spice" in schematic
     assert schematic.splitlines()[:2] == [f".include {tmp_path / 'header.spice'}",
                                           f".include {tmp_path / 'cells.spice'}"]
+
+
+def test_inner_node_follows_the_extracted_names():
+    schematic = ".subckt residue_stage VIN OUT\nxcomparator VX VTHR Y VBP AZ VDD VSS comparator\n.ends\n"
+    extracted = "* residue_stage, extracted by Magic\n.subckt residue_stage VIN OUT\n.ends\n"
+    node = "xcore.xresidue.xcomparator.t"
+    assert spice.inner_node(node, schematic) == node
+    assert spice.inner_node(node, extracted) == "xcore.xresidue.xcomparator_t"
+    assert spice.inner_node("xcore.xresidue.y", extracted) == "xcore.xresidue.y"
+    with pytest.raises(spice.BenchError):
+        spice.inner_node("xcore.vthr", extracted)

@@ -204,3 +204,11 @@ def test_every_run_reports_its_time():
     assert stage.analysis_seconds(log, 3) == pytest.approx(53)
     with pytest.raises(spice.BenchError):
         stage.analysis_seconds(log, 4)
+
+
+def test_residues_are_taken_to_the_mean_threshold():
+    settled = [1.0, 1.0, 1.0]
+    thresholds = [0.7010, 0.7000, 0.6990]
+    corrected = stage.at_mean_threshold(settled, thresholds, 2.2)
+    assert corrected == pytest.approx([1.0 - 2.2e-3, 1.0, 1.0 + 2.2e-3])
+    assert stage.at_mean_threshold(settled, thresholds[::-1], 2.2) == pytest.approx(corrected[::-1])
