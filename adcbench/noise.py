@@ -261,7 +261,8 @@ def period_deck(env, offset):
     start = 4.25 * period
     stop = 5.25 * period
     vin = env.vcm + 0.11
-    threshold_node = inner_node("xcore.xresidue.xcomparator.t", env.netlist.read_text())
+    netlist = env.netlist.read_text()
+    sink_node = inner_node("xcore.xresidue.xcharging.sink_off", netlist)
     return f"""* one amplify period at mid-range
 {env.includes("circuits/residue_stage.spice", "circuits/adc_core.spice")}
 {SPICE_OPTIONS}
@@ -292,8 +293,10 @@ meas tran t_coarse when overdrive={offset} rise=1 td={start + 6e-9:.6e}
 meas tran t_cross when overdrive={offset} fall=1 td=$&t_coarse
 meas tran out_ramp find out_slope at=$&t_cross
 meas tran vx_ramp find vx_slope at=$&t_cross
-meas tran t_trip when v({threshold_node})={env.vdd / 2} fall=1 td=$&t_cross
-meas tran t_out when v(xcore.xresidue.y)={env.vdd / 2} fall=1 td=$&t_trip
+* The comparator has decided when Y falls. T is not used, because its zeroed level, and so how
+* far it must fall, changes over the corners.
+meas tran t_trip when v(xcore.xresidue.y)={env.vdd / 2} fall=1 td=$&t_cross
+meas tran t_out when v({sink_node})={env.vdd / 2} rise=1 td=$&t_trip
 let t_i = t_trip - t_cross
 let t_c = t_out - t_trip
 echo "RESULT out_ramp $&out_ramp"

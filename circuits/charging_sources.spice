@@ -21,7 +21,7 @@ XPB2 VBC VCP PBX VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6
 * pmos cascode bias
 XNM2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2.5 uA
 XPC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ V_SD of P1 about 0.1 V at slow_cold
-XCP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ holds VCP while P3 toggles
+XCP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40   $ 3.2 pF, takes a cascode gate's charge at every swap
 
 * nmos sink reference leg
 XPM2 SNX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6   $ 7.5 uA
@@ -47,9 +47,21 @@ XCNL VCN_LO VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF, 7 ns with the d
 
 * coarse source, 60 uA
 XP1 PX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 m=6 ad=9.28 as=9.28 pd=64.6 ps=64.6   $ 60 uA in weak inversion, V_DSAT near 70 mV
-XP2 OUT VCP PX VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=6 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ saturated to OUT = 1.40 V at slow_cold
-* The source is steered by pulling PX down, so nothing switches in the path to OUT.
-XP3 VSS SOURCE_ON PX VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ PX falls below VCP + |Vtp|
+XP2 OUT GP2 PX VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=6 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ saturated to OUT = 1.40 V at slow_cold
+XP3 VSS GP3 PX VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=6 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ twin of P2, takes the current while the source is off
+
+* steering, GP2 on VCP and GP3 on VDD while SOURCE_ON is high, the other way round otherwise
+* PX stays one V_SG above VCP in both states and the idle cascode's gate sits on VDD, so P2
+* stays off however far OUT rises. Pulling PX down instead let P2 conduct backwards from OUT
+* once OUT passed VCP + |Vtp| (several uA at 1.4 V and 125 C).
+XSOI_P SOURCE_OFF SOURCE_ON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOI_N SOURCE_OFF SOURCE_ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG2_N GP2 SOURCE_ON VCP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XG2_P GP2 SOURCE_OFF VCP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XG2_H GP2 SOURCE_ON VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XG3_N GP3 SOURCE_OFF VCP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XG3_P GP3 SOURCE_ON VCP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XG3_H GP3 SOURCE_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * fine sink, 7.5 uA
 XN1 NX VBS VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.6 ps=90.6   $ weak inversion, saturated at 0.16 V up to 125 C

@@ -19,7 +19,7 @@ phase's overshoot.
  bank A  C1A, C2A ── TA ──[ ]──┐
  bank B  C1B, C2B ── TB ──[ ]──┴── VX ──► comparator ──► Y ──► phase latch, source and sink
  C1 bottom plates switch to OUT, VREFP, VCM or VREFN      ▲
- TA, TB switch to VCM while their bank samples            VTHR = VMID + (n − 8)·Δ, TRIM[4:0]
+ TA, TB switch to VCM while their bank samples            VTHR = VMID + (n − 10)·Δ, TRIM[4:0]
 ```
 
 The stage is used seven times a conversion, with banks A and B taking turns
