@@ -30,22 +30,25 @@ Power-up and trim
 -----------------
 
 After VDD and the references are up, the first START must wait at least
-1.5 µs. Until then VTHR is still charging through the trim ladder, and a frame
-that amplifies before about 2 µs reads low (1 LSB at tt, 5 LSB at slow_cold in
-our runs). CLK may run and RST_N may be released during that time.
+1.5 µs. Until then VTHR is still charging through the trim ladder, and the
+comparator's zeroing and the sink's bias are still settling. The power_up
+bench reads the latest of these at 1.19 µs at slow_cold. CLK may run and
+RST_N may be released during that time. The comparator zeroes its own offset
+whenever the stage does not amplify, so nothing needs to be done for it.
 
-The trim word sets VTHR = VMID + (n − 8)·Δ, where one code moves the residue by
-about half an LSB (0.47 to 0.52 LSB over the corners). The tester converts two
-inputs with the word at 8, one 64.25 LSB above VREFN and one 192.75 LSB above,
-and reads codes c1 and c2. The untrimmed offset is
+The trim word sets VTHR = VMID + (n − 10)·Δ, where one code moves the residue
+by half an LSB (0.49 to 0.52 LSB over the corners on the stage bench). The
+tester converts two inputs with the word at 10, one 64.25 LSB above VREFN and
+one 192.75 LSB above, and reads codes c1 and c2. The untrimmed offset is
 
    e = ((c1 + 0.5 − 64.25) + (c2 + 0.5 − 192.75)) / 2 LSB,
 
-and the word written is n = 8 + round(−e / 0.5), clipped to 0 to 31. For
-example, codes 60 and 189 give e = −3.5 LSB and n = 15. A higher word raises
-every residue. The word must be written at the conditions of use. Our benches
-apply it from power-up; a word changed while the converter runs has not been
-simulated.
+and the word written is n = 10 + round(−e / 0.5), clipped to 0 to 31, which
+covers untrimmed offsets from −10.5 to +5 LSB. For example, codes 60 and 188
+give e = −4.0 LSB and n = 18. A higher word raises every residue. The word
+must be written at the conditions of use. In our benches the trim frames run
+from power-up, and the eight test frames then run on a converter that is
+already powered with the word applied.
 
 Pins
 ----

@@ -126,9 +126,10 @@ Three things in the bench are worth knowing before changing it:
   fine phase need not cross VTHR at all. The bench reads the fine overshoot
   from the VX that is held at the end of the period.
 
-OUT also sags by 0.1 to 0.6 mV over the last 4 ns of a period, more at high
-residues, while the sink's tail current dies away. The next bank samples it,
-so it is part of the residue that the bench reads.
+OUT also sagged by 0.1 to 0.6 mV over the last 4 ns of a period, more at high
+residues. The next bank samples it, so it is part of the residue that the bench
+reads. A later review traced it to the coarse source's cascode conducting
+backwards (see the note on the coarse source at hot corners).
 
 Comparator offset beyond the trim range
 ---------------------------------------
@@ -225,3 +226,61 @@ with the word applied, eight periods after the start of the run, and the
 recovery bench's lone reference conversion does the same. A run is 240
 periods instead of 262, and the codes at tt were unchanged (17.6 CPU-minutes
 under the same load against 18.2).
+
+Drawn stage too slow for its period
+-----------------------------------
+
+The first layout of residue_stage passed DRC and LVS, but at slow_cold the
+extracted stage did not finish its fine phase inside the 50 ns period, so the
+decision bench found no fine trip. The channel-routed layout puts about 140 fF
+of wiring on OUT, 55 to 60 fF on TA, TB and each bottom-plate net, 37 fF on VX
+and 10 to 25 fF on each of the comparator's inner nets, far beyond the
+schematic's estimates. PRESET came 3.5 ns later, and the coarse decision took
+3.1 ns instead of 1.6 ns. Adding 8 to 20 fF to the comparator's O, GT, T and YB
+in the schematic alone was enough to lose the fine trip, so the comparator was
+the weak point.
+
+Because the fine phase has to remove the coarse overshoot at a tenth of the
+coarse ramp, every nanosecond of coarse decision costs about ten of fine phase.
+The stage now has margin for real wiring:
+
+- The input pair is half as wide (w = 12 µm), since zeroing has removed the
+  need for area, and the tail runs at 240 µA.
+- The threshold inverter's NMOS is 6 µm wide and its pull-up has l = 0.25 µm,
+  so T moves faster both ways. The first buffer gate has wider NMOS devices,
+  which raise its threshold, so T need not fall as far.
+- The coarse source is 60 µA and the fine sink 7.5 µA, which shortens the fine
+  phase for a given coarse decision delay. The sink devices grew to 45 µm to
+  keep their current density, and the saturation margin at slow_cold reads
+  13.7 mV.
+- PRESET ends about 1 ns earlier (XD4's load halved).
+
+With the extracted stage at slow_cold and trim code 31, the decision bench now
+reads a fine delay of 3.88 ns and the sink stops 2.5 ns before the next edge
+(`signoff sim signoff/residue.toml decision --corner slow_cold`). The margin
+against the 4 ns row is small. A tighter layout of the comparator core is the
+next step to widen it.
+
+The MIM array's dummy ring also floated: each dummy's plates were shorted but
+tied to nothing, and ngspice reported a singular matrix on their nets, which
+our benches treat as a failed run. The ring is now one net tied to VSS.
+
+Coarse source at hot corners
+----------------------------
+
+The crossed-corner runs found the headroom bench at −55 mV (ss, 1.62 V,
+125 °C) and −117 mV (ff, 1.62 V, 125 °C), and a fine overshoot of 170 mV at
+the latter. With the source off, P3 pulled PX down to only 0.7 to 0.9 V, while
+P2's gate stayed on VCP. Once OUT rose about 0.4 V above VCP, P2 conducted with
+OUT as its source, up to 39 µA during the fine phase and 1.5 µA through the
+hold. The same path made the held residue sag at fast_hot.
+
+P3 is now a twin of P2 with its drain on VSS. The source is steered by the two
+gates: the running device's gate sits on VCP and the idle one's on VDD, so PX
+never moves and the idle cascode is firmly off. VCP takes a cascode gate's
+charge at every swap, so its capacitor grew from 0.5 to 3.2 pF. The fine
+overshoot now reads 15 mV at ss, 1.62 V, 125 °C and 25 mV at ff, 1.62 V,
+125 °C (`signoff sim corners/crossed.toml decision --corner
+slow_hot,fast_low_hot`). The headroom misses at those two corners are a
+matter of the cascode's V_DSAT at 125 °C and 1.62 V, not of the steering.
+They remain listed with the crossed-corner results.

@@ -194,12 +194,13 @@ its own at both clock rates.
        sags by about 5 mV over 25 ns at fast_hot, against 1.5 mV at
        mid-range. N2 leaks 28 to 38 nA more since VCN_LO sits closer to VCN.
      - moderate
-     - Open. Swapping P2's gate to VDD while the source is off stops it, but
-       dumps about 90 fF of gate charge into VCP at every trip and kicks OUT
-       by about 20 mV at the coarse trip; it waits for a bias that can take
-       that charge.
-     - stage bench (deviation from the fitted line at each corner); convert
-       at fast_hot
+     - P3 is now a twin of P2 with its drain on VSS, and the source is
+       steered by their gates (VCP for the running one, VDD for the idle
+       one), so PX never moves and P2 is off however high OUT goes. VCP's
+       capacitor grew to 3.2 pF for the gate charge of every swap.
+     - decision at the crossed corners (fine overshoot 15 and 25 mV at
+       1.62 V, 125 °C, against 66 to 188 mV before); stage bench; convert at
+       fast_hot
    * - 24
      - AMP arrives before PRESET in the first amplify period of a frame, so
        the coarse source ran from OUT's sampled level while the sub-ADC was
