@@ -15,9 +15,9 @@ CROSSED_DIR := build/crossed
 CROSSED_CORNERS := slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high
 CROSSED_BENCHES := decision headroom switch_ron zeroing stage sub_adc_block
 
-.PHONY: all sim gds test convert crossed tools packages clean
+.PHONY: all sim gds extracted test convert crossed tools packages clean
 
-all: sim gds
+all: sim gds extracted
 
 tools:
 	@for tool in $(IVERILOG) vvp ngspice signoff $(PYTHON); do \
@@ -44,13 +44,21 @@ build/gds/residue_stage.gds: layout/residue_stage.py $(CORE_CIRCUITS)
 		{ echo "make: $(KLAYOUT_PYTHON) lacks the klayout module; set PYTHON_EXE or KLAYOUT_PYTHON" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/residue_stage.py
 
+# Magic's extraction of the drawn stage, with each group of parallel fingers merged into one
+# device (m = count) so that the converter runs do not pay for every finger's model nodes
+extracted: build/merged/residue_stage.spice
+
+build/merged/residue_stage.spice: build/gds/residue_stage.gds layout/merge_parallel.py $(CORE_CIRCUITS)
+	signoff extract signoff/residue.toml residue_stage
+	$(PYTHON) layout/merge_parallel.py build/extracted/residue_stage.spice $@
+
 test: sim packages
 	$(PYTHON) -m pytest -q tests
 
 # One nominal whole-converter run at one corner: power-up, trim, then the eight test inputs.
 # signoff sim exits non-zero when a row misses, so success here means the conversion ran;
 # the verdict belongs to signoff run.
-convert: sim gds packages
+convert: sim extracted packages
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 		*) echo "make: CORNER must be one of $(CORNERS), not '$(CORNER)'" >&2; exit 2 ;; esac
 	@echo "convert: one whole-converter run at $(CORNER), 10 to 20 minutes on one core depending on the load"
@@ -61,7 +69,7 @@ convert: sim gds packages
 # Short benches at the five crossed corners of corners/crossed.toml, which CI never runs.
 # Misses are expected there, so signoff's exit code is ignored, and the target fails only when
 # signoff reports a run at some corner that gave no figures (a crash or a bench's own refusal).
-crossed: tools gds
+crossed: tools extracted
 	@echo "crossed: $(words $(CROSSED_BENCHES)) benches at 5 corners on 3 cores, about 15 minutes"
 	mkdir -p $(dir $(CROSSED_DIR))
 	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 3 --out $(CROSSED_DIR) \

@@ -1,0 +1,59 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location(
+    "merge_parallel", Path(__file__).resolve().parent.parent / "layout" / "merge_parallel.py")
+merge_parallel = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(merge_parallel)
+
+NETLIST = """* residue_stage, extracted by Magic
+.subckt residue_stage A B G VDD VSS
+X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.0 as=0.4 ps=2.0 w=4 l=0.5
+X1 B G A VSS sky130_fd_pr__nfet_01v8 ad=0.6 pd=3.0 as=0.8 ps=4.0 w=4 l=0.5
+X2 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.0 as=0.2 ps=1.0 w=4 l=1
+X3 A G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.0 as=0.2 ps=1.0 w=4 l=0.5
+X4 A B sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+C0 A B 1.5e-15
+.ends
+"""
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X") and "fet" in line]
+
+
+def parameters(fields):
+    return {key: float(value) for key, value in (field.split("=") for field in fields[6:])}
+
+
+def test_parallel_fingers_become_one_device_with_their_count():
+    text, before, after = merge_parallel.merge(NETLIST)
+    assert (before, after) == (4, 3)
+    merged = devices(text)
+    first = parameters(merged[0])
+    assert merged[0][1:5] == ["A", "G", "B", "VSS"]
+    assert first["m"] == 2 and first["w"] == 4 and first["l"] == 0.5
+    # X1 is turned round: its source side (0.8) joins X0's drain side (0.2)
+    assert first["ad"] == pytest.approx((0.2 + 0.8) / 2)
+    assert first["as"] == pytest.approx((0.4 + 0.6) / 2)
+    assert first["pd"] == pytest.approx((1.0 + 4.0) / 2)
+
+
+def test_other_lengths_nets_and_lines_stay_apart():
+    text, _, _ = merge_parallel.merge(NETLIST)
+    merged = devices(text)
+    assert parameters(merged[1])["l"] == 1 and "m" not in parameters(merged[1])
+    assert merged[2][1:5] == ["A", "G", "VSS", "VSS"]
+    assert "X4 A B sky130_fd_pr__cap_mim_m3_1 l=5 w=5" in text
+    assert "C0 A B 1.5e-15" in text and text.splitlines()[0].startswith("* residue_stage, extracted")
+
+
+def test_garbled_or_empty_netlist_fails():
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.merge(NETLIST.replace("w=4 l=0.5\nX1", "w=4x l=0.5\nX1"))
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.merge("* nothing\nC0 A B 1f\n")
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.merge(NETLIST.replace("ad=0.2 pd=1.0 as=0.4 ps=2.0 w=4 l=0.5", "ad=0.2 l=0.5"))
