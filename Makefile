@@ -44,13 +44,13 @@ build/gds/residue_stage.gds: layout/residue_stage.py $(CORE_CIRCUITS)
 		{ echo "make: $(KLAYOUT_PYTHON) lacks the klayout module; set PYTHON_EXE or KLAYOUT_PYTHON" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/residue_stage.py
 
-# Magic's extraction of the drawn stage, with each group of parallel fingers merged into one
-# device (m = count) so that the converter runs do not pay for every finger's model nodes
-extracted: build/merged/residue_stage.spice
+# Magic's extraction of the drawn stage, reduced for the converter runs: parallel fingers merged
+# into one device (m = count), couplings under 1 fF moved to ground
+extracted: build/reduced/residue_stage.spice
 
-build/merged/residue_stage.spice: build/gds/residue_stage.gds layout/merge_parallel.py $(CORE_CIRCUITS)
-	signoff extract signoff/residue.toml residue_stage
-	$(PYTHON) layout/merge_parallel.py build/extracted/residue_stage.spice $@
+build/reduced/residue_stage.spice: build/gds/residue_stage.gds layout/reduce_extracted.py $(CORE_CIRCUITS)
+	signoff extract layout/extract.toml residue_stage
+	$(PYTHON) layout/reduce_extracted.py build/extracted/residue_stage.spice $@
 
 test: sim packages
 	$(PYTHON) -m pytest -q tests

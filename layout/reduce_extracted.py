@@ -1,11 +1,15 @@
-"""Merge the parallel fingers of Magic's extracted residue_stage into one device each.
+"""Magic's extracted residue_stage, reduced for the whole-converter runs.
 
 Magic writes every finger of a wide or multiplied transistor as its own device. Each one brings
 the kit model's inner nodes, so the converter runs took three times as long as on the schematic.
 Fingers of the same model, width and length with the same gate and bulk between the same two
 nets become one device with m set to their count and the mean junction areas and perimeters,
 each finger turned to the first one's drain side. The kit's models are binned by finger width,
-so the width itself must not change. Capacitors and every other line pass unchanged.
+so the width itself must not change.
+
+Most of Magic's 3,100 capacitors are couplings under 1 fF, which together hold about an eighth of
+the wiring capacitance but fill the matrix. Each of them is moved to ground on both of its nets,
+summed into one capacitor a net. Larger couplings, devices and every other line pass unchanged.
 """
 
 import re
@@ -13,6 +17,9 @@ import sys
 from pathlib import Path
 
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
+SMALL_COUPLING = 1e-15
+SUPPLIES = {"VDD", "VSS"}
+GROUND = "VSS"
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -71,6 +78,7 @@ def merge(text):
         entry[4] += 1
     if before == 0:
         raise NetlistError("no transistor in the netlist")
+    output, lumped = lump_small_capacitors(output)
     text_lines = []
     for entry in output:
         if isinstance(entry, str):
@@ -84,7 +92,30 @@ def merge(text):
             parameters["m"] = parameters.get("m", 1.0) * count
         values = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
         text_lines.append(f"{name} {' '.join(nets)} {model} {values}")
+    ends = [index for index, line in enumerate(text_lines) if line.strip().lower().startswith(".ends")]
+    if not ends:
+        raise NetlistError("no .ends in the netlist")
+    text_lines[ends[-1]:ends[-1]] = [f"Cground{index} {net} {GROUND} {value:.6g}"
+                                     for index, (net, value) in enumerate(sorted(lumped.items()))]
     return "\n".join(text_lines) + "\n", before, len(order)
+
+
+def lump_small_capacitors(lines):
+    """Lines without the small capacitors, and the capacitance that each net takes to ground."""
+    kept, lumped = [], {}
+    for line in lines:
+        fields = line.split() if isinstance(line, str) else []
+        if len(fields) != 4 or fields[0][:1] not in "Cc":
+            kept.append(line)
+            continue
+        value = number(fields[3], line)
+        if value >= SMALL_COUPLING:
+            kept.append(line)
+            continue
+        for net in fields[1:3]:
+            if net not in SUPPLIES:
+                lumped[net] = lumped.get(net, 0.0) + value
+    return kept, lumped
 
 
 def main(source, target):
@@ -97,8 +128,8 @@ def main(source, target):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: merge_parallel.py EXTRACTED MERGED")
+        sys.exit("usage: reduce_extracted.py EXTRACTED REDUCED")
     try:
         sys.exit(main(*sys.argv[1:]))
     except (OSError, NetlistError) as error:
-        sys.exit(f"merge_parallel: {error}")
+        sys.exit(f"reduce_extracted: {error}")

@@ -4,9 +4,9 @@ from pathlib import Path
 import pytest
 
 SPEC = importlib.util.spec_from_file_location(
-    "merge_parallel", Path(__file__).resolve().parent.parent / "layout" / "merge_parallel.py")
-merge_parallel = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(merge_parallel)
+    "reduce_extracted", Path(__file__).resolve().parent.parent / "layout" / "reduce_extracted.py")
+reduce_extracted = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(reduce_extracted)
 
 NETLIST = """* residue_stage, extracted by Magic
 .subckt residue_stage A B G VDD VSS
@@ -16,6 +16,9 @@ X2 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.0 as=0.2 ps=1.0 w=4 l=1
 X3 A G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.0 as=0.2 ps=1.0 w=4 l=0.5
 X4 A B sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 C0 A B 1.5e-15
+C1 A B 4e-16
+C2 A G 2e-16
+C3 G VSS 3e-16
 .ends
 """
 
@@ -29,7 +32,7 @@ def parameters(fields):
 
 
 def test_parallel_fingers_become_one_device_with_their_count():
-    text, before, after = merge_parallel.merge(NETLIST)
+    text, before, after = reduce_extracted.merge(NETLIST)
     assert (before, after) == (4, 3)
     merged = devices(text)
     first = parameters(merged[0])
@@ -42,7 +45,7 @@ def test_parallel_fingers_become_one_device_with_their_count():
 
 
 def test_other_lengths_nets_and_lines_stay_apart():
-    text, _, _ = merge_parallel.merge(NETLIST)
+    text, _, _ = reduce_extracted.merge(NETLIST)
     merged = devices(text)
     assert parameters(merged[1])["l"] == 1 and "m" not in parameters(merged[1])
     assert merged[2][1:5] == ["A", "G", "VSS", "VSS"]
@@ -51,9 +54,22 @@ def test_other_lengths_nets_and_lines_stay_apart():
 
 
 def test_garbled_or_empty_netlist_fails():
-    with pytest.raises(merge_parallel.NetlistError):
-        merge_parallel.merge(NETLIST.replace("w=4 l=0.5\nX1", "w=4x l=0.5\nX1"))
-    with pytest.raises(merge_parallel.NetlistError):
-        merge_parallel.merge("* nothing\nC0 A B 1f\n")
-    with pytest.raises(merge_parallel.NetlistError):
-        merge_parallel.merge(NETLIST.replace("ad=0.2 pd=1.0 as=0.4 ps=2.0 w=4 l=0.5", "ad=0.2 l=0.5"))
+    with pytest.raises(reduce_extracted.NetlistError):
+        reduce_extracted.merge(NETLIST.replace("w=4 l=0.5\nX1", "w=4x l=0.5\nX1"))
+    with pytest.raises(reduce_extracted.NetlistError):
+        reduce_extracted.merge("* nothing\nC0 A B 1f\n")
+    with pytest.raises(reduce_extracted.NetlistError):
+        reduce_extracted.merge(NETLIST.replace("ad=0.2 pd=1.0 as=0.4 ps=2.0 w=4 l=0.5", "ad=0.2 l=0.5"))
+
+
+def test_small_couplings_go_to_ground_on_both_nets():
+    text, _, _ = reduce_extracted.merge(NETLIST)
+    assert "C0 A B 1.5e-15" in text
+    assert "C1 A B" not in text and "C2 A G" not in text and "C3 G VSS" not in text
+    grounded = {fields[1]: float(fields[3]) for fields in (line.split() for line in text.splitlines())
+                if fields and fields[0].startswith("Cground")}
+    assert grounded["A"] == pytest.approx(6e-16)
+    assert grounded["B"] == pytest.approx(4e-16)
+    assert grounded["G"] == pytest.approx(5e-16)
+    lines = text.splitlines()
+    assert lines.index(".ends") > max(index for index, line in enumerate(lines) if line.startswith("Cground"))
