@@ -262,7 +262,7 @@ def period_deck(env, offset):
     stop = 5.25 * period
     vin = env.vcm + 0.11
     netlist = env.netlist.read_text()
-    sink_node = inner_node("xcore.xresidue.xcharging.sink_off", netlist)
+    sink_node = inner_node("xcore.xresidue.xcharging.sink_on", netlist)
     return f"""* one amplify period at mid-range
 {env.includes("circuits/residue_stage.spice", "circuits/adc_core.spice")}
 {SPICE_OPTIONS}
@@ -296,7 +296,7 @@ meas tran vx_ramp find vx_slope at=$&t_cross
 * The comparator has decided when Y falls. T is not used, because its zeroed level, and so how
 * far it must fall, changes over the corners.
 meas tran t_trip when v(xcore.xresidue.y)={env.vdd / 2} fall=1 td=$&t_cross
-meas tran t_out when v({sink_node})={env.vdd / 2} rise=1 td=$&t_trip
+meas tran t_out when v({sink_node})={env.vdd / 2} fall=1 td=$&t_trip
 let t_i = t_trip - t_cross
 let t_c = t_out - t_trip
 echo "RESULT out_ramp $&out_ramp"

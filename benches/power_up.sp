@@ -1,4 +1,5 @@
-* power_up: settling of VTHR, the sink's bias and the comparator's zeroing after VDD rises
+* power_up: settling of VTHR, the charging sources' bias and the comparator's zeroing after VDD rises
+* Inner nets carry the drawn stage's flat names (xcharging_vcp), since the converter simulates it extracted.
 .include circuits/residue_stage.spice
 .include circuits/adc_core.spice
 
@@ -31,9 +32,9 @@ rfinal final 0 1k
 vin vin_source 0 {vcm}
 rin vin_source vin 500
 
-* zero-shift trim code, 10
+* zero-shift trim code, 2
 rtrim4 trim4 0 1k
-rtrim3 trim3 vdd 1k
+rtrim3 trim3 0 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 vdd 1k
 rtrim0 trim0 0 1k
@@ -45,8 +46,9 @@ cqa_lo qa_lo 0 20f
 cqb_hi qb_hi 0 20f
 cqb_lo qb_lo 0 20f
 
-.save v(xcore.vthr) v(xcore.vmid) v(xcore.xresidue.xcharging.vcn) v(xcore.xresidue.xcharging.vcn_lo)
-+ v(xcore.xresidue.xcomparator.gt) v(xcore.xresidue.xcomparator.o) v(xcore.xresidue.az)
+.save v(xcore.vthr) v(xcore.vmid) v(xcore.xresidue.xcharging_vcn) v(xcore.xresidue.xcharging_vcn_lo)
++ v(xcore.xresidue.xcharging_vcp)
++ v(xcore.xresidue.xcomparator_gt) v(xcore.xresidue.xcomparator_o) v(xcore.xresidue.az)
 .tran 0.1n 3u 0 0.5n
 
 .control
@@ -55,18 +57,23 @@ run
 let final = tstop - 1n
 
 * sink bias within 1 mV
-meas tran vcn_final find v(xcore.xresidue.xcharging.vcn) at=$&final
-let vcn_error = abs(v(xcore.xresidue.xcharging.vcn) - vcn_final)
+meas tran vcn_final find v(xcore.xresidue.xcharging_vcn) at=$&final
+let vcn_error = abs(v(xcore.xresidue.xcharging_vcn) - vcn_final)
 meas tran vcn_settled when vcn_error=1m fall=last
-meas tran vcn_lo_final find v(xcore.xresidue.xcharging.vcn_lo) at=$&final
-let vcn_lo_error = abs(v(xcore.xresidue.xcharging.vcn_lo) - vcn_lo_final)
+meas tran vcn_lo_final find v(xcore.xresidue.xcharging_vcn_lo) at=$&final
+let vcn_lo_error = abs(v(xcore.xresidue.xcharging_vcn_lo) - vcn_lo_final)
 meas tran vcn_lo_settled when vcn_lo_error=1m fall=last
+
+* coarse source's cascode bias within 5 mV
+meas tran vcp_final find v(xcore.xresidue.xcharging_vcp) at=$&final
+let vcp_error = abs(v(xcore.xresidue.xcharging_vcp) - vcp_final)
+meas tran vcp_settled when vcp_error=5m fall=last
 
 * VTHR and the comparator's stored level, read where each zeroing window ends
 * VTHR carries about 0.6 mV of ripple from the comparator and VX's switch within every period,
 * so it is judged at the instant the comparator stores its threshold. VTHR must come within
 * 0.2 mV (about 0.1 LSB at the input), the stored level within 0.5 mV.
-let stored = v(xcore.xresidue.xcomparator.gt) - v(xcore.xresidue.xcomparator.o)
+let stored = v(xcore.xresidue.xcomparator_gt) - v(xcore.xresidue.xcomparator_o)
 meas tran t_last when v(xcore.xresidue.az)=$&half_vdd fall=last
 meas tran vthr_final find v(xcore.vthr) at=$&t_last
 meas tran stored_final find stored at=$&t_last
@@ -91,11 +98,13 @@ let vthr_us = vthr_settled * 1e6
 let vcn_us = vcn_settled * 1e6
 let vcn_lo_us = vcn_lo_settled * 1e6
 let stored_us = stored_settled * 1e6
-let settle = max(max(vthr_us, vcn_us), max(vcn_lo_us, stored_us))
+let vcp_us = vcp_settled * 1e6
+let settle = max(max(max(vthr_us, vcn_us), max(vcn_lo_us, stored_us)), vcp_us)
 echo "vthr_settle_us = $&vthr_us"
 echo "vcn_settle_us = $&vcn_us"
 echo "vcn_lo_settle_us = $&vcn_lo_us"
 echo "zeroing_settle_us = $&stored_us"
+echo "vcp_settle_us = $&vcp_us"
 echo "settle_us = $&settle"
 echo "vthr_v = $&vthr_final"
 echo "vcn_lo_v = $&vcn_lo_final"

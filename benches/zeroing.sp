@@ -14,14 +14,13 @@
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
 
-* VTHR from the ladder at its zero-shift code, 10
+* VTHR from the ladder at its zero-shift code, 2
 vrefp vrefp_source 0 {vrefp}
 rrefp vrefp_source vrefp 50
 vrefn vrefn_source 0 {vrefn}
 rrefn vrefn_source vrefn 50
-vtrim3 trim3 0 {vdd}
 vtrim1 trim1 0 {vdd}
-xladder vrefp vrefn 0 trim3 0 trim1 0 vthr vtl vmid vth vdd 0 trim_ladder
+xladder vrefp vrefn 0 0 0 trim1 0 vthr vtl vmid vth vdd 0 trim_ladder
 
 * VX returns to VTHR through its own switch, or follows a test source through another
 * The test source holds VX 0.1 V low, more than an amplify period leaves, then ramps slowly

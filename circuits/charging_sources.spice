@@ -19,15 +19,15 @@ XPB1 PBX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 
 XPB2 VBC VCP PBX VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ replica of one fifth of P2
 
 * pmos cascode bias
-XNM2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2.5 uA
-XPC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ V_SD of P1 about 0.1 V at slow_cold
+XNM2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA, charges XCP within the power-up time
+XPC VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ four times the current at the same density, V_SD of P1 about 0.1 V at slow_cold
 XCP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40   $ 3.2 pF, takes a cascode gate's charge at every swap
 
 * nmos sink reference leg
-XPM2 SNX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6   $ 7.5 uA
+XPM2 SNX VBC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6   $ 10 uA
 XPM2C VBS VCP SNX VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XNS2 VBS VCN NSX VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.6 ps=90.6   $ replica of N2
-XNS1 NSX VBS VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.6 ps=90.6   $ replica of N1
+XNS2 VBS VCN NSX VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6   $ replica of N2
+XNS1 NSX VBS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6   $ replica of N1
 XCS VBS VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * nmos cascode bias
@@ -63,10 +63,10 @@ XG3_N GP3 SOURCE_OFF VCP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 
 XG3_P GP3 SOURCE_ON VCP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XG3_H GP3 SOURCE_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* fine sink, 7.5 uA
-XN1 NX VBS VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.6 ps=90.6   $ weak inversion, saturated at 0.16 V up to 125 C
-XN2 OUT GN2 NX VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.6 ps=90.6   $ wide for a low V_DSAT
-XN3 VDD GN3 NX VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.6 ps=90.6   $ equal to N2, so NX stays put
+* fine sink, 10 uA
+XN1 NX VBS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6   $ weak inversion, saturated at 0.16 V up to 125 C
+XN2 OUT GN2 NX VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6   $ wide for a low V_DSAT
+XN3 VDD GN3 NX VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6   $ equal to N2, so NX stays put
 
 * N2 and N3 swap gates between VCN and VCN_LO. N1 then never leaves saturation, so N2 stays firmly off.
 * The N2 gate drops only to VCN_LO when the sink stops, so the kick through its overlap capacitance stays near 1.5 fC.

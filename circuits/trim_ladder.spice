@@ -2,11 +2,11 @@
 .subckt trim_ladder VREFP VREFN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTHR VTL VMID VTH VDD VSS
 
 * Every resistor is the same res_high_po unit, so the taps are fixed fractions of VREFP - VREFN
-* over process and temperature. The 52-unit fine string is placed across the four middle units
-* of an otherwise symmetric string (38 + 4 + 38 units), and one fine unit is 4/(304 + 80 * 52),
-* 0.000896 of the span. Its middle node, trim tap 10, and VMID both sit at exactly half the span.
-* The untrimmed offsets of -1 to -4.5 LSB ask for codes 12 to 19, so the 16 units below tap 0
-* and the 5 above tap 31 put tap 10 on the middle and that spread near the centre of the range.
+* over process and temperature. The 58-unit fine string is placed across the four middle units
+* of an otherwise symmetric string (38 + 4 + 38 units), and one fine unit is 4/(304 + 80 * 58),
+* 0.000809 of the span. Its middle node, trim tap 2, and VMID both sit at exactly half the span.
+* The drawn stage's untrimmed offsets of about -7 to -11 LSB ask for codes 16 to 24, so the 27
+* units below tap 0 put tap 2 on the middle, and tap 31 is the top of the string.
 
 * lower string
 XRL1 VREFN lower1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5 $ unit, about 1.7k
@@ -94,7 +94,7 @@ XRU36 upper35 upper36 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU37 upper36 upper37 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU38 upper37 VREFP VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 
-* fine string
+* fine string, tap 31 is seg_hi itself
 XRF1 seg_lo pad1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF2 pad1 pad2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF3 pad2 pad3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
@@ -110,43 +110,49 @@ XRF12 pad11 pad12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF13 pad12 pad13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF14 pad13 pad14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF15 pad14 pad15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF16 pad15 fine0 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF17 fine0 fine1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF18 fine1 fine2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF19 fine2 fine3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF20 fine3 fine4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF21 fine4 fine5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF22 fine5 fine6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF23 fine6 fine7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF24 fine7 fine8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF25 fine8 fine9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF26 fine9 fine10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF27 fine10 fine11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF28 fine11 fine12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF29 fine12 fine13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF30 fine13 fine14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF31 fine14 fine15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF32 fine15 fine16 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF33 fine16 fine17 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF34 fine17 fine18 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF35 fine18 fine19 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF36 fine19 fine20 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF37 fine20 fine21 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF38 fine21 fine22 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF39 fine22 fine23 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF40 fine23 fine24 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF41 fine24 fine25 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF42 fine25 fine26 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF43 fine26 fine27 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF44 fine27 fine28 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF45 fine28 fine29 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF46 fine29 fine30 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF47 fine30 fine31 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF48 fine31 top1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF49 top1 top2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF50 top2 top3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF51 top3 top4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF52 top4 seg_hi VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF16 pad15 pad16 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF17 pad16 pad17 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF18 pad17 pad18 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF19 pad18 pad19 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF20 pad19 pad20 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF21 pad20 pad21 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF22 pad21 pad22 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF23 pad22 pad23 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF24 pad23 pad24 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF25 pad24 pad25 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF26 pad25 pad26 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF27 pad26 fine0 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF28 fine0 fine1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF29 fine1 fine2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF30 fine2 fine3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF31 fine3 fine4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF32 fine4 fine5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF33 fine5 fine6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF34 fine6 fine7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF35 fine7 fine8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF36 fine8 fine9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF37 fine9 fine10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF38 fine10 fine11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF39 fine11 fine12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF40 fine12 fine13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF41 fine13 fine14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF42 fine14 fine15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF43 fine15 fine16 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF44 fine16 fine17 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF45 fine17 fine18 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF46 fine18 fine19 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF47 fine19 fine20 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF48 fine20 fine21 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF49 fine21 fine22 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF50 fine22 fine23 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF51 fine23 fine24 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF52 fine24 fine25 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF53 fine25 fine26 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF54 fine26 fine27 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF55 fine27 fine28 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF56 fine28 fine29 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF57 fine29 fine30 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF58 fine30 seg_hi VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 
 * trim bit complements
 XPI0 trim0_n TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, static
@@ -176,7 +182,7 @@ XM0_11 fine22 fine23 tree0_11 TRIM0 trim0_n VSS trim_ladder_mux
 XM0_12 fine24 fine25 tree0_12 TRIM0 trim0_n VSS trim_ladder_mux
 XM0_13 fine26 fine27 tree0_13 TRIM0 trim0_n VSS trim_ladder_mux
 XM0_14 fine28 fine29 tree0_14 TRIM0 trim0_n VSS trim_ladder_mux
-XM0_15 fine30 fine31 tree0_15 TRIM0 trim0_n VSS trim_ladder_mux
+XM0_15 fine30 seg_hi tree0_15 TRIM0 trim0_n VSS trim_ladder_mux
 
 XM1_0 tree0_0 tree0_1 tree1_0 TRIM1 trim1_n VSS trim_ladder_mux
 XM1_1 tree0_2 tree0_3 tree1_1 TRIM1 trim1_n VSS trim_ladder_mux

@@ -24,7 +24,7 @@ def test_offset_of_one_point_two_lsb_is_not_read_as_one():
 def test_trim_word_cancels_offset_in_both_directions():
     zero = conversion.TRIM_ZERO_CODE
     assert conversion.trim_word(-5.0) == zero + 10
-    assert conversion.trim_word(2.0) == zero - 4
+    assert conversion.trim_word(0.9) == zero - 2
     assert conversion.trim_word(0.2) == zero
     assert conversion.trim_word(-0.3) == zero + 1
 
@@ -35,7 +35,7 @@ def test_trim_word_clips_to_the_ladder():
 
 
 def test_trim_from_quarter_points_leaves_at_most_half_an_lsb():
-    for offset in (-10.4, -7.6, -6.3, -4.0, -1.2, 0.7, 3.3, 4.9):
+    for offset in (-14.4, -10.4, -7.6, -6.3, -4.0, -1.2, 0.7):
         codes = reading(offset, conversion.TRIM_POINTS)
         estimate = conversion.offset_estimate(codes, conversion.TRIM_POINTS)
         word = conversion.trim_word(estimate)
@@ -86,4 +86,4 @@ def test_empty_or_unequal_inputs_fail():
 
 def test_trim_bits_msb_first():
     assert conversion.trim_bits(0b10110) == [(4, 1), (3, 0), (2, 1), (1, 1), (0, 0)]
-    assert conversion.trim_bits(conversion.TRIM_ZERO_CODE) == [(4, 0), (3, 1), (2, 0), (1, 1), (0, 0)]
+    assert conversion.trim_bits(conversion.TRIM_ZERO_CODE) == [(4, 0), (3, 0), (2, 0), (1, 1), (0, 0)]
