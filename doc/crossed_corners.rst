@@ -48,19 +48,13 @@ the edge.
 Results
 -------
 
-The figures below come from ``make crossed`` at commit 5492a31 (main at
-c0a74e6 with the crossed configuration on top, since rebased), on the
-schematics with nominal devices.
-
-Main then drew the residue stage and resized it (0c721a5): the source is now
-60 µA and the sink 7.5 µA, and every bench that instantiates residue_stage
-simulates it extracted, so ``make crossed`` builds the GDS first. The table
-has not been run again on that commit. A partial run there (decision and
-headroom at every crossed corner, decision on the extracted stage) gave a
-fine delay of 1.15 to 3.67 ns (slowest at slow_cold_low), and both misses
-remain: headroom −55.1 and −116.8 mV, fine overshoot 66.6 and 188.1 mV and
-residue 1.196 and 1.060 V at slow_hot and fast_low_hot, against 23 to 39 mV
-elsewhere. XP2 and XP3 are unchanged there.
+The first table comes from ``make crossed`` at commit 5492a31, on the
+schematics with nominal devices, before the stage was drawn. The stage has
+changed a lot since (zeroed comparator resized for the drawn wiring, source
+60 µA, sink 10 µA, twin steering of the coarse source, extracted stage in
+every bench that instantiates residue_stage), and the whole table has not been
+run again on the final commit, b1c6519. The runs made since are listed after
+the table.
 
 ===============  =============  ===========  ================  ===========
 figure           corner         value        limit             verdict
@@ -75,7 +69,7 @@ sat_margin_mv    fast_cold      12.1 mV      at least 0        met
 sat_margin_mv    fast_low_hot   −116.3 mV    at least 0        missed
 sat_margin_mv    slow_cold_low  12.6 mV      at least 0        met
 sat_margin_mv    fast_hot_high  13.1 mV      at least 0        met
-ron_max_kohm     every corner   no value     at most 5 kΩ      missed
+ron_max_kohm     every corner   no value     at most 5 kΩ      bench broken
 settle_ns        slow_hot       17.4 ns      at most 20 ns     met
 settle_ns        fast_cold      9.7 ns       at most 20 ns     met
 settle_ns        fast_low_hot   9.3 ns       at most 20 ns     met
@@ -94,117 +88,48 @@ d_lo_1mv_ns      slow_cold_low  1.75 ns      1.7 ns (budget)   over budget
 d_lo_1mv_ns      fast_hot_high  0.79 ns      1.7 ns (budget)   met
 ===============  =============  ===========  ================  ===========
 
-At slow_hot and fast_low_hot the stage bench stops at its fourth point,
-because OUT still moves by −2.5 and −4.6 mV over the last 2 ns of the period
-(it allows 2 mV). Before main replaced it by the stage bench, the trim_step
-bench read 0.350 and 0.069 LSB there, and 0.485 to 0.501 LSB at the other
-three corners, on the same circuits.
+At slow_hot and fast_low_hot the stage bench stopped at its fourth point,
+because OUT still moved by −2.5 and −4.6 mV over the last 2 ns of the period
+(it allows 2 mV). The switch_ron bench had not followed the sampling
+network's new ports (VTHR and AZ) and gave no value anywhere, including the
+project's own row at slow_cold. It was mended, and reads 4.03 kΩ at
+slow_cold again. The sub-ADC's 1 mV decision is just as slow at the locked
+slow_cold corner (1.75 ns), so that one is not a crossing effect.
 
-The sub-ADC's 1 mV decision is just as slow at the locked slow_cold corner
-(1.75 ns in a run of the same bench there), so that one is not a crossing
-effect. The other figures of each bench are in build/crossed/spec after a run.
+What failed, and what was done
+------------------------------
 
-The decision bench also gives the fine overshoot, the fine ramp and the
-settled residue at trim code 31. They carry no limit, but they show where the
-stage goes wrong.
+Every miss of decision, headroom and stage was at 1.62 V and 125 °C, and all
+of them came from the cascode of the coarse source (XP2 in charging_sources).
+The source was turned off by XP3 pulling PX down, while XP2's gate stayed on
+VCP. XP3 is a PMOS follower, so PX only fell to about 0.72 V at fast_low_hot
+and 0.89 V at slow_hot. Once OUT was about 0.4 V above VCP, XP2 conducted
+backwards with OUT as its source, up to 39 µA in the fine phase and 1.5 µA
+at the end of the period at fast_low_hot. OUT kept falling after the fine
+trip (fine overshoot 170 mV at fast_low_hot, 50 mV at slow_hot, against about
+20 mV elsewhere), and the step and residues fell apart at those corners.
 
-=============  ==============  ===========  =======
-corner         fine overshoot  fine ramp    residue
-=============  ==============  ===========  =======
-slow_hot       50.0 mV         10.2 V/µs    1.191 V
-fast_cold      20.0 mV         8.9 V/µs     1.226 V
-fast_low_hot   170.1 mV        35.3 V/µs    1.056 V
-slow_cold_low  25.2 mV         8.0 V/µs     1.216 V
-fast_hot_high  19.1 mV         7.5 V/µs     1.236 V
-=============  ==============  ===========  =======
+The source is now steered by the gates of XP2 and a twin of it with its drain
+on VSS (XP3). The running device's gate sits on VCP and the idle one's on VDD,
+so PX never moves and XP2 blocks in both directions. With the twin steering
+first written (drawn and extracted stage, its VDD pull-ups 2 µm wide where
+commit 28aa5d3 has 6 µm, sink 7.5 µA where b1c6519 has 10 µA), the decision
+bench read at trim code 31 (``signoff sim corners/crossed.toml decision
+--corner slow_hot,fast_low_hot``):
 
-Coarse source at 1.62 V and 125 °C
-----------------------------------
+=============  ==============  ==========  =======
+corner         fine overshoot  fine delay  residue
+=============  ==============  ==========  =======
+slow_hot       14.9 mV         2.80 ns     1.248 V
+fast_low_hot   25.2 mV         1.84 ns     1.260 V
+=============  ==============  ==========  =======
 
-Every miss of decision, headroom and stage is at 1.62 V and 125 °C, and
-all of them come from the cascode of the coarse source (XP2 in
-charging_sources). We found it by saving node voltages and device currents in
-copies of the decks that signoff wrote, at d0da025 before main's ladder
-change.
-
-The source is turned off by XP3 pulling PX down, while XP2's gate stays on
-VCP. XP3 is a PMOS follower, so PX only falls to about 0.72 V at fast_low_hot
-and 0.89 V at slow_hot. VCP is 0.80 and 0.78 V there, low because the supply
-is low, and XP2's threshold is low because it is hot. Once OUT is about 0.4 V
-above VCP, XP2 conducts backwards with OUT as its source, and XP3 takes the
-current to VSS. At fast_low_hot XP2 drew up to 39 µA from OUT in the fine
-phase, on top of the sink's 5 µA, and still 11, 5 and 1.5 µA at 26, 30 and
-49 ns after the edge, long after the fine trip. At slow_hot it drew up to
-9 µA in the fine phase and 1.3 µA at 49 ns. OUT therefore keeps falling after
-the fine trip, which the bench reads as the large overshoots above. The droop
-grows with OUT, so the old bench's trim step shrank to 0.07 and 0.35 LSB,
-and the stage bench refuses the unsettled residues. The same leak
-takes 1.6 µA from OUT while it tracks near 1.2 V at slow_hot, about 2 mV of
-sampling error through S_in.
-
-The headroom miss is the same device with the source running. At OUT = 1.40 V
-the two PMOS share 0.22 V. At 125 °C XP2's V_DSAT is 0.12 V (slow_hot) and
-0.15 V (fast_low_hot) against 0.07 V when cold, and XP1's is 0.10 V. VCP also
-leaves XP1 50 to 84 mV more V_SD than it needs, so XP2 falls out of saturation
-by 54 and 116 mV. The two margins add up to −4 and −32 mV, so no split of the
-0.22 V would saturate both devices at fast_low_hot.
-
-Proposed fix
-------------
-
-XP2's gate should move to VDD while the source is off, in the way N2 and N3
-already swap gates in the fine sink. XP2 then blocks in both directions for
-any OUT. We tried this on copies of the netlist (circuits/ untouched) at
-d0da025. The form that worked adds a twin of XP2 with its drain on VSS in
-place of XP3, so that PX stays put, and swaps the two gates between VCP and
-VDD with a transmission gate (5 µm NMOS and PMOS) to VCP and a small PMOS to
-VDD, driven from SOURCE_ON and one inverter. VCP's capacitor XCP grows from
-0.5 to 3.2 pF (40 × 40 µm), as VCN's did, for the gate charge. With NMOS-only
-switches to VCP the gate came down too slowly at slow_hot, and the coarse
-phase started 4 to 9 ns late.
-
-=============  ==============  =======  ===============
-corner         fine overshoot  residue  sink off after
-=============  ==============  =======  ===============
-tt             19.9 mV         1.214 V  40.0 ns
-slow_cold      18.3 mV         1.211 V  44.4 ns
-fast_hot       21.4 mV         1.227 V  37.4 ns
-slow_hot       19.8 mV         1.215 V  47.5 ns
-fast_low_hot   22.2 mV         1.222 V  39.0 ns
-=============  ==============  =======  ===============
-
-Note that at slow_hot the fine phase now ends 47.5 ns after the edge, past
-the 46 ns that the timing budget allows, because the leak no longer helps the
-fine ramp there. The fine sink needs a little more current at that corner, or
-the coarse phase an earlier start. We did not run stage or headroom with this
-change.
-
-The headroom miss needs more than a re-bias. Widening XPC from 4 to 16 µm
-lifts VCP and brings slow_hot to +0.4 mV, but it leaves fast_low_hot at
-−69 mV and slow_cold at only +5.7 mV, because two PMOS in weak inversion at
-125 °C need about 0.25 V. Either the coarse source loses its cascode (XP1
-alone, with XP2 switched fully on and off), or the top of the row's sweep
-(1.40 V) must be argued down for the hot corners, where the decision bench
-peaks at 1.31 V.
-
-Switch on-resistance bench
---------------------------
-
-benches/switch_ron.sp gives no value at any corner. Commit d0da025 added VTHR
-and AZ to the ports of sampling_network, and the bench still instantiates the
-block with the old port list, so ngspice stops with "Too few parameters for
-subcircuit type sampling_network". The same deck serves the project's row at
-slow_cold, which fails in the same way. The figures below were taken by hand
-with ngspice from the decks that ``make crossed`` wrote, with the instance
-given VCM on VTHR and AZ as an open output, as the sampling network's block
-testbench does. They are a reference and do not stand in for the row.
-
-=============  =============  ==============  ================  =======
-corner         S_in in block  signal switch   top-plate switch  largest
-=============  =============  ==============  ================  =======
-slow_hot       1.51 kΩ        1.56 kΩ         1.61 kΩ           1.61 kΩ
-fast_cold      0.50 kΩ        0.50 kΩ         0.29 kΩ           0.50 kΩ
-fast_low_hot   0.97 kΩ        0.99 kΩ         0.85 kΩ           0.99 kΩ
-slow_cold_low  3.05 kΩ        3.41 kΩ         4.03 kΩ           4.03 kΩ
-fast_hot_high  0.54 kΩ        0.55 kΩ         0.43 kΩ           0.55 kΩ
-=============  =============  ==============  ================  =======
+The headroom misses remain (−55.3 and −113.5 mV at slow_hot and
+fast_low_hot, ``signoff sim corners/crossed.toml headroom --corner
+slow_hot,fast_low_hot`` on the charging sources of 28aa5d3). With the source running at
+OUT = 1.40 V the two PMOS share 0.22 V, and at 125 °C XP2's V_DSAT is 0.12 to
+0.15 V and XP1's 0.10 V, so no split of that voltage saturates both. At these
+corners OUT peaks near 1.3 V in the decision bench, where the source still
+runs, so the converter is not stopped by it. Either the coarse source loses
+its cascode, or the top of the row's sweep must be argued down for the hot
+corners. The miss is listed in signoff/pending.

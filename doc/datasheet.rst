@@ -31,21 +31,22 @@ Power-up and trim
 
 After VDD and the references are up, the first START must wait at least
 1.5 µs. Until then VTHR is still charging through the trim ladder, and the
-comparator's zeroing and the sink's bias are still settling. The power_up
-bench reads the latest of these at 1.19 µs at slow_cold. CLK may run and
-RST_N may be released during that time. The comparator zeroes its own offset
-whenever the stage does not amplify, so nothing needs to be done for it.
+comparator's zeroing and the charging sources' bias are still settling. The
+power_up bench reads the latest of these (VTHR) at 1.24 µs at slow_cold. CLK
+may run and RST_N may be released during that time. The comparator zeroes
+its own offset whenever the stage does not amplify, so nothing needs to be
+done for it.
 
-The trim word sets VTHR = VMID + (n − 10)·Δ, where one code moves the residue
-by half an LSB (0.49 to 0.52 LSB over the corners on the stage bench). The
-tester converts two inputs with the word at 10, one 64.25 LSB above VREFN and
-one 192.75 LSB above, and reads codes c1 and c2. The untrimmed offset is
+The trim word sets VTHR = VMID + (n − 2)·Δ, with Δ = 0.809 mV, so one code
+moves the residue by about half an LSB. The tester converts two inputs with
+the word at 2, one 64.25 LSB above VREFN and one 192.75 LSB above, and reads
+codes c1 and c2. The untrimmed offset is
 
    e = ((c1 + 0.5 − 64.25) + (c2 + 0.5 − 192.75)) / 2 LSB,
 
-and the word written is n = 10 + round(−e / 0.5), clipped to 0 to 31, which
-covers untrimmed offsets from −10.5 to +5 LSB. For example, codes 60 and 188
-give e = −4.0 LSB and n = 18. A higher word raises every residue. The word
+and the word written is n = 2 + round(−e / 0.5), clipped to 0 to 31, which
+covers untrimmed offsets from −14.5 to +1 LSB. For example, codes 54 and 182
+give e = −10.0 LSB and n = 22. A higher word raises every residue. The word
 must be written at the conditions of use. In our benches the trim frames run
 from power-up, and the eight test frames then run on a converter that is
 already powered with the word applied.

@@ -284,3 +284,63 @@ overshoot now reads 15 mV at ss, 1.62 V, 125 °C and 25 mV at ff, 1.62 V,
 slow_hot,fast_low_hot`). The headroom misses at those two corners are a
 matter of the cascode's V_DSAT at 125 °C and 1.62 V, not of the steering.
 They remain listed with the crossed-corner results.
+
+Slow simulation of the drawn stage
+----------------------------------
+
+With Magic's extraction in place of the schematic, the trim run of the convert
+bench cost 1,129 s of CPU against 357 s on the schematic, with the same number
+of time points and iterations. Magic writes every finger of a wide or
+multiplied device as a device of its own (725 transistors against 442 groups),
+and each brings the kit model's inner nodes, so the circuit grew from 3,830 to
+5,359 equations. Its 3,100 capacitors, most of them couplings under 1 fF, also
+filled the matrix.
+
+`make extracted` now reduces the extraction for simulation
+(layout/reduce_extracted.py). Parallel fingers of the same width and length
+become one device with m set to their count, and couplings under 1 fF (about
+an eighth of the wiring capacitance) move to ground on both of their nets.
+Larger couplings stay. The reduced netlist matches the schematic in signoff's
+check, and the extracted decision bench reads the same fine delay within
+0.05 ns. A trim run then cost 639 s under a heavier load, and the circuit is
+back to 3,944 equations.
+
+First frame read 0 at slow_cold
+-------------------------------
+
+In the first run of the drawn stage with mismatch, the first trim frame of
+seed 2 at slow_cold read 0 instead of about 58. The coarse source hardly
+charged OUT in that frame (0.7 V/µs instead of 55 V/µs). VCP, the cascode
+gate of the source, hangs on a 3.2 pF capacitor since the twin steering went
+in, and only 2.5 µA charged it after power-up, so it had not settled 2 µs
+after VDD. VCP's diode now runs at 10 µA (four times as wide, so VCP stays
+where it was), and it settles to 5 mV within 0.49 µs at slow_cold. The power_up
+bench checks VCP as well now, and its row still reads 1.24 µs at slow_cold,
+set by VTHR.
+
+Top of the range unfinished at slow_cold
+----------------------------------------
+
+With the reduced extraction, the stage bench at slow_cold found the fine phase
+still running at the end of the period for a residue of 1.2 V (0.7 V in, digit
+−1). That input's preset lands about 3 ns later than the others, because OUT
+starts from the middle of the range. The fine sink went from 7.5 to 10 µA
+(its devices to 60 µm, same density), which shortens the fine phase by about
+a quarter. The extracted decision bench now reads a fine delay of 3.03 ns
+with the sink stopping 6.8 ns before the next edge, and the stage bench
+finishes every point.
+
+Offsets of the drawn stage
+--------------------------
+
+The faster sink and the drawn stage's wiring moved the stage bench's offset at
+OUT to −44, −47 and −29 mV at tt, slow_cold and fast_hot, about −10, −11 and
+−7 LSB untrimmed, and its gain to about 1.98 (−1 %). With the zero-shift code
+at 10, slow_cold would have asked for a word beyond 31. The fine string now
+has 58 units (0.809 mV a code at VX), the zero-shift code is 2, and tap 31 is
+the top of the string. The range covers untrimmed offsets from −14.5 to +1
+LSB, and those offsets ask for codes of about 15 to 24. The stage bench reads
+a step of 0.51 LSB at fast_hot with this string. The spread of the untrimmed
+offset over the corners is about 4 LSB, at the edge of the plan's budget, and
+the gain error comes from the wiring around the capacitor array, which a
+tighter layout would reduce.

@@ -160,9 +160,10 @@ its own at both clock rates.
      - One trim code moved the offset by 0.55 to 0.6 LSB, not 0.5, because VX
        carries more capacitance than budgeted.
      - serious
-     - The fine string is sized from the gain measured by the stage bench
-       (52 units, 0.896 mV a code at VX), and the zero-shift code, 10, sits at
-       the centre of the nominal untrimmed offsets.
+     - The fine string is sized from the gain measured by the stage bench on
+       the extracted stage (58 units, 0.809 mV a code at VX), and the
+       zero-shift code, 2, puts the nominal untrimmed offsets of about −7 to
+       −11 LSB near the middle of the range.
      - trim_step row on the stage bench at every corner; convert
    * - 20
      - A met power row stood on the pending list, so a machine that finished
@@ -175,9 +176,12 @@ its own at both clock rates.
      - A whole-converter run costs 3.3 s of CPU a clock period, too slow for
        the corners and the extracted core to come.
      - moderate
-     - The trimmed points and the recovery bench's reference conversion start
-       on a settled converter, so only the trim frames pay for the 1.5 µs
-       power-up. `make convert` prints the cost from ngspice's own report.
+     - Open (pending). The trimmed points and the recovery bench's reference
+       conversion start on a settled converter, so only the trim frames pay
+       for the 1.5 µs power-up, and the extracted stage is simulated with its
+       parallel fingers merged and its small couplings grounded. The drawn
+       stage still costs about twice the schematic. `make convert` prints the
+       cost from ngspice's own report.
      - make convert; CI wall time in the README
    * - 22
      - The headroom bench reads device internals, which an extracted netlist

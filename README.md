@@ -10,16 +10,16 @@ op-amp forces the virtual ground. A production offset trim cancels the fine
 phase's overshoot.
 
 ```
-            TRACK                       coarse source (PMOS, 50 uA, up)
+            TRACK                       coarse source (PMOS, 60 uA, up)
  VIN ──[S_in]──┐                                  │
                ├─────────────── OUT ──────────────┼────── sub_adc ── D_HI, D_LO
  VSS ─[preset]─┤   C2A, C2B bottom plates         │       (0.575 / 0.825 V, last bit 0.70 V)
                │                                  │
-               │                  fine sink (NMOS, 5 uA, down)
+               │                  fine sink (NMOS, 10 uA, down)
  bank A  C1A, C2A ── TA ──[ ]──┐
  bank B  C1B, C2B ── TB ──[ ]──┴── VX ──► comparator ──► Y ──► phase latch, source and sink
  C1 bottom plates switch to OUT, VREFP, VCM or VREFN      ▲
- TA, TB switch to VCM while their bank samples            VTHR = VMID + (n − 10)·Δ, TRIM[4:0]
+ TA, TB switch to VCM while their bank samples            VTHR = VMID + (n − 2)·Δ, TRIM[4:0]
 ```
 
 The stage is used seven times a conversion, with banks A and B taking turns
@@ -105,7 +105,10 @@ lacks them.
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the co-simulation, then runs one nominal whole converter at tt (about 15 minutes): power-up, the one-shot trim, the eight test inputs; prints the two trim codes, the trim word, the eight codes, their errors and the CPU time a clock period. `CORNER=slow_cold` or `CORNER=fast_hot` picks another corner. It succeeds when the conversion ran; whether the rows are met is for `signoff run` to say |
+| `make convert` | builds the co-simulation and the extracted stage, then runs one nominal whole converter at tt (10 to 20 minutes, more on a busy machine): power-up, the one-shot trim, the eight test inputs; prints the two trim codes, the trim word, the eight codes, their errors and the CPU time a clock period. `CORNER=slow_cold` or `CORNER=fast_hot` picks another corner. It succeeds when the conversion ran; whether the rows are met is for `signoff run` to say |
+| `make gds` | draws the residue stage into build/gds/residue_stage.gds (KLayout's Python, `$PYTHON_EXE`) |
+| `make extracted` | extracts the drawn stage with Magic (`signoff extract layout/extract.toml`) and reduces it for simulation into build/reduced/residue_stage.spice |
+| `make crossed` | the short benches at the five crossed corners of corners/crossed.toml, outside CI (about 15 minutes) |
 | `make test` | builds what the tests need and runs them (pytest); this is what CI runs before sign-off |
 | `signoff run signoff/adc.toml` | every row, at every corner and mismatch seed |
 | `signoff sim signoff/adc.toml BENCH --corner tt` | one bench at one corner while designing |
@@ -119,7 +122,8 @@ lacks them.
 |---|---|
 | circuits/ | one block a file: sampling_network, comparator, charging_sources, trim_ladder, sub_adc, and the levels residue_stage and adc_core |
 | rtl/ | the sequencer |
-| layout/ | the klayout.db script that draws the residue stage (`make gds`), and the script of its picture |
+| layout/ | the klayout.db script that draws the residue stage (`make gds`), the reduction of its extraction, the configuration that extracts it, and the script of its picture |
+| corners/ | the crossed corners, a configuration that CI never runs |
 | sim/ | the adc level with the sequencer in d_cosim |
 | benches/ | ngspice decks of the rows; block benches in benches/blocks/ |
 | adcbench/ | the command benches (convert, recovery, noise, stage) and their measurements |
