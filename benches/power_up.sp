@@ -54,42 +54,47 @@ cqb_lo qb_lo 0 20f
 .control
 set num_threads=1
 run
-let final = tstop - 1n
-
-* sink bias within 1 mV
-meas tran vcn_final find v(xcore.xresidue.xcharging_vcn) at=$&final
-let vcn_error = abs(v(xcore.xresidue.xcharging_vcn) - vcn_final)
-meas tran vcn_settled when vcn_error=1m fall=last
-meas tran vcn_lo_final find v(xcore.xresidue.xcharging_vcn_lo) at=$&final
-let vcn_lo_error = abs(v(xcore.xresidue.xcharging_vcn_lo) - vcn_lo_final)
-meas tran vcn_lo_settled when vcn_lo_error=1m fall=last
-
-* coarse source's cascode bias within 5 mV
-meas tran vcp_final find v(xcore.xresidue.xcharging_vcp) at=$&final
-let vcp_error = abs(v(xcore.xresidue.xcharging_vcp) - vcp_final)
-meas tran vcp_settled when vcp_error=5m fall=last
-
-* VTHR and the comparator's stored level, read where each zeroing window ends
-* VTHR carries about 0.6 mV of ripple from the comparator and VX's switch within every period,
-* so it is judged at the instant the comparator stores its threshold. VTHR must come within
-* 0.2 mV (about 0.1 LSB at the input), the stored level within 0.5 mV.
+* Every level is read where a zeroing window ends, the instant at which the comparator stores
+* its threshold. VTHR carries about 0.6 mV of ripple from the comparator and VX's switch within
+* every period, and the bias lines pick up the clock through the drawn wiring, so a level judged
+* at every instant would never settle. VTHR must come within 0.2 mV (about 0.1 LSB at the
+* input), the comparator's stored level within 0.5 mV, VCN and VCN_LO within 1 mV and VCP within
+* 5 mV of where they are at the last window.
 let stored = v(xcore.xresidue.xcomparator_gt) - v(xcore.xresidue.xcomparator_o)
 meas tran t_last when v(xcore.xresidue.az)=$&half_vdd fall=last
 meas tran vthr_final find v(xcore.vthr) at=$&t_last
 meas tran stored_final find stored at=$&t_last
+meas tran vcn_final find v(xcore.xresidue.xcharging_vcn) at=$&t_last
+meas tran vcn_lo_final find v(xcore.xresidue.xcharging_vcn_lo) at=$&t_last
+meas tran vcp_final find v(xcore.xresidue.xcharging_vcp) at=$&t_last
 let windows = floor(tstop / clock_period) - 2
 let vthr_settled = 0
 let stored_settled = 0
+let vcn_settled = 0
+let vcn_lo_settled = 0
+let vcp_settled = 0
 let window = 1
 while window le windows
   meas tran t_end when v(xcore.xresidue.az)=$&half_vdd fall=$&window
   meas tran vthr_end find v(xcore.vthr) at=$&t_end
   meas tran stored_end find stored at=$&t_end
+  meas tran vcn_end find v(xcore.xresidue.xcharging_vcn) at=$&t_end
+  meas tran vcn_lo_end find v(xcore.xresidue.xcharging_vcn_lo) at=$&t_end
+  meas tran vcp_end find v(xcore.xresidue.xcharging_vcp) at=$&t_end
   if abs(vthr_end - vthr_final) gt 0.2m
     let vthr_settled = t_end
   end
   if abs(stored_end - stored_final) gt 0.5m
     let stored_settled = t_end
+  end
+  if abs(vcn_end - vcn_final) gt 1m
+    let vcn_settled = t_end
+  end
+  if abs(vcn_lo_end - vcn_lo_final) gt 1m
+    let vcn_lo_settled = t_end
+  end
+  if abs(vcp_end - vcp_final) gt 5m
+    let vcp_settled = t_end
   end
   let window = window + 1
 end
