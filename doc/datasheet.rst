@@ -22,9 +22,11 @@ that ends period 19 starts the next frame at once.
 .. image:: amplify_period.png
 
 The plot shows the first amplify period of the decision bench at slow_cold
-with trim code 31 (``python3 -m adcbench.plots`` on that run's folder). OUT
-is preset, ramps up at about 55 V/µs, trips at VX = VTHR, and comes back down
-at about 6.5 V/µs to its residue.
+with trim code 31, on the extracted stage, from the CI run of cf3389f
+(``python3 -m adcbench.plots`` on that run's folder draws it). OUT is
+preset, ramps up at about 61 V/µs, trips at VX = VTHR, and comes back down at
+about 10 V/µs to its residue, and the sink stops about 7 ns before the next
+edge.
 
 Power-up and trim
 -----------------
@@ -59,9 +61,10 @@ See the table in the README.
 Characteristics
 ---------------
 
-All figures are from the schematic, from the clean-clone CI run named in the
-README's results table. Noise figures are estimates. Rows with mismatch are not met
-yet, because the comparator's random offset exceeds the trim range.
+The residue stage is drawn, and every figure marked extracted comes from its
+extraction (reduced for simulation) inside the converter or loaded by its
+next stage. All figures are from `.ci/run` on a clean clone of commit
+cf3389f, named in the README's results table. Noise figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -71,53 +74,83 @@ yet, because the comparator's random offset exceeds the trim range.
      - slow_cold
      - fast_hot
      - Limit
+     - From
    * - Largest code error after trim, nominal devices (LSB)
      - 1
-     - 1
+     - 2
      - 1
      - 1 at tt, 2 at every corner
+     - extracted
+   * - Largest code error after trim, seeds 1 to 3 (LSB)
+     - 1
+     - 2
+     - 1
+     - 2
+     - extracted
    * - Offset after trim, nominal devices (LSB)
-     - −0.25
-     - −0.25
-     - −0.25
+     - −0.375
+     - −0.75
+     - +0.125
      - within ±1
-   * - Untrimmed offset (LSB)
-     - −3.5
-     - −4.5
-     - +0.5
+     - extracted
+   * - Untrimmed offset (LSB) and trim word, nominal devices
+     - −10.5, 23
+     - −11.5, 25
+     - −7.5, 17
      - reported
+     - extracted
    * - Power (mW)
-     - 0.546
+     - 0.944
      -
      -
      - at most 1.2 at tt
+     - extracted
    * - Trim step (LSB per code)
-     - 0.503
-     - 0.467
-     - 0.518
-     -
+     - 0.500
+     - 0.469
+     - 0.511
+     - 0.45 to 0.55
+     - extracted
    * - Fine decision delay (ns)
      -
-     - 2.93
+     - 3.06
      -
      - at most 4 at slow_cold
+     - extracted
+   * - Power-up settling (µs)
+     - 1.04
+     - 1.29
+     - 0.74
+     - at most 1.5
+     - extracted
    * - Saturation margin of the charging devices (mV)
      -
-     - 13.1
+     - 2.40
      -
      - at least 0 at slow_cold
+     - schematic
    * - Switch on-resistance (kΩ)
      -
      - 4.03
      -
      - at most 5 at slow_cold
+     - schematic
    * - Input-referred noise, estimate (LSB rms)
-     - 0.139
-     - 0.100
-     - 0.222
+     - 0.165
+     - 0.113
+     - 0.267
      - at most 0.3
+     - extracted and schematic
 
-The largest noise term is the preamplifier's thermal noise (418 µV at tt,
-695 µV at fast_hot at the input), because the preamplifier is broadband
-(τ_o about 0.5 ns against a response time of about 1.9 ns), so its noise
-bandwidth is close to 1/(4 τ_o).
+The stage's gain is about 1.98 rather than 2 (stage bench, −1 %), because of
+the wiring around the capacitor array. It bends the transfer by about one LSB
+between the ends and the middle of the range, which is why the codes at
+slow_cold reach 2 LSB. The largest noise term is the preamplifier's thermal
+noise, because the preamplifier is broadband, so its noise bandwidth is close
+to 1/(4 τ_o).
+
+.. image:: residue_stage_layout.png
+
+The drawn residue stage (layout/residue_stage_png.py draws the picture from
+the GDS). The 4 × 4 MIM array with its dummy ring sits in the middle, the
+bias capacitors at the bottom.

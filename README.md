@@ -28,51 +28,66 @@ to amplify and to sample. The sequencer (rtl/adc_sequencer.sv) runs the
 
 ## Results
 
-Every figure below is from the schematic, because the core is not drawn yet,
-and comes from `.ci/run` on a clean clone of commit 153fa73 (27 minutes on
-8 cores, verdict SIGNOFF OPEN), except the slow_cold wall time, which is from
-the same convert bench run alone on a free core. The noise figures are
-estimates from the periodic-filtering model applied to ngspice .noise results.
+The residue stage is drawn (layout/residue_stage.py) and passes DRC, LVS and
+extraction in signoff/residue.toml. Every figure marked "extracted" below
+simulates Magic's extraction of it, reduced for simulation (parallel fingers
+merged, couplings under 1 fF moved to ground), inside the whole converter or
+loaded by its next stage. Benches of one block alone (headroom, switch_ron,
+zeroing) stay on that block's schematic, because the block is drawn only as
+part of the stage. All figures come from `.ci/run` on a clean clone of commit
+cf3389f (33.6 minutes on 8 cores; signoff/residue.toml ended SIGNOFF PASS and signoff/adc.toml SIGNOFF FAIL, only because the planted fault's patch no longer applied to the resized sink; the patch was mended afterwards and `signoff run signoff/adc.toml --only faults` shows it caught (headroom −11.4 mV), but the whole of `.ci/run` was not run again). The noise figures are estimates from the
+periodic-filtering model applied to ngspice .noise results.
 
-| figure | value | limit | corner | from | run |
-|---|---|---|---|---|---|
-| largest code error, eight trimmed inputs, nominal devices | 1 LSB | at most 1 LSB | tt | schematic | CI, convert |
-| largest code error, eight trimmed inputs, nominal devices | 1 LSB | at most 2 LSB | slow_cold | schematic | CI, convert |
-| largest code error, eight trimmed inputs, nominal devices | 1 LSB | at most 2 LSB | fast_hot | schematic | CI, convert |
-| largest code error with mismatch, seeds 1, 2, 3 | 3, 2, 1 LSB | at most 2 LSB | tt | schematic | CI, convert |
-| largest code error with mismatch, seeds 1, 2, 3 | 1, 3, 1 LSB | at most 2 LSB | slow_cold | schematic | CI, convert |
-| largest code error with mismatch, seeds 1, 2, 3 | 8, 1, 1 LSB | at most 2 LSB | fast_hot | schematic | CI, convert |
-| offset after trim, nominal devices | −0.25 LSB | within ±1 LSB | every corner | schematic | CI, convert |
-| offset after trim with mismatch, seeds 1, 2, 3 | +2.5, −1.5, −0.125 LSB | within ±1 LSB | tt | schematic | CI, convert |
-| offset after trim with mismatch, seeds 1, 2, 3 | +0.75, −1.875, −0.25 LSB | within ±1 LSB | slow_cold | schematic | CI, convert |
-| offset after trim with mismatch, seeds 1, 2, 3 | +6.625, −0.25, 0 LSB | within ±1 LSB | fast_hot | schematic | CI, convert |
-| untrimmed offset and trim word, nominal devices | −3.5 LSB and 15, −4.5 LSB and 17, +0.5 LSB and 7 | reported | tt, slow_cold, fast_hot | schematic | CI, convert |
-| power | 0.546 mW | at most 1.2 mW | tt | schematic | CI, convert |
-| largest code error at 40 MHz, trimmed in that mode | 1 LSB | 2 LSB (stretch) | tt | schematic | CI, convert |
-| trim step | 0.503, 0.467, 0.518 LSB | 0.45 to 0.55 LSB | tt, slow_cold, fast_hot | schematic | CI, trim_step |
-| fine decision delay | 2.93 ns | at most 4 ns | slow_cold | schematic | CI, decision |
-| saturation margin of the charging devices | 13.1 mV | at least 0 | slow_cold | schematic | CI, headroom |
-| switch on-resistance | 4.03 kΩ | at most 5 kΩ | slow_cold | schematic | CI, switch_ron |
-| input-referred noise (estimate) | 0.139, 0.100, 0.222 LSB rms | at most 0.3 | tt, slow_cold, fast_hot | schematic | CI, noise |
-| code after an over-range frame and a reset, against the input alone | 178 against 177 | within 1 LSB | tt | schematic | CI, recovery |
-| code after an over-range frame and a reset, against the input alone | 181 against 181 | within 1 LSB | fast_hot | schematic | CI, recovery |
-| wall time of one whole-converter run | 708 s | | slow_cold | schematic | convert bench alone on a free core |
+| figure | value | limit | corner | from |
+|---|---|---|---|---|
+| largest code error, eight trimmed inputs, nominal devices | 1 LSB | at most 1 LSB | tt | extracted |
+| largest code error, nominal devices | 2, 1 LSB | at most 2 LSB | slow_cold, fast_hot | extracted |
+| largest code error with mismatch, seeds 1, 2, 3 | 1, 1, 1 LSB | at most 2 LSB | tt | extracted |
+| largest code error with mismatch, seeds 1, 2, 3 | 2, 2, 2 LSB | at most 2 LSB | slow_cold | extracted |
+| largest code error with mismatch, seeds 1, 2, 3 | 1, 1, 1 LSB | at most 2 LSB | fast_hot | extracted |
+| offset after trim, nominal devices | −0.375, −0.75, +0.125 LSB | within ±1 LSB | tt, slow_cold, fast_hot | extracted |
+| offset after trim with mismatch, seeds 1, 2, 3 | −0.25, 0, −0.25 LSB | within ±1 LSB | tt | extracted |
+| offset after trim with mismatch, seeds 1, 2, 3 | −0.875, −0.75, −0.875 LSB | within ±1 LSB | slow_cold | extracted |
+| offset after trim with mismatch, seeds 1, 2, 3 | 0, +0.375, −0.25 LSB | within ±1 LSB | fast_hot | extracted |
+| untrimmed offset and trim word, nominal devices | −10.5 LSB and 23, −11.5 LSB and 25, −7.5 LSB and 17 | reported | tt, slow_cold, fast_hot | extracted |
+| power | 0.944 mW | at most 1.2 mW | tt | extracted |
+| largest code error at 40 MHz, trimmed in that mode | 2 LSB (word 31, untrimmed −15.5 LSB) | 2 LSB (stretch) | tt | extracted |
+| fine decision delay, stage alone | 3.06 ns | at most 4 ns | slow_cold | extracted (residue.toml) |
+| fine decision delay, in adc.toml | 3.06 ns | at most 4 ns | slow_cold | extracted |
+| trim step | 0.500, 0.469, 0.511 LSB | 0.45 to 0.55 LSB | tt, slow_cold, fast_hot | extracted (stage bench) |
+| power-up settling (VTHR, bias, zeroing) | 1.04, 1.29, 0.74 µs | at most 1.5 µs | tt, slow_cold, fast_hot | extracted |
+| comparator zeroing settling | 11.8, 15.0, 9.7 ns | at most 20 ns | tt, slow_cold, fast_hot | schematic |
+| saturation margin of the charging devices | 2.40 mV | at least 0 | slow_cold | schematic |
+| switch on-resistance | 4.03 kΩ | at most 5 kΩ | slow_cold | schematic |
+| input-referred noise (estimate) | 0.165, 0.113, 0.267 LSB rms | at most 0.3 | tt, slow_cold, fast_hot | extracted and schematic |
+| code after an over-range frame and a reset, against the input alone | equal | within 1 LSB | tt, fast_hot | extracted |
+| CPU time of a whole-converter run (240 periods) | 3.9 to 4.4 s a period, 16 to 18 minutes | 2.2 s a period (budget) | every corner | extracted, ngspice rusage in CI |
+| area of the drawn stage | 66,031 µm² | | | layout |
 
-The whole converter converts on transistors with the sequencer in
-co-simulation, and with nominal devices it meets the code and offset rows at
-every corner. With mismatch it does not. The comparator's random offset moves
-the untrimmed offset by about −8.5 to +9.5 LSB from seed to seed, which is
-beyond the 16 LSB that the trim covers, so the trim word clips at 0 or 31 in
-4 of 9 runs. Those rows stay on the pending list until the comparator's offset
-is brought down.
+The comparator now zeroes its own offset whenever the stage does not amplify,
+so mismatch no longer moves the untrimmed offset by ±9 LSB: across the seeds
+it moves by at most 2.5 LSB. The drawn stage's wiring slowed the comparator
+and the preset, so the stage was resized for it (design notes, "Drawn stage too slow for its period"),
+and the fine decision delay is now 3.1 ns at slow_cold with the extracted
+stage. Its wiring also leaves a gain error of about −1 % and untrimmed offsets
+of −10 to −14 LSB, which the trim word (zero-shift code 2) covers. With the
+drawn stage a whole-converter run costs about twice the schematic, so CI took
+33.6 minutes on 8 cores against the 30 that we aim at.
+
+![drawn residue stage](doc/residue_stage_layout.png)
+
+The picture is drawn by layout/residue_stage_png.py from build/gds. The
+MIM array is the 4 × 4 block with its dummy ring, the large plates at the
+bottom are the bias capacitors.
+
+Five crossed corners (ss and ff at 1.62 V and 125 °C, ff at 1.98 V and
+−40 °C, and slow and fast transistors against the other passives) are run
+outside CI by `make crossed`. Their results, and the fix that they led to in
+the coarse source, are in the crossed-corner notes. The coarse source's
+headroom at 1.62 V and 125 °C is still short and is listed.
 
 The first START must come at least 1.5 µs after VDD is up, because VTHR
-charges through the trim ladder after power-up (see doc/design_notes.rst).
-A whole-converter run (power-up, two trim frames, then eight test frames,
-262 clock periods at 20 MHz) costs 2.5 s of CPU a clock period by ngspice's
-own report when it has a core to itself, and 3.2 to 3.5 s in CI where it
-shares the machine, so a run takes 11 to 15 minutes against the bench's
-30-minute time-out. `make convert` prints the cost of its run.
+charges through the trim ladder after power-up.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then
 the rows that are not met, and every part not yet built, stand in
