@@ -35,7 +35,7 @@ merged, couplings under 1 fF moved to ground), inside the whole converter or
 loaded by its next stage. Benches of one block alone (headroom, switch_ron,
 zeroing) stay on that block's schematic, because the block is drawn only as
 part of the stage. All figures come from `.ci/run` on a clean clone of commit
-cf3389f (33.6 minutes on 8 cores; signoff/residue.toml ended SIGNOFF PASS and signoff/adc.toml SIGNOFF FAIL, only because the planted fault's patch no longer applied to the resized sink; the patch was mended afterwards and `signoff run signoff/adc.toml --only faults` shows it caught (headroom −11.4 mV), but the whole of `.ci/run` was not run again). The noise figures are estimates from the
+cf3389f (33.6 minutes on 8 cores; signoff/residue.toml ended SIGNOFF PASS and signoff/adc.toml SIGNOFF FAIL, only because the planted fault's patch no longer applied to the resized sink; the patch was mended afterwards, and under `signoff run signoff/adc.toml --only faults` the patched headroom run reads −11.4 mV (the row needs at least 0), but that command was stopped before its verdict and the whole of `.ci/run` was not run again). The noise figures are estimates from the
 periodic-filtering model applied to ngspice .noise results.
 
 | figure | value | limit | corner | from |
