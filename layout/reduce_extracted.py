@@ -53,7 +53,7 @@ def parse_device(line):
 def merge(text):
     """The netlist with parallel fingers merged, and the counts before and after."""
     lines = text.splitlines()
-    merged, order, output = {}, [], []
+    merged, output = {}, []
     before = 0
     for line in lines:
         device = parse_device(line)
@@ -66,7 +66,6 @@ def merge(text):
                parameters.get("m", 1.0), parameters.get("nf", 1.0))
         if key not in merged:
             merged[key] = [name, [drain, gate, source, bulk], model, dict(parameters), 1]
-            order.append(key)
             output.append(key)
             continue
         entry = merged[key]
@@ -97,7 +96,7 @@ def merge(text):
         raise NetlistError("no .ends in the netlist")
     text_lines[ends[-1]:ends[-1]] = [f"Cground{index} {net} {GROUND} {value:.6g}"
                                      for index, (net, value) in enumerate(sorted(lumped.items()))]
-    return "\n".join(text_lines) + "\n", before, len(order)
+    return "\n".join(text_lines) + "\n", before, len(merged)
 
 
 def lump_small_capacitors(lines):
