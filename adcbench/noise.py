@@ -280,8 +280,13 @@ vamp amp 0 {step(4.25)}
 vbank bank 0 0
 vlatch latch_en 0 {step(3.25)}
 vfinal final 0 0
+* RST_N held low and BUSY low: the core's clock gate passes every edge
+vrst rst_n 0 0
+vstart start 0 0
+vvalid valid 0 0
+vbusy busy 0 0
 {trims}
-xcore vin vrefp vrefn vcm ibias clk track amp bank latch_en final
+xcore vin vrefp vrefn vcm ibias clk start rst_n track amp bank latch_en final valid busy
 + trim4 trim3 trim2 trim1 trim0 qa_hi qa_lo qb_hi qb_lo d_hi d_lo vdd 0 adc_core
 .tran 20p {stop:.6e} 0 0.2n
 .control

@@ -21,7 +21,9 @@ vcm vcm_source 0 {vcm}
 rcm vcm_source vcm 50
 ibias vdd ibias {ibias}
 
-* idle stage with the clock running
+* idle stage with the clock running: RST_N is held low, so the core's clock gate passes every
+* edge and each level can be read where a zeroing window ends. With RST_N high the idle clock
+* would rest low, and the first frame would zero the comparator for ten periods without a break.
 vclk clk_source 0 PULSE(0 {vdd} {period / 4 - edge / 2} {edge} {edge} {period / 2 - edge} {period})
 rclk clk_source clk 50
 rtrack track 0 1k
@@ -29,6 +31,10 @@ ramp amp 0 1k
 rbank bank 0 1k
 rlatch latch_en 0 1k
 rfinal final 0 1k
+rrst rst_n 0 1k
+rstart start 0 1k
+rvalid valid 0 1k
+rbusy busy 0 1k
 vin vin_source 0 {vcm}
 rin vin_source vin 500
 
@@ -39,7 +45,7 @@ rtrim2 trim2 0 1k
 rtrim1 trim1 vdd 1k
 rtrim0 trim0 0 1k
 
-xcore vin vrefp vrefn vcm ibias clk track amp bank latch_en final
+xcore vin vrefp vrefn vcm ibias clk start rst_n track amp bank latch_en final valid busy
 + trim4 trim3 trim2 trim1 trim0 qa_hi qa_lo qb_hi qb_lo d_hi d_lo vdd 0 adc_core
 cqa_hi qa_hi 0 20f
 cqa_lo qa_lo 0 20f

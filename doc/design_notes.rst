@@ -344,3 +344,42 @@ a step of 0.51 LSB at fast_hot with this string. The spread of the untrimmed
 offset over the corners is about 4 LSB, at the edge of the plan's budget, and
 the gain error comes from the wiring around the capacitor array, which a
 tighter layout would reduce.
+
+Clock edges that did nothing
+----------------------------
+
+With the drawn stage, a convert run still cost 3.9 to 4.4 s of CPU a clock
+period in CI against the 2.2 s budgeted. A trim run at tt spent about 280
+time points on every idle or tracking period against about 400 on an amplify
+period, because every CLK edge ran the stage's delay chain, break window and
+switch drivers, its zeroing switch and the sub-ADC's strobe chains, even where
+nothing changed.
+
+The clock of the stage and the sub-ADC now comes through a gate in adc_core
+(circuits/clock_gate.spice). It rests low while the converter is idle, as a
+standard clock gate with START, BUSY and RST_N as its enable, and high over
+periods 0 to 9 and 18 of a frame, where the comparator then zeroes without a
+break. The stage and the sub-ADC themselves are unchanged. Three first cuts
+failed on the way:
+
+- The input switch followed TRACK itself, so that the stage would need no edge
+  to start tracking. TRACK falls 0.7 ns after the sampling edge, but the top
+  plates of the drawn stage open only about 1.2 ns after it at tt, so S_in's
+  charge reached bank A while its top plate still listened. The first residue
+  moved by −2.6 mV for a 0.45 V input and +3.4 mV for 0.95 V, and the trim
+  frames read 52 and 184 instead of 53 and 182. The track latch stays, and the
+  gate passes the edge that starts a frame.
+- With the sub-ADC on a clock that rested from period 18 to period 10, its
+  FINAL, held from each CLK-low phase, stayed high through the rest, and its
+  reference switched from VMID back to VTL only at the CLK fall just before the
+  sampling edge. That kicked VTHR up by 2.8 mV in every frame but the first.
+  The clock now runs in period 19, eleven periods before the sampling edge.
+- Any change to the stage's netlist makes layout/residue_stage.py place the
+  stage anew. Two versions that rewired the track latch instead moved the
+  stage bench's offset at OUT at tt from −44 mV to −52 and −61 mV, which would
+  have taken slow_cold past the end of the trim range. The gate therefore sits
+  outside the drawn stage.
+
+The trim run at tt then took 71,300 Newton iterations against 107,300 and
+gave the same codes, with every residue of its two frames within 0.6 mV up to
+the fifth amplify period.

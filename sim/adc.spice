@@ -10,7 +10,7 @@ xclk_in CLK clk_b VDD VSS adc_inverter wn=0.84 wp=1.68 $ small load on the clock
 xclk_drive clk_b clk_core VDD VSS adc_inverter wn=3 wp=6 $ 100 ps edges into the core's clock loads
 
 * converter core
-xcore VIN VREFP VREFN VCM IBIAS clk_core track amp bank latch_en final
+xcore VIN VREFP VREFN VCM IBIAS clk_core start_core rst_core track amp bank latch_en final valid busy
 + trim4_core trim3_core trim2_core trim1_core trim0_core QA_HI QA_LO QB_HI QB_LO D_HI D_LO VDD VSS adc_core
 
 * sequencer
@@ -24,8 +24,8 @@ asequencer [clk_logic rst_logic start_logic qa_hi_logic qa_lo_logic qb_hi_logic 
 + [track_logic amp_logic bank_logic latch_en_logic final_logic
 + code7_logic code6_logic code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic
 + valid_logic busy_logic] adc_sequencer_cosim
-abridge_control [track_logic amp_logic bank_logic latch_en_logic final_logic]
-+ [track_bridge amp_bridge bank_bridge latch_en_bridge final_bridge] adc_to_analog
+abridge_control [track_logic amp_logic bank_logic latch_en_logic final_logic valid_logic busy_logic]
++ [track_bridge amp_bridge bank_bridge latch_en_bridge final_bridge valid_bridge busy_bridge] adc_to_analog
 abridge_out [code7_logic code6_logic code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic
 + valid_logic busy_logic] [CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID BUSY] adc_to_analog
 
@@ -35,6 +35,12 @@ xamp amp_bridge amp VDD VSS adc_buffer
 xbank bank_bridge bank VDD VSS adc_buffer
 xlatch_en latch_en_bridge latch_en VDD VSS adc_buffer
 xfinal final_bridge final VDD VSS adc_buffer
+xvalid valid_bridge valid VDD VSS adc_buffer
+xbusy busy_bridge busy VDD VSS adc_buffer
+
+* START and RST_N also reach the core's clock gate
+xstart START start_core VDD VSS adc_buffer
+xrst RST_N rst_core VDD VSS adc_buffer
 
 * trim buffers
 xtrim4 TRIM4 trim4_core VDD VSS adc_buffer

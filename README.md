@@ -135,7 +135,7 @@ lacks them.
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file: sampling_network, comparator, charging_sources, trim_ladder, sub_adc, and the levels residue_stage and adc_core |
+| circuits/ | one block a file: sampling_network, comparator, charging_sources, trim_ladder, sub_adc, clock_gate, and the levels residue_stage and adc_core |
 | rtl/ | the sequencer |
 | layout/ | the klayout.db script that draws the residue stage (`make gds`), the reduction of its extraction, the configuration that extracts it, and the script of its picture |
 | corners/ | the crossed corners, a configuration that CI never runs |
