@@ -1,7 +1,6 @@
 """Recovery bench: an over-range frame and a reset in mid-frame, then a normal conversion."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from . import conversion
 from .convert import Schedule, convert
@@ -21,12 +20,8 @@ def main():
     schedule = Schedule(env.fclk, len(positions))
     start = schedule.frame_edge(1, RESET_PERIOD) + schedule.period / 2
     resets = [(start, start + RESET_PERIODS * schedule.period)]
-    # the two runs are independent and run side by side on two cores
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        sequence = pool.submit(convert, env, "sequence", positions, trim, read_frames=(0, 2), resets=resets)
-        single = pool.submit(convert, env, "alone", (POSITION,), trim, power_up=False)
-        codes, _ = sequence.result()
-        alone, _ = single.result()
+    codes, _ = convert(env, "sequence", positions, trim, read_frames=(0, 2), resets=resets)
+    alone, _ = convert(env, "alone", (POSITION,), trim, power_up=False)
 
     print(f"over-range frame read {codes[0]}, after the reset {codes[1]}, alone {alone[0]}")
     print(f"over_range_code = {codes[0]}")

@@ -19,6 +19,14 @@ the comparator releases. The digit of each period is read from the bank that
 used it. CODE is presented with VALID in period 19, and a START on the edge
 that ends period 19 starts the next frame at once.
 
+The stage and the sub-ADC get their clock through a gate in the core. It
+passes only the edges on which they act: the one that starts a frame and the
+eight that end periods 10 to 17. The clock rests low while the converter is
+idle and high through the tracking periods, where the comparator zeroes its
+offset without a break. START has the same setup time to the rising edge as
+for the sequencer, because the gate latches it while CLK is low. While RST_N
+is low the clock runs.
+
 .. image:: amplify_period.png
 
 The plot shows the first amplify period of the decision bench at slow_cold
@@ -34,9 +42,9 @@ Power-up and trim
 After VDD and the references are up, the first START must wait at least
 1.5 µs. Until then VTHR is still charging through the trim ladder, and the
 comparator's zeroing and the charging sources' bias are still settling. The
-power_up bench reads the latest of these (VTHR) at 1.24 µs at slow_cold. CLK
+power_up bench reads the latest of these (VTHR) at 1.29 µs at slow_cold. CLK
 may run and RST_N may be released during that time. The comparator zeroes
-its own offset whenever the stage does not amplify, so nothing needs to be
+its own offset in the tracking periods of every frame, so nothing needs to be
 done for it.
 
 The trim word sets VTHR = VMID + (n − 2)·Δ, with Δ = 0.809 mV, so one code

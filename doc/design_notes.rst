@@ -383,3 +383,9 @@ failed on the way:
 The trim run at tt then took 71,300 Newton iterations against 107,300 and
 gave the same codes, with every residue of its two frames within 0.6 mV up to
 the fifth amplify period.
+
+Splitting the eight test frames into two runs of four, made side by side, did
+not help. In a clean-clone CI run with eight convert benches at once, sixteen
+simulations shared the eight cores, and each Newton iteration then cost about
+9.2 ms of CPU against 2.5 ms with eight, so a convert run took 21 minutes
+instead of about 16. The test frames are one run again.

@@ -91,23 +91,3 @@ def test_settled_start_has_a_steady_supply_and_an_early_first_frame():
     assert schedule.edge(convert.RESET_EDGES) < schedule.frame_edge(0) < convert.POWER_UP_SECONDS / 2
     powered = convert.deck(FakeEnvironment(), convert.Schedule(20e6, 1), [0.5], 6, False)
     assert "PWL(0 0 100n 1.8)" in source_line(powered, "vsupply")
-
-
-def test_test_points_run_as_two_halves_in_order(monkeypatch):
-    calls = []
-
-    def fake_convert(env, name, positions, trim, measure_power=False, cost=None, power_up=True, **_):
-        calls.append((name, tuple(positions), trim, measure_power, power_up))
-        cost.seconds += 10.0 * len(positions)
-        cost.periods += 20 * len(positions)
-        codes = [conversion.ideal_code(position) for position in positions]
-        return codes, (1e-3 if name == "points0" else 3e-3)
-
-    monkeypatch.setattr(convert, "convert", fake_convert)
-    total = convert.Cost()
-    codes, power = convert.points(FakeEnvironment(), 17, total)
-    assert codes == [conversion.ideal_code(position) for position in conversion.TEST_POINTS]
-    assert sorted(call[1] for call in calls) == [conversion.TEST_POINTS[:4], conversion.TEST_POINTS[4:]]
-    assert all(call[2] == 17 and call[3] and not call[4] for call in calls)
-    assert power == pytest.approx(2e-3)
-    assert total.seconds == pytest.approx(80.0) and total.periods == 160
