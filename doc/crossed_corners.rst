@@ -48,38 +48,38 @@ the edge.
 Results
 -------
 
-The first table comes from ``make crossed`` at commit 5492a31, on the
-schematics with nominal devices, before the stage was drawn. The stage has
-changed a lot since (zeroed comparator resized for the drawn wiring, source
-60 µA, sink 10 µA, twin steering of the coarse source, extracted stage in
-every bench that instantiates residue_stage), and the whole table has not been
-run again on the final commit, b1c6519. The runs made since are listed after
-the table.
+The table comes from ``make crossed`` at commit 7921fc0, with nominal devices.
+The decision and stage benches simulate the drawn stage extracted, the others
+the schematic of their block.
 
 ===============  =============  ===========  ================  ===========
 figure           corner         value        limit             verdict
 ===============  =============  ===========  ================  ===========
-fine_delay_ns    slow_hot       2.73 ns      at most 4 ns      met
-fine_delay_ns    fast_cold      1.74 ns      at most 4 ns      met
-fine_delay_ns    fast_low_hot   1.90 ns      at most 4 ns      met
-fine_delay_ns    slow_cold_low  2.86 ns      at most 4 ns      met
-fine_delay_ns    fast_hot_high  1.75 ns      at most 4 ns      met
-sat_margin_mv    slow_hot       −54.5 mV     at least 0        missed
-sat_margin_mv    fast_cold      12.1 mV      at least 0        met
-sat_margin_mv    fast_low_hot   −116.3 mV    at least 0        missed
-sat_margin_mv    slow_cold_low  12.6 mV      at least 0        met
-sat_margin_mv    fast_hot_high  13.1 mV      at least 0        met
-ron_max_kohm     every corner   no value     at most 5 kΩ      bench broken
-settle_ns        slow_hot       17.4 ns      at most 20 ns     met
-settle_ns        fast_cold      9.7 ns       at most 20 ns     met
-settle_ns        fast_low_hot   9.3 ns       at most 20 ns     met
-settle_ns        slow_cold_low  13.2 ns      at most 20 ns     met
-settle_ns        fast_hot_high  11.2 ns      at most 20 ns     met
+fine_delay_ns    slow_hot       3.20 ns      at most 4 ns      met
+fine_delay_ns    fast_cold      1.80 ns      at most 4 ns      met
+fine_delay_ns    fast_low_hot   2.14 ns      at most 4 ns      met
+fine_delay_ns    slow_cold_low  3.54 ns      at most 4 ns      met
+fine_delay_ns    fast_hot_high  1.48 ns      at most 4 ns      met
+sat_margin_mv    slow_hot       −80.1 mV     at least 0        missed
+sat_margin_mv    fast_cold      13.4 mV      at least 0        met
+sat_margin_mv    fast_low_hot   −133.2 mV    at least 0        missed
+sat_margin_mv    slow_cold_low  2.59 mV      at least 0        met
+sat_margin_mv    fast_hot_high  12.0 mV      at least 0        met
+ron_max_kohm     slow_hot       1.61 kΩ      at most 5 kΩ      met
+ron_max_kohm     fast_cold      0.50 kΩ      at most 5 kΩ      met
+ron_max_kohm     fast_low_hot   0.99 kΩ      at most 5 kΩ      met
+ron_max_kohm     slow_cold_low  4.03 kΩ      at most 5 kΩ      met
+ron_max_kohm     fast_hot_high  0.55 kΩ      at most 5 kΩ      met
+settle_ns        slow_hot       15.2 ns      at most 20 ns     met
+settle_ns        fast_cold      9.1 ns       at most 20 ns     met
+settle_ns        fast_low_hot   9.7 ns       at most 20 ns     met
+settle_ns        slow_cold_low  12.6 ns      at most 20 ns     met
+settle_ns        fast_hot_high  10.9 ns      at most 20 ns     met
 trim_step_lsb    slow_hot       no value     0.45 to 0.55 LSB  missed
-trim_step_lsb    fast_cold      0.515 LSB    0.45 to 0.55 LSB  met
-trim_step_lsb    fast_low_hot   no value     0.45 to 0.55 LSB  missed
-trim_step_lsb    slow_cold_low  0.495 LSB    0.45 to 0.55 LSB  met
-trim_step_lsb    fast_hot_high  0.508 LSB    0.45 to 0.55 LSB  met
+trim_step_lsb    fast_cold      0.512 LSB    0.45 to 0.55 LSB  met
+trim_step_lsb    fast_low_hot   0.503 LSB    0.45 to 0.55 LSB  met
+trim_step_lsb    slow_cold_low  0.488 LSB    0.45 to 0.55 LSB  met
+trim_step_lsb    fast_hot_high  0.489 LSB    0.45 to 0.55 LSB  met
 decision_errors  every corner   0            none wrong        met
 d_lo_1mv_ns      slow_hot       1.58 ns      1.7 ns (budget)   met
 d_lo_1mv_ns      fast_cold      0.66 ns      1.7 ns (budget)   met
@@ -88,19 +88,22 @@ d_lo_1mv_ns      slow_cold_low  1.75 ns      1.7 ns (budget)   over budget
 d_lo_1mv_ns      fast_hot_high  0.79 ns      1.7 ns (budget)   met
 ===============  =============  ===========  ================  ===========
 
-At slow_hot and fast_low_hot the stage bench stopped at its fourth point,
-because OUT still moved by −2.5 and −4.6 mV over the last 2 ns of the period
-(it allows 2 mV). The switch_ron bench had not followed the sampling
-network's new ports (VTHR and AZ) and gave no value anywhere, including the
-project's own row at slow_cold. It was mended, and reads 4.03 kΩ at
-slow_cold again. The sub-ADC's 1 mV decision is just as slow at the locked
-slow_cold corner (1.75 ns), so that one is not a crossing effect.
+Two things fail, both at 1.62 V and 125 °C. The coarse source's two PMOS
+devices are short of headroom at the top of the sweep at ss and at ff, and at
+ss the stage bench stops at its last point (0.70 V in, digit −1, residue
+1.20 V), because OUT still moves by 7.1 mV at the end of the period. Both are
+listed in signoff/pending. The fine decision at the top of the range still
+comes in 3.2 ns there, so it is the slower coarse ramp near the top of the
+source's range that leaves the fine phase short of time. The sub-ADC's 1 mV
+decision is as slow at the locked slow_cold corner (1.75 ns) as at
+slow_cold_low, so that one is not a crossing effect.
 
 What failed, and what was done
 ------------------------------
 
-Every miss of decision, headroom and stage was at 1.62 V and 125 °C, and all
-of them came from the cascode of the coarse source (XP2 in charging_sources).
+The first crossed run (commit 5492a31, on the schematics, before the stage was
+drawn) missed decision, headroom and stage at 1.62 V and 125 °C, and all of
+it came from the cascode of the coarse source (XP2 in charging_sources).
 The source was turned off by XP3 pulling PX down, while XP2's gate stayed on
 VCP. XP3 is a PMOS follower, so PX only fell to about 0.72 V at fast_low_hot
 and 0.89 V at slow_hot. Once OUT was about 0.4 V above VCP, XP2 conducted
@@ -126,7 +129,9 @@ fast_low_hot   25.2 mV         1.84 ns     1.260 V
 
 The headroom misses remain (−55.3 and −113.5 mV at slow_hot and
 fast_low_hot, ``signoff sim corners/crossed.toml headroom --corner
-slow_hot,fast_low_hot`` on the charging sources of 28aa5d3). With the source running at
+slow_hot,fast_low_hot`` on the charging sources of 28aa5d3, and −80.1 and
+−133.2 mV in the table above, after the source and sink were resized for the
+drawn stage). With the source running at
 OUT = 1.40 V the two PMOS share 0.22 V, and at 125 °C XP2's V_DSAT is 0.12 to
 0.15 V and XP1's 0.10 V, so no split of that voltage saturates both. At these
 corners OUT peaks near 1.3 V in the decision bench, where the source still

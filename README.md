@@ -43,14 +43,14 @@ periodic-filtering model applied to ngspice .noise results.
 | largest code error, eight trimmed inputs, nominal devices | 1 LSB | at most 1 LSB | tt | extracted |
 | largest code error, nominal devices | 2, 1 LSB | at most 2 LSB | slow_cold, fast_hot | extracted |
 | largest code error with mismatch, seeds 1, 2, 3 | 1, 1, 1 LSB | at most 2 LSB | tt | extracted |
-| largest code error with mismatch, seeds 1, 2, 3 | 2, 2, 2 LSB | at most 2 LSB | slow_cold | extracted |
+| largest code error with mismatch, seeds 1, 2, 3 | 2, 2, 1 LSB | at most 2 LSB | slow_cold | extracted |
 | largest code error with mismatch, seeds 1, 2, 3 | 1, 1, 1 LSB | at most 2 LSB | fast_hot | extracted |
-| offset after trim, nominal devices | −0.375, −0.75, +0.125 LSB | within ±1 LSB | tt, slow_cold, fast_hot | extracted |
-| offset after trim with mismatch, seeds 1, 2, 3 | −0.25, 0, −0.25 LSB | within ±1 LSB | tt | extracted |
-| offset after trim with mismatch, seeds 1, 2, 3 | −0.875, −0.75, −0.875 LSB | within ±1 LSB | slow_cold | extracted |
-| offset after trim with mismatch, seeds 1, 2, 3 | 0, +0.375, −0.25 LSB | within ±1 LSB | fast_hot | extracted |
+| offset after trim, nominal devices | −0.375, −0.75, 0 LSB | within ±1 LSB | tt, slow_cold, fast_hot | extracted |
+| offset after trim with mismatch, seeds 1, 2, 3 | −0.125, −0.125, −0.25 LSB | within ±1 LSB | tt | extracted |
+| offset after trim with mismatch, seeds 1, 2, 3 | −0.75, −0.75, −0.5 LSB | within ±1 LSB | slow_cold | extracted |
+| offset after trim with mismatch, seeds 1, 2, 3 | +0.125, 0, +0.5 LSB | within ±1 LSB | fast_hot | extracted |
 | untrimmed offset and trim word, nominal devices | −10.5 LSB and 23, −11.5 LSB and 25, −7.5 LSB and 17 | reported | tt, slow_cold, fast_hot | extracted |
-| power | 0.944 mW | at most 1.2 mW | tt | extracted |
+| power | 0.885 mW | at most 1.2 mW | tt | extracted |
 | largest code error at 40 MHz, trimmed in that mode | 2 LSB (word 31, untrimmed −15.5 LSB) | 2 LSB (stretch) | tt | extracted |
 | fine decision delay, stage alone | 3.06 ns | at most 4 ns | slow_cold | extracted (residue.toml) |
 | fine decision delay, in adc.toml | 3.06 ns | at most 4 ns | slow_cold | extracted |
