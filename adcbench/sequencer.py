@@ -1,0 +1,80 @@
+"""Sequencer bench: the Icarus reset test, and the testbench around the real-number model."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from .spice import ROOT, BenchError, command
+
+RESET_SOURCES = ("rtl/adc_sequencer.sv", "tests/sv/tb_sequencer_reset.sv")
+UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
+SUMMARY = re.compile(r"^(\d+) samples of 15 outputs, (\d+) codes presented$", re.MULTILINE)
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} is not on the PATH")
+    return path
+
+
+def logged(argv, log, directory):
+    completed = subprocess.run([str(word) for word in argv], cwd=directory, capture_output=True, text=True)
+    text = completed.stdout + completed.stderr
+    log.write_text(text)
+    return completed.returncode, text
+
+
+def reset_test(directory):
+    """Count of unknown output bits over the reset test's samples."""
+    image = directory / "tb_sequencer_reset.vvp"
+    sources = [ROOT / source for source in RESET_SOURCES]
+    status, _ = logged([tool("iverilog"), "-g2012", "-o", image, *sources], directory / "reset_compile.log", directory)
+    if status != 0:
+        raise BenchError(f"iverilog exited with {status}; see {directory / 'reset_compile.log'}")
+
+    status, text = logged([tool("vvp"), "-n", image], directory / "reset_test.log", directory)
+    count = UNKNOWN.search(text)
+    summary = SUMMARY.search(text)
+    if count is None or summary is None:
+        raise BenchError(f"the reset test ended without its count (vvp exited with {status}); "
+                         f"see {directory / 'reset_test.log'}")
+    unknown = int(count.group(1))
+    # The test stops on $fatal exactly when it saw an unknown output, so any other status is a broken run.
+    if status != (1 if unknown else 0):
+        raise BenchError(f"vvp exited with {status} after counting {unknown} unknown outputs; "
+                         f"see {directory / 'reset_test.log'}")
+    if int(summary.group(2)) == 0:
+        raise BenchError("the reset test presented no code, so its frames never ran")
+    print(f"reset test: {summary.group(0)}")
+    return unknown
+
+
+def model_failures(directory):
+    """Failed checks of the self-checking Verilator testbench around the real-number model, or None
+    while that testbench is not part of the project. The sequencer_bench row stays pending until this
+    runs it and returns the count from its `failures = N` line."""
+    return None
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("not run by signoff: missing SIGNOFF_DIR")
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    directory.mkdir(parents=True, exist_ok=True)
+
+    print(f"unknown_outputs = {reset_test(directory)}")
+
+    failures = model_failures(directory)
+    if failures is None:
+        print("no testbench around the model yet, so no failures figure")
+    else:
+        print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(command("sequencer", main))
