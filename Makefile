@@ -14,8 +14,12 @@ CORE_CIRCUITS := $(addprefix circuits/,residue_stage.spice sampling_network.spic
 CROSSED_DIR := build/crossed
 CROSSED_CORNERS := slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high
 CROSSED_BENCHES := decision headroom switch_ron zeroing stage sub_adc_block
+FLOW_WORK ?= build/flow
+FLOW_THREADS ?= 4
+ORFS = $(MAKE) --no-print-directory -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=$(FLOW_THREADS)
 
-.PHONY: all sim gds extracted test convert crossed tools packages clean
+.PHONY: all sim gds extracted test convert crossed flow tools packages clean
 
 all: sim gds extracted
 
@@ -78,6 +82,16 @@ crossed: tools extracted
 		grep -q -E "^$$bench $$corner: [a-z_0-9]+=[-+0-9.]" $(CROSSED_DIR).log || \
 			{ echo "make: $$bench gave no figures at $$corner" >&2; status=1; }; \
 	done; done; exit $$status
+
+# The sequencer through the stock OpenROAD flow on sky130hd, then the antenna check and OpenSTA at
+# each corner with that corner's Liberty alone, because the flow's own reports mix the two corners
+flow:
+	@test -n "$(FLOW_HOME)" -a -n "$(PDK_ROOT)" || { echo "make: FLOW_HOME and PDK_ROOT must be set" >&2; exit 1; }
+	mkdir -p $(FLOW_WORK)
+	TMPDIR=/tmp $(ORFS)
+	$(ORFS) run RUN_SCRIPT=$(CURDIR)/flow/antennas.tcl RUN_LOG_NAME_STEM=7_antennas
+	$(ORFS) run RUN_SCRIPT=$(CURDIR)/flow/corner_timing.tcl RUN_LOG_NAME_STEM=7_timing_slow TIMING_CORNER=slow
+	$(ORFS) run RUN_SCRIPT=$(CURDIR)/flow/corner_timing.tcl RUN_LOG_NAME_STEM=7_timing_fast TIMING_CORNER=fast
 
 clean:
 	rm -rf build

@@ -125,6 +125,7 @@ lacks them.
 | `make extracted` | extracts the drawn stage with Magic (`signoff extract layout/extract.toml`) and reduces it for simulation into build/reduced/residue_stage.spice |
 | `make crossed` | the short benches at the five crossed corners of corners/crossed.toml, outside CI (about 15 minutes) |
 | `make test` | builds what the tests need and runs them (pytest); this is what CI runs before sign-off |
+| `make flow` | takes the sequencer through the stock OpenROAD flow at `$FLOW_HOME` on sky130_fd_sc_hd into build/flow (about 2.5 minutes on four threads), then checks antennas and times the routed block with the slow and the fast Liberty one at a time. `FLOW_WORK` picks another folder |
 | `signoff run signoff/adc.toml` | every row, at every corner and mismatch seed |
 | `signoff sim signoff/adc.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -137,11 +138,12 @@ lacks them.
 |---|---|
 | circuits/ | one block a file: sampling_network, comparator, charging_sources, trim_ladder, sub_adc, clock_gate, and the levels residue_stage and adc_core |
 | rtl/ | the sequencer |
+| flow/ | the OpenROAD flow's configuration and constraints for the sequencer, and the antenna and timing scripts that run after it |
 | layout/ | the klayout.db script that draws the residue stage (`make gds`), the reduction of its extraction, the configuration that extracts it, and the script of its picture |
 | corners/ | the crossed corners, a configuration that CI never runs |
 | sim/ | the adc level with the sequencer in d_cosim |
 | benches/ | ngspice decks of the rows; block benches in benches/blocks/ |
-| adcbench/ | the command benches (convert, recovery, noise, stage) and their measurements |
+| adcbench/ | the command benches (convert, recovery, noise, stage, sequencer, flow) and their measurements |
 | signoff/ | adc.toml, residue.toml for the drawn core, their locked limits (adc.limits.toml, residue.limits.toml) and the pending list |
-| tests/ | pytest, the sequencer testbench, planted faults |
+| tests/ | pytest, the sequencer testbenches (around an ideal stage, and the reset test), planted faults |
 | doc/ | datasheet, design review, design notes, the picture of the drawn core |
