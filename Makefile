@@ -1,6 +1,7 @@
 # Build targets of the converter project
 
 IVERILOG ?= iverilog
+VERILATOR ?= verilator
 PYTHON ?= python3
 # the layout script needs the klayout module, which the EDA Python has
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -8,6 +9,12 @@ PYTHON_PACKAGES := numpy scipy matplotlib pytest
 SIM_DIR := build/sim
 CONVERT_DIR := build/convert
 SEQUENCER_SOURCES := rtl/adc_sequencer.sv sim/adc_sequencer_cosim.sv
+MODEL_SOURCES := rtl/adc_sequencer.sv model/adc_model.sv
+MODEL_DIR := build/model
+# one job, so that a compile takes one core
+VERILATOR_FLAGS := --binary --timing -j 1
+# Under signoff the testbench builds in the bench's own run folder.
+SEQUENCER_TB_DIR ?= $(or $(SIGNOFF_DIR),build)/sequencer_tb
 CORNERS := tt slow_cold fast_hot
 CORNER ?= tt
 CORE_CIRCUITS := $(addprefix circuits/,residue_stage.spice sampling_network.spice comparator.spice charging_sources.spice)
@@ -15,12 +22,12 @@ CROSSED_DIR := build/crossed
 CROSSED_CORNERS := slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high
 CROSSED_BENCHES := decision headroom switch_ron zeroing stage sub_adc_block
 
-.PHONY: all sim gds extracted test convert crossed tools packages clean
+.PHONY: all sim model sequencer-tb gds extracted test convert crossed tools packages clean
 
-all: sim gds extracted
+all: sim model gds extracted
 
 tools:
-	@for tool in $(IVERILOG) vvp ngspice signoff $(PYTHON); do \
+	@for tool in $(IVERILOG) vvp $(VERILATOR) ngspice signoff $(PYTHON); do \
 		command -v $$tool >/dev/null || { echo "make: $$tool is not on the PATH" >&2; exit 1; }; \
 	done
 
@@ -37,6 +44,32 @@ $(SIM_DIR)/adc_sequencer_cosim.vvp: $(SEQUENCER_SOURCES) | tools
 	mkdir -p $(SIM_DIR)
 	$(IVERILOG) -g2012 -s adc_sequencer_cosim -o $@ $(SEQUENCER_SOURCES)
 
+# The real-number model around the sequencer, run by the model bench. Its delays are run-time
+# values (the clock period and the input's step), which Verilator warns of.
+model: $(MODEL_DIR)/adc_model_run
+
+$(MODEL_DIR)/adc_model_run: $(MODEL_SOURCES) model/adc_model_run.sv | tools
+	rm -rf $(MODEL_DIR)/obj
+	mkdir -p $(MODEL_DIR)
+	$(VERILATOR) $(VERILATOR_FLAGS) -Wno-ZERODLY --Mdir $(MODEL_DIR)/obj --top-module adc_model_run -o adc_model_run \
+		$(MODEL_SOURCES) model/adc_model_run.sv > $(MODEL_DIR)/build.log 2>&1 || \
+		{ cat $(MODEL_DIR)/build.log >&2; exit 1; }
+	cp $(MODEL_DIR)/obj/adc_model_run $@
+
+# Self-checking testbench of the sequencer around the model, with ideal parameters. It fails
+# on any failed check, and also when the run ends without its `failures = N` line.
+sequencer-tb: tools
+	@rm -rf $(SEQUENCER_TB_DIR)
+	@mkdir -p $(SEQUENCER_TB_DIR)
+	@$(VERILATOR) $(VERILATOR_FLAGS) --Mdir $(SEQUENCER_TB_DIR) --top-module tb_adc_model -o tb_adc_model \
+		$(MODEL_SOURCES) tests/sv/tb_adc_model.sv > $(SEQUENCER_TB_DIR)/build.log 2>&1 || \
+		{ cat $(SEQUENCER_TB_DIR)/build.log >&2; echo "make: the model testbench did not build" >&2; exit 1; }
+	@$(SEQUENCER_TB_DIR)/tb_adc_model > $(SEQUENCER_TB_DIR)/run.log 2>&1; status=$$?; \
+		grep -v "^- " $(SEQUENCER_TB_DIR)/run.log; \
+		grep -q -E "^failures = [0-9]+$$" $(SEQUENCER_TB_DIR)/run.log || \
+			{ echo "make: the model testbench ended without its failure count" >&2; exit 1; }; \
+		grep -q -E "^failures = 0$$" $(SEQUENCER_TB_DIR)/run.log && exit $$status; exit 1
+
 gds: build/gds/residue_stage.gds
 
 build/gds/residue_stage.gds: layout/residue_stage.py $(CORE_CIRCUITS)
@@ -52,7 +85,7 @@ build/reduced/residue_stage.spice: build/gds/residue_stage.gds layout/reduce_ext
 	signoff extract layout/extract.toml residue_stage
 	$(PYTHON) layout/reduce_extracted.py build/extracted/residue_stage.spice $@
 
-test: sim packages
+test: sim model packages
 	$(PYTHON) -m pytest -q tests
 
 # One nominal whole-converter run at one corner: power-up, trim, then the eight test inputs.
