@@ -212,16 +212,33 @@ def points(env, word, cost):
     return codes, power
 
 
-def main():
-    env = Environment()
+class ProductionTest:
+    """Codes of the two trim frames and of the eight test frames, the word, and the power."""
+
+    def __init__(self, trim_codes, untrimmed, word, codes, power):
+        self.trim_codes = trim_codes
+        self.untrimmed = untrimmed
+        self.word = word
+        self.codes = codes
+        self.power = power
+
+
+def production_test(env, cost):
     zero = conversion.TRIM_ZERO_CODE
-    cost = Cost()
     trim_codes, _ = convert(env, "trim", conversion.TRIM_POINTS, zero, cost=cost)
     untrimmed = conversion.offset_estimate(trim_codes, conversion.TRIM_POINTS)
     word = conversion.trim_word(untrimmed)
     # The tester writes the word into a converter that is already powered and settled. The eight
     # test frames run as two runs of four, side by side, each from the settled converter.
     codes, power = points(env, word, cost)
+    return ProductionTest(trim_codes, untrimmed, word, codes, power)
+
+
+def main():
+    env = Environment()
+    cost = Cost()
+    test = production_test(env, cost)
+    trim_codes, untrimmed, word, codes, power = test.trim_codes, test.untrimmed, test.word, test.codes, test.power
     errors = conversion.code_errors(codes, conversion.TEST_POINTS)
 
     print(f"trim inputs read {trim_codes[0]} and {trim_codes[1]}, trim word {word}")

@@ -353,8 +353,28 @@ def analysis_seconds(log, runs):
         raise BenchError(f"unparsed analysis time among {', '.join(times)}") from None
 
 
-def main():
-    env = Environment()
+class Characterisation:
+    """What one stage run found: the settled residues and the fitted transfer of each bank."""
+
+    def __init__(self, points, settled, thresholds, held, lines, trim_step_lsb, vx_gain, seconds):
+        self.points = points
+        self.settled = settled
+        self.thresholds = thresholds
+        self.held = held
+        self.lines = lines
+        self.trim_step_lsb = trim_step_lsb
+        self.vx_gain = vx_gain
+        self.seconds = seconds
+
+    def overshoots(self):
+        """How far the fine phase carries OUT past the level where VX equals VTHR, for each bank."""
+        past = (self.thresholds - self.held) * self.vx_gain
+        banks = np.array([point.bank for point in self.points])
+        return [float(np.mean(past[banks == bank])) for bank in (0, 1)]
+
+
+def characterise(env):
+    """Stage runs at the zero-shift trim code and at codes 31 and 0, and the fit of each bank."""
     schedule = Schedule(env.fclk)
     points = plan(env.vrefp, env.vrefn, env.vcm)
     codes = (ZERO_CODE, TRIM_HIGH, TRIM_LOW)
@@ -372,16 +392,23 @@ def main():
                                  measured[TRIM_HIGH][1], measured[TRIM_LOW][1], env.vrefp - env.vrefn)
     settled = at_mean_threshold(settled, thresholds, vx_gain)
     lines = fit(points, settled, env.vcm)
+    return Characterisation(points, settled, thresholds, held, lines, step, vx_gain, seconds)
+
+
+def main():
+    env = Environment()
+    stage = characterise(env)
+    lines = stage.lines
     worst_gain = max((line.gain for line in lines), key=lambda gain: abs(gain - 2))
     offset = np.mean([line.offset for line in lines])
 
-    for point, residue in zip(points, settled):
+    for point, residue in zip(stage.points, stage.settled):
         print(f"vin {point.vin:.4f} V, digit {point.digit:+d}, bank {'AB'[point.bank]}: residue {residue:.5f} V, "
               f"ideal {point.ideal(env.vrefp, env.vrefn, env.vcm):.5f} V")
-    print(f"cpu {seconds:.1f} s over the three runs (ngspice rusage)")
+    print(f"cpu {stage.seconds:.1f} s over the three runs (ngspice rusage)")
     print(f"gain_error = {(worst_gain - 2) / 2:.6f}")
     # offset_mv is the mean of the banks' offsets, referred to VX by the VX-to-OUT gain
-    print(f"offset_mv = {offset / vx_gain * 1e3:.4f}")
+    print(f"offset_mv = {offset / stage.vx_gain * 1e3:.4f}")
     print(f"offset_out_mv = {offset * 1e3:.4f}")
     print(f"deviation_mv = {max(line.deviation for line in lines) * 1e3:.4f}")
     for bank, line in zip("ab", lines):
@@ -389,10 +416,10 @@ def main():
         print(f"reference_step_{bank}_v = {line.step:.6f}")
         print(f"offset_out_{bank}_mv = {line.offset * 1e3:.4f}")
     # how far the fine phase carries OUT past the level where VX equals VTHR
-    print(f"fine_overshoot_mv = {np.mean(thresholds - held) * vx_gain * 1e3:.4f}")
-    print(f"trim_step_lsb = {step:.5f}")
-    print(f"vx_to_out_gain = {vx_gain:.5f}")
-    print(f"vthr_mv = {np.mean(thresholds) * 1e3:.4f}")
+    print(f"fine_overshoot_mv = {np.mean(stage.thresholds - stage.held) * stage.vx_gain * 1e3:.4f}")
+    print(f"trim_step_lsb = {stage.trim_step_lsb:.5f}")
+    print(f"vx_to_out_gain = {stage.vx_gain:.5f}")
+    print(f"vthr_mv = {np.mean(stage.thresholds) * 1e3:.4f}")
     return 0
 
 
