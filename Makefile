@@ -18,11 +18,13 @@ SEQUENCER_TB_DIR ?= $(or $(SIGNOFF_DIR),build)/sequencer_tb
 CORNERS := tt slow_cold fast_hot
 CORNER ?= tt
 CORE_CIRCUITS := $(addprefix circuits/,residue_stage.spice sampling_network.spice comparator.spice charging_sources.spice)
+RECORDS_DIR := build/records
+RECORD_CORNER := tt
 CROSSED_DIR := build/crossed
 CROSSED_CORNERS := slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high
 CROSSED_BENCHES := decision headroom switch_ron zeroing stage sub_adc_block
 
-.PHONY: all sim model sequencer-tb gds extracted test convert crossed tools packages clean
+.PHONY: all sim model sequencer-tb histogram spectrum gds extracted test convert crossed tools packages clean
 
 all: sim model gds extracted
 
@@ -98,6 +100,24 @@ convert: sim extracted packages
 	-signoff sim signoff/adc.toml convert --corner $(CORNER) --samples 0 --at fclk=20e6 --out $(CONVERT_DIR)
 	@grep -h -E "^(trim inputs|codes|errors|cpu)" $(CONVERT_DIR)/spec/convert/$(CORNER)_fclk_*/command.log || \
 		{ echo "make: the conversion did not run; see $(CONVERT_DIR)/spec/convert" >&2; exit 1; }
+
+# Long records on the model at tt, which CI never runs: a ramp histogram for DNL and INL, and a
+# long spectrum. Each runs the block characterisation at the corner first. The record goes to
+# model/records/ and its picture to doc/, and a failed run leaves a record that says so.
+histogram spectrum: model extracted packages
+	@echo "$@: block runs at $(RECORD_CORNER), then the long model record, 5 to 10 minutes on one core"
+	@mkdir -p model/records $(RECORDS_DIR)
+	@run=$(RECORDS_DIR)/$@/spec/model_$@/$(RECORD_CORNER); record=model/records/$@_$(RECORD_CORNER).txt; \
+	if signoff sim model/records.toml model_$@ --corner $(RECORD_CORNER) --samples 0 --out $(RECORDS_DIR)/$@ \
+			> $(RECORDS_DIR)/$@.log 2>&1 && [ -f $$run/$@_$(RECORD_CORNER).txt ]; then \
+		cp $$run/$@_$(RECORD_CORNER).txt $$record; \
+		cp $$run/model_$@_$(RECORD_CORNER).png doc/; \
+		grep " = " $$record; \
+	else \
+		{ echo "# $@ of the real-number model at $(RECORD_CORNER), written by make $@: the run failed"; \
+		  tail -n 20 $(RECORDS_DIR)/$@.log; } > $$record; \
+		cat $$record >&2; exit 1; \
+	fi
 
 # Short benches at the five crossed corners of corners/crossed.toml, which CI never runs.
 # Misses are expected there, so signoff's exit code is ignored, and the target fails only when

@@ -149,6 +149,59 @@ slow_cold reach 2 LSB. The largest noise term is the preamplifier's thermal
 noise, because the preamplifier is broadband, so its noise bandwidth is close
 to 1/(4 τ_o).
 
+Linearity and spectrum on the model
+-----------------------------------
+
+These figures come from the real-number model (doc/model.rst), with every
+parameter taken from block runs of the extracted stage at the same corner,
+trimmed by the same two inputs as the transistors. They were made by
+``signoff sim`` on this branch, not by a CI run. At tt the model's eight test
+codes agree with the transistors' within 1 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - SNDR, 498.5 kHz sine of 0.495 V, 2048 conversions (dB)
+     - 46.93
+     - 44.55
+     - 45.97
+     - at least 46 at tt, 44 at every corner
+   * - SNDR, SFDR, 499.9 kHz sine, 16,384 conversions (dB)
+     - 46.93, 52.93
+     - 44.58, 49.93
+     - 45.81, 52.84
+     -
+   * - DNL, INL over codes 1 to 254 (LSB)
+     - +0.16 / −0.49, +0.65 / −0.73
+     -
+     -
+     -
+
+The two banks' gains of 1.986 and 1.980 leave the narrow codes and the steps
+in the INL at the first digits' transitions. At tt they cost about 2 dB of
+SNDR against an ideal stage (50.0 dB), the estimated noise 0.8 dB and the
+tracking time constant 0.2 dB. At slow_cold the input
+switch's time constant while tracking runs from 0.66 ns at 0.2 V to 4.7 ns at
+0.9 V, so the sampling instant moves with the level of a fast input. That
+alone costs 3.2 dB there and sets the third harmonic at −46.5 dBc.
+
+.. image:: model_histogram_tt.png
+
+DNL and INL at tt from a ramp of 16,384 conversions from 2 LSB below the span
+to 2 LSB above it (``make histogram``, record in model/records/histogram_tt.txt).
+No code is missing.
+
+.. image:: model_spectrum_tt.png
+
+Spectrum at tt of 8191 cycles in 16,384 conversions (``make spectrum``, record
+in model/records/spectrum_tt.txt). Near Nyquist the harmonics fold back next
+to the signal and next to DC.
+
 .. image:: residue_stage_layout.png
 
 The drawn residue stage (layout/residue_stage_png.py draws the picture from

@@ -1,3 +1,5 @@
+"""Model bench measurements and the model itself, run from parameter files written here."""
+
 import math
 
 import numpy as np

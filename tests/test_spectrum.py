@@ -1,3 +1,5 @@
+"""SNDR, spectrum and histogram figures of code records."""
+
 import math
 
 import numpy as np

@@ -36,7 +36,12 @@ loaded by its next stage. Benches of one block alone (headroom, switch_ron,
 zeroing) stay on that block's schematic, because the block is drawn only as
 part of the stage. All figures come from `.ci/run` on a clean clone of commit
 cf3389f (33.6 minutes on 8 cores; signoff/residue.toml ended SIGNOFF PASS and signoff/adc.toml SIGNOFF FAIL, only because the planted fault's patch no longer applied to the resized sink; the patch was mended afterwards, and under `signoff run signoff/adc.toml --only faults` the patched headroom run reads −11.4 mV (the row needs at least 0), but that command was stopped before its verdict and the whole of `.ci/run` was not run again). The noise figures are estimates from the
-periodic-filtering model applied to ngspice .noise results.
+periodic-filtering model applied to ngspice .noise results. The rows
+marked model come from `signoff sim` runs of the model bench, the model's long
+records and the sequencer bench on the branch that brought the model, not
+from a CI run. At slow_cold and fast_hot the SNDR is the model bench's sine
+replayed on the parameters that its block runs wrote there, and the transistor
+half of the agreement row has run at tt alone.
 
 | figure | value | limit | corner | from |
 |---|---|---|---|---|
@@ -61,6 +66,10 @@ periodic-filtering model applied to ngspice .noise results.
 | switch on-resistance | 4.03 kΩ | at most 5 kΩ | slow_cold | schematic |
 | input-referred noise (estimate) | 0.165, 0.113, 0.267 LSB rms | at most 0.3 | tt, slow_cold, fast_hot | extracted and schematic |
 | code after an over-range frame and a reset, against the input alone | equal | within 1 LSB | tt, fast_hot | extracted |
+| SNDR of a 498.5 kHz sine, 2048 conversions | 46.93, 44.55, 45.97 dB | at least 46 at tt, 44 at every corner (48 stretch) | tt, slow_cold, fast_hot | model from extracted block runs |
+| largest \|model code − transistor code\| over the eight trimmed inputs | 1 LSB | at most 1 LSB | tt | model and extracted |
+| DNL, INL (ramp histogram, 16,384 conversions) | +0.16 / −0.49, +0.65 / −0.73 LSB | | tt | model |
+| failed checks of the testbench around the model | 0 | 0 | | model |
 | CPU time of a whole-converter run (240 periods) | 3.9 to 4.4 s a period, 16 to 18 minutes | 2.2 s a period (budget) | every corner | extracted, ngspice rusage in CI |
 | area of the drawn stage | 66,031 µm² | | | layout |
 
@@ -112,7 +121,7 @@ signoff/pending with their reason, and CI prints that list.
 ## Set-up and use
 
 The project needs these tools on the PATH: ngspice 45, Icarus Verilog
-(iverilog, vvp), GNU make, Python 3 with pip, and `signoff`, the project's
+(iverilog, vvp), Verilator 5, GNU make, Python 3 with pip, and `signoff`, the project's
 sign-off command. The SKY130 PDK must be under PDK_ROOT. Both make targets
 below check for the tools and stop with a message naming the one that is
 missing, and install numpy, scipy, matplotlib and pytest with pip when Python
@@ -124,6 +133,9 @@ lacks them.
 | `make gds` | draws the residue stage into build/gds/residue_stage.gds (KLayout's Python, `$PYTHON_EXE`) |
 | `make extracted` | extracts the drawn stage with Magic (`signoff extract layout/extract.toml`) and reduces it for simulation into build/reduced/residue_stage.spice |
 | `make crossed` | the short benches at the five crossed corners of corners/crossed.toml, outside CI (about 15 minutes) |
+| `make model` | builds the real-number model around the sequencer with Verilator into build/model/adc_model_run, which the model bench runs |
+| `make sequencer-tb` | builds and runs the self-checking testbench of the sequencer around the model (about a minute); prints `failures = N` and fails unless N is 0 |
+| `make histogram`, `make spectrum` | block runs at tt, then a ramp histogram of 16,384 conversions or a sine of 16,384 conversions on the model, outside CI (5 to 10 minutes each); the record goes to model/records/ and the plot to doc/, also when the run fails |
 | `make test` | builds what the tests need and runs them (pytest); this is what CI runs before sign-off |
 | `signoff run signoff/adc.toml` | every row, at every corner and mismatch seed |
 | `signoff sim signoff/adc.toml BENCH --corner tt` | one bench at one corner while designing |
@@ -137,11 +149,12 @@ lacks them.
 |---|---|
 | circuits/ | one block a file: sampling_network, comparator, charging_sources, trim_ladder, sub_adc, clock_gate, and the levels residue_stage and adc_core |
 | rtl/ | the sequencer |
+| model/ | the real-number model of adc_core (adc_model.sv), the program that runs it for the benches, the configuration of the long records and the records themselves |
 | layout/ | the klayout.db script that draws the residue stage (`make gds`), the reduction of its extraction, the configuration that extracts it, and the script of its picture |
 | corners/ | the crossed corners, a configuration that CI never runs |
 | sim/ | the adc level with the sequencer in d_cosim |
 | benches/ | ngspice decks of the rows; block benches in benches/blocks/ |
-| adcbench/ | the command benches (convert, recovery, noise, stage) and their measurements |
+| adcbench/ | the command benches (convert, recovery, noise, stage, model, and the model's long records) and their measurements |
 | signoff/ | adc.toml, residue.toml for the drawn core, their locked limits (adc.limits.toml, residue.limits.toml) and the pending list |
-| tests/ | pytest, the sequencer testbench, planted faults |
-| doc/ | datasheet, design review, design notes, the picture of the drawn core |
+| tests/ | pytest, the sequencer testbenches (tests/sv), the model testbench's parameter files (tests/cases), planted faults |
+| doc/ | datasheet, design review, design notes, the model's description, the pictures of the drawn core and of the model's records |
