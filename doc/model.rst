@@ -42,9 +42,11 @@ converter:
 
 Noise is seeded Gaussian ($dist_normal with the file's seed): once on the
 sampled input, once a period at OUT for the white terms, and once a frame at
-OUT for the slow terms, which repeat in all seven periods. Note that Verilator
-and Icarus draw different sequences from the same seed, so noisy codes are
-reproducible only on one simulator.
+OUT for the slow terms, which repeat in all seven periods. The benches run the
+model in Verilator (``make model``). It also builds and runs in Icarus
+(iverilog -g2012), which the tests check, but note that the two simulators
+draw different sequences from the same seed, so noisy codes are reproducible
+only on one of them.
 
 Parameters
 ----------

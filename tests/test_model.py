@@ -1,12 +1,14 @@
 """Model bench measurements and the model itself, run from parameter files written here."""
 
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
 from adcbench import conversion, model, spectrum
-from adcbench.spice import BenchError
+from adcbench.spice import ROOT, BenchError
 
 VDD = 1.8
 FCLK = 20e6
@@ -226,3 +228,20 @@ def test_sine_is_coherent_and_inside_the_span(tmp_path):
     assert waveform["offset"] + waveform["amplitude"] < 1.2
     assert waveform["offset"] - waveform["amplitude"] > 0.2
     assert math.isclose(waveform["amplitude"], 0.495)
+
+
+def test_model_runs_in_icarus_too(tmp_path):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    env = FakeEnvironment(tmp_path)
+    image = tmp_path / "adc_model_run.vvp"
+    subprocess.run([iverilog, "-g2012", "-o", str(image), *(str(ROOT / source) for source in model.MODEL_SOURCES)],
+                   check=True, timeout=120)
+    positions = (3.5, 64.25, 128.9, 252.1)
+    (tmp_path / "levels.txt").write_text(
+        "".join(f"{conversion.input_voltage(position, env.vrefp, env.vrefn)}\n" for position in positions))
+    subprocess.run([vvp, "-n", str(image), f"+parameters={written(tmp_path, ideal_values(env))}",
+                    "+levels=levels.txt", "+codes=codes.txt", "+trim=2"],
+                   cwd=tmp_path, check=True, timeout=120, capture_output=True)
+    assert model.read_codes(tmp_path / "codes.txt", 4) == [3, 64, 128, 252]
