@@ -2,7 +2,6 @@
 
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from . import conversion
 from .spice import (BenchError, Environment, TRANSIENT_OPTIONS, analysis_seconds, command, cosim_model,
@@ -193,25 +192,6 @@ def convert(env, name, positions, trim, measure_power=False, read_frames=None, r
     return codes, power
 
 
-def points(env, word, cost):
-    """Codes of the eight test inputs and the mean power over their frames, from two runs of four
-    frames each, made at the same time on two cores."""
-    halves = (conversion.TEST_POINTS[:4], conversion.TEST_POINTS[4:])
-    costs = (Cost(), Cost())
-    with ThreadPoolExecutor(max_workers=len(halves)) as pool:
-        runs = [pool.submit(convert, env, f"points{index}", half, word, measure_power=True,
-                            cost=costs[index], power_up=False)
-                for index, half in enumerate(halves)]
-        results = [run.result() for run in runs]
-    for part in costs:
-        cost.seconds += part.seconds
-        cost.periods += part.periods
-    codes = [code for half_codes, _ in results for code in half_codes]
-    # both runs hold the same number of frames, so the mean power is the mean of the two
-    power = sum(half_power for _, half_power in results) / len(results)
-    return codes, power
-
-
 class ProductionTest:
     """Codes of the two trim frames and of the eight test frames, the word, and the power."""
 
@@ -228,9 +208,9 @@ def production_test(env, cost):
     trim_codes, _ = convert(env, "trim", conversion.TRIM_POINTS, zero, cost=cost)
     untrimmed = conversion.offset_estimate(trim_codes, conversion.TRIM_POINTS)
     word = conversion.trim_word(untrimmed)
-    # The tester writes the word into a converter that is already powered and settled. The eight
-    # test frames run as two runs of four, side by side, each from the settled converter.
-    codes, power = points(env, word, cost)
+    # The tester writes the word into a converter that is already powered and settled.
+    codes, power = convert(env, "points", conversion.TEST_POINTS, word, measure_power=True, cost=cost,
+                           power_up=False)
     return ProductionTest(trim_codes, untrimmed, word, codes, power)
 
 
@@ -238,19 +218,18 @@ def main():
     env = Environment()
     cost = Cost()
     test = production_test(env, cost)
-    trim_codes, untrimmed, word, codes, power = test.trim_codes, test.untrimmed, test.word, test.codes, test.power
-    errors = conversion.code_errors(codes, conversion.TEST_POINTS)
+    errors = conversion.code_errors(test.codes, conversion.TEST_POINTS)
 
-    print(f"trim inputs read {trim_codes[0]} and {trim_codes[1]}, trim word {word}")
-    print("codes " + " ".join(str(code) for code in codes))
+    print(f"trim inputs read {test.trim_codes[0]} and {test.trim_codes[1]}, trim word {test.word}")
+    print("codes " + " ".join(str(code) for code in test.codes))
     print("errors " + " ".join(f"{error:+d}" for error in errors))
     print(f"cpu {cost.per_period():.2f} s a clock period over {cost.periods} periods "
           f"({cost.seconds / 60:.1f} minutes, ngspice rusage)")
-    print(f"offset_untrimmed_lsb = {untrimmed:.4f}")
-    print(f"trim_code = {word}")
-    print(f"offset_lsb = {conversion.offset_estimate(codes, conversion.TEST_POINTS):.4f}")
-    print(f"code_error_lsb = {conversion.code_error(codes, conversion.TEST_POINTS)}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"offset_untrimmed_lsb = {test.untrimmed:.4f}")
+    print(f"trim_code = {test.word}")
+    print(f"offset_lsb = {conversion.offset_estimate(test.codes, conversion.TEST_POINTS):.4f}")
+    print(f"code_error_lsb = {conversion.code_error(test.codes, conversion.TEST_POINTS)}")
+    print(f"power_mw = {test.power * 1e3:.4f}")
     return 0
 
 

@@ -5,7 +5,6 @@ import math
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -496,19 +495,18 @@ def agreement(model_codes, transistor_codes):
 
 def main():
     env = Environment()
+    values, characterised = characterise(env)
+    parameters = env.directory / "adc_model.par"
+    write_parameters(parameters, values, f"adc_model parameters at {env.corner}, written by the model bench")
+    test = model_production_test(env, parameters)
+    codes = run_model(env, "model_sine", parameters, test.word, frames=SINE_SAMPLES,
+                      waveform=sine(env, SINE_CYCLES, SINE_SAMPLES))
+    sndr = spectrum.sndr_db(codes, SINE_CYCLES)
+
+    # Runs side by side make each other's iterations far slower (three times in CI), so the
+    # transistors run after the block decks and the model.
     cost = convert.Cost()
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        transistors = pool.submit(convert.production_test, env, cost)
-
-        values, characterised = characterise(env)
-        parameters = env.directory / "adc_model.par"
-        write_parameters(parameters, values, f"adc_model parameters at {env.corner}, written by the model bench")
-        test = model_production_test(env, parameters)
-        codes = run_model(env, "model_sine", parameters, test.word, frames=SINE_SAMPLES,
-                          waveform=sine(env, SINE_CYCLES, SINE_SAMPLES))
-        sndr = spectrum.sndr_db(codes, SINE_CYCLES)
-
-        measured = transistors.result()
+    measured = convert.production_test(env, cost)
 
     lsb = conversion.lsb(env.vrefp, env.vrefn)
     overshoot_a, overshoot_b = characterised.overshoots()

@@ -94,8 +94,8 @@ built by ``make model`` three times: the two trim inputs at the zero-shift
 code, the eight test inputs at the word that the tester's arithmetic gives,
 and a sine of 1021 cycles in 2048 conversions (498.5 kHz) with an amplitude
 of 0.99 times half the span, at the same word. SNDR comes from the FFT of the
-codes with nothing but DC left out. Alongside, it runs the convert bench's
-trim and eight-point test on the transistors, and agreement_lsb is the largest
+codes with nothing but DC left out. Then it runs the convert bench's trim and
+eight-point test on the transistors, and agreement_lsb is the largest
 difference between the two sets of eight codes.
 
 ``make sequencer-tb`` builds tests/sv/tb_adc_model.sv in Verilator and runs
