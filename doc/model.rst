@@ -96,7 +96,9 @@ and a sine of 1021 cycles in 2048 conversions (498.5 kHz) with an amplitude
 of 0.99 times half the span, at the same word. SNDR comes from the FFT of the
 codes with nothing but DC left out. Then it runs the convert bench's trim and
 eight-point test on the transistors, and agreement_lsb is the largest
-difference between the two sets of eight codes.
+difference between the two sets of eight codes. At tt the bench took 25.5
+minutes of CPU on one core, 21.6 of them in the transistor runs and about 4
+in the block decks, while the model itself runs in seconds.
 
 ``make sequencer-tb`` builds tests/sv/tb_adc_model.sv in Verilator and runs
 three models side by side: an ideal one, and two whose sub-ADC latches sit
