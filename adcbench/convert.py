@@ -192,28 +192,44 @@ def convert(env, name, positions, trim, measure_power=False, read_frames=None, r
     return codes, power
 
 
-def main():
-    env = Environment()
+class ProductionTest:
+    """Codes of the two trim frames and of the eight test frames, the word, and the power."""
+
+    def __init__(self, trim_codes, untrimmed, word, codes, power):
+        self.trim_codes = trim_codes
+        self.untrimmed = untrimmed
+        self.word = word
+        self.codes = codes
+        self.power = power
+
+
+def production_test(env, cost):
     zero = conversion.TRIM_ZERO_CODE
-    cost = Cost()
     trim_codes, _ = convert(env, "trim", conversion.TRIM_POINTS, zero, cost=cost)
     untrimmed = conversion.offset_estimate(trim_codes, conversion.TRIM_POINTS)
     word = conversion.trim_word(untrimmed)
     # The tester writes the word into a converter that is already powered and settled.
     codes, power = convert(env, "points", conversion.TEST_POINTS, word, measure_power=True, cost=cost,
                            power_up=False)
-    errors = conversion.code_errors(codes, conversion.TEST_POINTS)
+    return ProductionTest(trim_codes, untrimmed, word, codes, power)
 
-    print(f"trim inputs read {trim_codes[0]} and {trim_codes[1]}, trim word {word}")
-    print("codes " + " ".join(str(code) for code in codes))
+
+def main():
+    env = Environment()
+    cost = Cost()
+    test = production_test(env, cost)
+    errors = conversion.code_errors(test.codes, conversion.TEST_POINTS)
+
+    print(f"trim inputs read {test.trim_codes[0]} and {test.trim_codes[1]}, trim word {test.word}")
+    print("codes " + " ".join(str(code) for code in test.codes))
     print("errors " + " ".join(f"{error:+d}" for error in errors))
     print(f"cpu {cost.per_period():.2f} s a clock period over {cost.periods} periods "
           f"({cost.seconds / 60:.1f} minutes, ngspice rusage)")
-    print(f"offset_untrimmed_lsb = {untrimmed:.4f}")
-    print(f"trim_code = {word}")
-    print(f"offset_lsb = {conversion.offset_estimate(codes, conversion.TEST_POINTS):.4f}")
-    print(f"code_error_lsb = {conversion.code_error(codes, conversion.TEST_POINTS)}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"offset_untrimmed_lsb = {test.untrimmed:.4f}")
+    print(f"trim_code = {test.word}")
+    print(f"offset_lsb = {conversion.offset_estimate(test.codes, conversion.TEST_POINTS):.4f}")
+    print(f"code_error_lsb = {conversion.code_error(test.codes, conversion.TEST_POINTS)}")
+    print(f"power_mw = {test.power * 1e3:.4f}")
     return 0
 
 

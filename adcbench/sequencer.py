@@ -11,6 +11,7 @@ from .spice import ROOT, BenchError, command
 
 RESET_SOURCES = ("rtl/adc_sequencer.sv", "tests/sv/tb_sequencer_reset.sv")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
+FAILURES = re.compile(r"^failures = (\d+)$", re.MULTILINE)
 SUMMARY = re.compile(r"^(\d+) samples of 15 outputs, (\d+) codes presented$", re.MULTILINE)
 
 
@@ -54,10 +55,20 @@ def reset_test(directory):
 
 
 def model_failures(directory):
-    """Failed checks of the self-checking Verilator testbench around the real-number model, or None
-    while that testbench is not part of the project. The sequencer_bench row stays pending until this
-    runs it and returns the count from its `failures = N` line."""
-    return None
+    """Failed checks of the self-checking Verilator testbench around the real-number model."""
+    build = directory / "model_testbench"
+    status, text = logged([tool("make"), "-s", "-C", ROOT, "sequencer-tb", f"SEQUENCER_TB_DIR={build}"],
+                          directory / "model_testbench.log", directory)
+    count = FAILURES.search(text)
+    if count is None:
+        raise BenchError(f"the model testbench ended without its failure count (make exited with {status}); "
+                         f"see {directory / 'model_testbench.log'}")
+    failures = int(count.group(1))
+    # make fails exactly when the testbench counted failures, so any other status is a broken run
+    if status != (2 if failures else 0):
+        raise BenchError(f"make exited with {status} after the testbench counted {failures} failures; "
+                         f"see {directory / 'model_testbench.log'}")
+    return failures
 
 
 def main():
@@ -68,11 +79,7 @@ def main():
 
     print(f"unknown_outputs = {reset_test(directory)}")
 
-    failures = model_failures(directory)
-    if failures is None:
-        print("no testbench around the model yet, so no failures figure")
-    else:
-        print(f"failures = {failures}")
+    print(f"failures = {model_failures(directory)}")
     return 0
 
 

@@ -389,3 +389,34 @@ not help. In a clean-clone CI run with eight convert benches at once, sixteen
 simulations shared the eight cores, and each Newton iteration then cost about
 9.2 ms of CPU against 2.5 ms with eight, so a convert run took 21 minutes
 instead of about 16. The test frames are one run again.
+
+Control outputs late at the slow corner
+---------------------------------------
+
+Through the stock OpenROAD flow on sky130_fd_sc_hd, the sequencer's control
+outputs reach their ports 1.75 ns after CLK at the slow corner (ss, −40 °C,
+1.60 V, with the 5 % derate): 0.65 ns in the two-level clock tree, 0.82 ns
+of a reset flip-flop's CLK-to-Q and 0.29 ns in the port buffer. The
+constraints hold them to 1 ns, so the stage's configuration latches get their
+new values well inside their window. Without port buffers the outputs leave
+straight from their flip-flops at 1.61 ns, and a netlist with a single
+clkbuf_16 as the whole tree still gives 1.27 ns, because the flip-flop alone
+takes about 0.95 ns into 20 fF at this corner. The slow-corner slack stays at
+−0.61 ns and is listed. The stage's latch window closes about 2.2 ns after its
+clock at slow_cold, so a converter run with the flow's delay in d_cosim is
+what would show whether 1.6 ns is enough.
+
+Model at the edge of its rows
+-----------------------------
+
+The real-number model built from the block benches gives 46.9 dB at tt and
+44.6 dB at slow_cold, against 46 and 44 dB. At slow_cold the input switch's
+time constant while tracking runs from 0.66 ns at 0.2 V to 4.7 ns at 0.9 V,
+so a near-Nyquist input is sampled with a lag that depends on its level, up
+to about 6 mV, and the third harmonic is at −46.5 dBc. With the same
+parameters and a flat time constant the model gives 47.7 dB. The stretch row
+(48 dB) is missed at tt because the bank gains of 1.986 and 1.980 cost about
+2 dB against an ideal stage's 50 dB. The model's eight codes agree with the
+transistors' within 1 LSB at tt, where it reads 52 instead of 53 at the first
+trim input and takes word 24 instead of 23. The cause of that half-LSB
+difference in gain is not found yet.
