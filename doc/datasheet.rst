@@ -72,7 +72,8 @@ Characteristics
 The residue stage is drawn, and every figure marked extracted comes from its
 extraction (reduced for simulation) inside the converter or loaded by its
 next stage. All figures are from `.ci/run` on a clean clone of commit
-cf3389f, named in the README's results table. Noise figures are estimates.
+a603883, named in the README's results table, except the amplify-period plot
+above. Noise figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +99,7 @@ cf3389f, named in the README's results table. Noise figures are estimates.
    * - Offset after trim, nominal devices (LSB)
      - −0.375
      - −0.75
-     - +0.125
+     - 0
      - within ±1
      - extracted
    * - Untrimmed offset (LSB) and trim word, nominal devices
@@ -108,7 +109,7 @@ cf3389f, named in the README's results table. Noise figures are estimates.
      - reported
      - extracted
    * - Power (mW)
-     - 0.944
+     - 0.885
      -
      -
      - at most 1.2 at tt
@@ -163,7 +164,9 @@ Linearity and spectrum on the model
 These figures come from the real-number model (doc/model.rst), with every
 parameter taken from block runs of the extracted stage at the same corner,
 trimmed by the same two inputs as the transistors. They were made by
-``signoff sim`` on this branch, not by a CI run. At tt the model's eight test
+the model bench in the CI run of a603883, and the long records by ``make
+histogram`` and ``make spectrum`` at tt and by the records configuration in
+model/records.toml at the other corners. At every corner the model's eight test
 codes agree with the transistors' within 1 LSB.
 
 .. list-table::

@@ -35,13 +35,13 @@ merged, couplings under 1 fF moved to ground), inside the whole converter or
 loaded by its next stage. Benches of one block alone (headroom, switch_ron,
 zeroing) stay on that block's schematic, because the block is drawn only as
 part of the stage. All figures come from `.ci/run` on a clean clone of commit
-cf3389f (33.6 minutes on 8 cores; signoff/residue.toml ended SIGNOFF PASS and signoff/adc.toml SIGNOFF FAIL, only because the planted fault's patch no longer applied to the resized sink; the patch was mended afterwards, and under `signoff run signoff/adc.toml --only faults` the patched headroom run reads −11.4 mV (the row needs at least 0), but that command was stopped before its verdict and the whole of `.ci/run` was not run again). The noise figures are estimates from the
-periodic-filtering model applied to ngspice .noise results. The rows
-marked model come from `signoff sim` runs of the model bench, the model's long
-records and the sequencer bench on the branch that brought the model, not
-from a CI run. At slow_cold and fast_hot the SNDR is the model bench's sine
-replayed on the parameters that its block runs wrote there, and the transistor
-half of the agreement row has run at tt alone.
+a603883 (39.9 minutes on 8 cores; signoff/adc.toml ended SIGNOFF OPEN with
+flow_slack_slow as its one open row besides the pending list, and
+signoff/residue.toml SIGNOFF PASS; both planted circuit faults and the logic
+fault were caught). The noise figures are estimates from the
+periodic-filtering model applied to ngspice .noise results. The rows marked
+model come from the real-number model, whose parameters the model bench takes
+from block runs of the extracted stage at the same corner in the same run.
 
 | figure | value | limit | corner | from |
 |---|---|---|---|---|
@@ -67,10 +67,14 @@ half of the agreement row has run at tt alone.
 | input-referred noise (estimate) | 0.165, 0.113, 0.267 LSB rms | at most 0.3 | tt, slow_cold, fast_hot | extracted and schematic |
 | code after an over-range frame and a reset, against the input alone | equal | within 1 LSB | tt, fast_hot | extracted |
 | SNDR of a 498.5 kHz sine, 2048 conversions | 46.93, 44.55, 45.97 dB | at least 46 at tt, 44 at every corner (48 stretch) | tt, slow_cold, fast_hot | model from extracted block runs |
-| largest \|model code − transistor code\| over the eight trimmed inputs | 1 LSB | at most 1 LSB | tt | model and extracted |
-| DNL, INL (ramp histogram, 16,384 conversions) | +0.16 / −0.49, +0.65 / −0.73 LSB | | tt | model |
+| largest \|model code − transistor code\| over the eight trimmed inputs | 1, 1, 1 LSB | at most 1 LSB | tt, slow_cold, fast_hot | model and extracted |
+| DNL, INL (ramp histogram, 16,384 conversions) | +0.16 / −0.49, +0.65 / −0.73 LSB | | tt | model, `make histogram` |
 | failed checks of the testbench around the model | 0 | 0 | | model |
-| CPU time of a whole-converter run (240 periods) | 3.9 to 4.4 s a period, 16 to 18 minutes | 2.2 s a period (budget) | every corner | extracted, ngspice rusage in CI |
+| unknown outputs in the sequencer's reset test | 0 | 0 | | Icarus |
+| routing, DRC and antenna violations of the sequencer after the OpenROAD flow | 0 | 0 | | flow |
+| worst slack of the sequencer, 5 % derate | −0.61 ns (missed), +0.16 ns | at least 0 | slow, fast (sky130_fd_sc_hd) | flow |
+| CLK to the control outputs | 1.61 ns | 1 ns (the stage's budget) | slow (sky130_fd_sc_hd) | flow |
+| CPU time of a whole-converter run (240 periods) | 3.2 to 4.1 s a period, 13 to 16 minutes (about 290,000 Newton iterations, against 384,000 before the clock gate) | 2.2 s a period (budget) | every corner | extracted, ngspice rusage in CI |
 | area of the drawn stage | 66,031 µm² | | | layout |
 
 The comparator now zeroes its own offset whenever the stage does not amplify,
@@ -79,9 +83,13 @@ it moves by at most 2.5 LSB. The drawn stage's wiring slowed the comparator
 and the preset, so the stage was resized for it (design notes, "Drawn stage too slow for its period"),
 and the fine decision delay is now 3.1 ns at slow_cold with the extracted
 stage. Its wiring also leaves a gain error of about −1 % and untrimmed offsets
-of −10 to −14 LSB, which the trim word (zero-shift code 2) covers. With the
-drawn stage a whole-converter run costs about twice the schematic, so CI took
-33.6 minutes on 8 cores against the 30 that we aim at.
+of −10 to −14 LSB, which the trim word (zero-shift code 2) covers. A clock gate
+in the core now rests the stage and the sub-ADC while the converter is idle and
+through the tracking periods, which took a quarter off the iterations of a
+whole-converter run. CI still took 39.9 minutes on 8 cores, against the 30
+that we aim at, because the model bench adds a whole-converter run at each
+corner and a Newton iteration cost about 3.3 ms of CPU on this machine in that
+run, against 2.7 ms in the CI run of cf3389f.
 
 ![drawn residue stage](doc/residue_stage_layout.png)
 
@@ -93,7 +101,9 @@ Five crossed corners (ss and ff at 1.62 V and 125 °C, ff at 1.98 V and
 −40 °C, and slow and fast transistors against the other passives) are run
 outside CI by `make crossed`. Their results, and the fix that they led to in
 the coarse source, are in the crossed-corner notes. The coarse source's
-headroom at 1.62 V and 125 °C is still short and is listed.
+headroom at 1.62 V and 125 °C is still short, and at ss with that supply and
+temperature the stage's top point does not finish its fine phase; both are
+listed.
 
 The first START must come at least 1.5 µs after VDD is up, because VTHR
 charges through the trim ladder after power-up.
