@@ -403,8 +403,12 @@ straight from their flip-flops at 1.61 ns, and a netlist with a single
 clkbuf_16 as the whole tree still gives 1.27 ns, because the flip-flop alone
 takes about 0.95 ns into 20 fF at this corner. The slow-corner slack stays at
 −0.61 ns and is listed. The stage's latch window closes about 2.2 ns after its
-clock at slow_cold, so a converter run with the flow's delay in d_cosim is
-what would show whether 1.6 ns is enough.
+clock at slow_cold. A convert run at slow_cold with the d_cosim delay raised
+from 300 ps to 1.21 ns, which puts the sequencer's outputs about 1.6 ns after
+CLK, read the trim inputs as 52 and 181, took word 25 and gave the codes 2,
+36, 73, 109, 145, 181, 217 and 251, exactly as the CI run of a603883 (decks of
+that run with only the delay changed, run by hand). One corner with nominal
+devices does not settle a later budget, so the constraint stays at 1 ns.
 
 Model at the edge of its rows
 -----------------------------
