@@ -44,19 +44,6 @@ TRACK_SETTLED = 0.1
 SOURCE_OHMS = convert.SOURCE_OHMS
 
 
-def supply_lines(env):
-    return [
-        f"vsupply vdd 0 {env.vdd}",
-        f"vrefp vrefp_source 0 {env.vrefp}",
-        "rrefp vrefp_source vrefp 50",
-        f"vrefn vrefn_source 0 {env.vrefn}",
-        "rrefn vrefn_source vrefn 50",
-        f"vcm vcm_source 0 {env.vcm}",
-        "rcm vcm_source vcm 50",
-        f"ibias vdd ibias {convert.bias_current(env.fclk):.6g}",
-    ]
-
-
 def ladder_lines(env):
     """The trim ladder at the zero-shift code, with adc_core's wire loads on its taps."""
     lines = []
@@ -113,7 +100,7 @@ def taps_deck(env):
         f"* ladder taps at {env.corner}",
         env.includes(),
         ".options reltol=1e-4",
-        *supply_lines(env),
+        *stage.supply_lines(env),
         *ladder_lines(env),
         ".control",
         "op",
@@ -277,7 +264,7 @@ def tracking_deck(env, schedule):
         env.includes(*stage.LEVELS),
         TRANSIENT_OPTIONS,
         "",
-        *supply_lines(env),
+        *stage.supply_lines(env),
         "",
         "* input through the rail-sense source impedance",
         f"vin vin_source 0 {convert.pwl(vin)}",
@@ -295,23 +282,7 @@ def tracking_deck(env, schedule):
         "",
         *ladder_lines(env),
         "",
-        "xstage vin out vx ta tb vcm vthr vcm vrefp vrefn clk track amp bank d_hi d_lo",
-        "+ qa_hi qa_lo qb_hi qb_lo ibias vdd 0 residue_stage",
-        "cqa_hi qa_hi 0 20f",
-        "cqa_lo qa_lo 0 20f",
-        "cqb_hi qb_hi 0 20f",
-        "cqb_lo qb_lo 0 20f",
-        "",
-        "* VX starts on VTHR, as after the idle periods that follow power-up",
-        "vrest rest 0 PWL(0 1 1n 1 1.1n 0)",
-        "srest vx vthr rest 0 rest",
-        ".model rest sw vt=0.5 ron=1k roff=1e12",
-        "",
-        "* next stage",
-        f"vlatch_en latch_en 0 {env.vdd}",
-        "xsubadc out vtl vmid vth clk latch_en 0 sub_hi sub_lo vdd 0 sub_adc",
-        "csub_hi sub_hi 0 20f",
-        "csub_lo sub_lo 0 20f",
+        *stage.fixture_lines(env),
         "cwire_out_subadc out 0 15f",
         "",
         ".save v(out)",

@@ -156,17 +156,8 @@ def wave_file(code):
     return f"stage_trim{code}.txt"
 
 
-def deck(env, schedule, points):
-    period = schedule.period
-    waves = sources(env, schedule, points)
-    full, short = schedule.stop(len(points)), schedule.stop(TRIM_POINTS)
-    lines = [
-        f"* stage run at {env.corner}",
-        env.includes(*LEVELS),
-        TRANSIENT_OPTIONS,
-        f".param trim = {ZERO_CODE}",
-        "",
-        "* supplies and references",
+def supply_lines(env):
+    return [
         f"vsupply vdd 0 {env.vdd}",
         f"vrefp vrefp_source 0 {env.vrefp}",
         "rrefp vrefp_source vrefp 50",
@@ -175,27 +166,13 @@ def deck(env, schedule, points):
         f"vcm vcm_source 0 {env.vcm}",
         "rcm vcm_source vcm 50",
         f"ibias vdd ibias {bias_current(env.fclk):.6g}",
-        "",
-        "* input through the rail-sense source impedance",
-        f"vin vin_source 0 {waves['vin']}",
-        f"rin vin_source vin {SOURCE_OHMS}",
-        "",
-        "* clock, edge k at (k + 1/4) periods",
-        f"vclk clk_source 0 PULSE(0 {env.vdd} {period / 4 - EDGE / 2:.6e} {EDGE} {EDGE} "
-        f"{period / 2 - EDGE:.6e} {period:.6e})",
-        "rclk clk_source clk 50",
-        "",
-        "* phases and digit, as the sequencer and the sub-ADC would set them",
     ]
-    for name in ("track", "amp", "bank", "d_hi", "d_lo"):
-        lines.append(f"v{name} {name}_source 0 {waves[name]}")
-        lines.append(f"r{name} {name}_source {name} 1k")
-    lines += [
-        "",
-        "* trim word",
-        *trim_sources(env),
-        "",
-        "* stage under test",
+
+
+def fixture_lines(env):
+    """residue_stage with its digit-latch loads, VX held on VTHR through the operating point, and
+    the sub-ADC as its next stage."""
+    return [
         "xstage vin out vx ta tb vcm vthr vcm vrefp vrefn clk track amp bank d_hi d_lo",
         "+ qa_hi qa_lo qb_hi qb_lo ibias vdd 0 residue_stage",
         "cqa_hi qa_hi 0 20f",
@@ -217,6 +194,43 @@ def deck(env, schedule, points):
         "xsubadc out vtl vmid vth clk latch_en 0 sub_hi sub_lo vdd 0 sub_adc",
         "csub_hi sub_hi 0 20f",
         "csub_lo sub_lo 0 20f",
+    ]
+
+
+def deck(env, schedule, points):
+    period = schedule.period
+    waves = sources(env, schedule, points)
+    full, short = schedule.stop(len(points)), schedule.stop(TRIM_POINTS)
+    lines = [
+        f"* stage run at {env.corner}",
+        env.includes(*LEVELS),
+        TRANSIENT_OPTIONS,
+        f".param trim = {ZERO_CODE}",
+        "",
+        "* supplies and references",
+        *supply_lines(env),
+        "",
+        "* input through the rail-sense source impedance",
+        f"vin vin_source 0 {waves['vin']}",
+        f"rin vin_source vin {SOURCE_OHMS}",
+        "",
+        "* clock, edge k at (k + 1/4) periods",
+        f"vclk clk_source 0 PULSE(0 {env.vdd} {period / 4 - EDGE / 2:.6e} {EDGE} {EDGE} "
+        f"{period / 2 - EDGE:.6e} {period:.6e})",
+        "rclk clk_source clk 50",
+        "",
+        "* phases and digit, as the sequencer and the sub-ADC would set them",
+    ]
+    for name in ("track", "amp", "bank", "d_hi", "d_lo"):
+        lines.append(f"v{name} {name}_source 0 {waves[name]}")
+        lines.append(f"r{name} {name}_source {name} 1k")
+    lines += [
+        "",
+        "* trim word",
+        *trim_sources(env),
+        "",
+        "* stage under test",
+        *fixture_lines(env),
         "",
         "* threshold ladder",
         "xladder vrefp vrefn trim4 trim3 trim2 trim1 trim0 vthr vtl vmid vth vdd 0 trim_ladder",
