@@ -22,10 +22,11 @@ def tool(name):
     return path
 
 
-def test_sequencer_ideal(tmp_path):
-    image = tmp_path / "tb_sequencer_ideal.vvp"
+def icarus(tmp_path, name, sources):
+    """Compile and run one testbench; its exit status and its whole output."""
+    image = tmp_path / f"{name}.vvp"
     subprocess.run(
-        [tool("iverilog"), "-g2012", "-o", str(image), *map(str, SOURCES)],
+        [tool("iverilog"), "-g2012", "-o", str(image), *map(str, sources)],
         check=True,
         timeout=120,
     )
@@ -35,33 +36,25 @@ def test_sequencer_ideal(tmp_path):
         text=True,
         timeout=120,
     )
-    output = run.stdout + run.stderr
+    return run.returncode, run.stdout + run.stderr
+
+
+def test_sequencer_ideal(tmp_path):
+    returncode, output = icarus(tmp_path, "tb_sequencer_ideal", SOURCES)
     summary = SUMMARY.search(output)
     assert summary is not None, f"no summary line from the bench:\n{output}"
     passed, failed = int(summary.group(1)), int(summary.group(2))
     assert failed == 0, output
     assert passed > 3 * 256, output
-    assert run.returncode == 0, output
+    assert returncode == 0, output
 
 
 def test_sequencer_reset(tmp_path):
-    image = tmp_path / "tb_sequencer_reset.vvp"
-    subprocess.run(
-        [tool("iverilog"), "-g2012", "-o", str(image), *map(str, RESET_SOURCES)],
-        check=True,
-        timeout=120,
-    )
-    run = subprocess.run(
-        [tool("vvp"), "-n", str(image)],
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
-    output = run.stdout + run.stderr
+    returncode, output = icarus(tmp_path, "tb_sequencer_reset", RESET_SOURCES)
     unknown = UNKNOWN.search(output)
     codes = CODES.search(output)
     assert unknown is not None and codes is not None, f"no count from the reset test:\n{output}"
     assert int(unknown.group(1)) == 0, output
     # one frame after each of the 60 resets in mid-frame, and more around them
     assert int(codes.group(1)) > 60, output
-    assert run.returncode == 0, output
+    assert returncode == 0, output
