@@ -214,11 +214,32 @@ def production_test(env, cost):
     return ProductionTest(trim_codes, untrimmed, word, codes, power)
 
 
+def nominal_at_20mhz(env):
+    return not env.seed and abs(env.fclk - 20e6) < 1e-3 * 20e6
+
+
+def model_agreement(env, test):
+    """Block runs at the corner, the real-number model built from them, and the same production
+    test on it; the largest difference from the transistors' codes."""
+    from . import model
+
+    values, _ = model.characterise(env)
+    parameters = env.directory / "adc_model.par"
+    model.write_parameters(parameters, values, f"adc_model parameters at {env.corner}, written by the convert bench")
+    on_model = model.model_production_test(env, parameters)
+    print(f"model trim inputs read {on_model.trim_codes[0]} and {on_model.trim_codes[1]}, "
+          f"trim word {on_model.word}")
+    print("model codes " + " ".join(str(code) for code in on_model.codes))
+    return model.agreement(on_model.codes, test.codes)
+
+
 def main():
     env = Environment()
     cost = Cost()
     test = production_test(env, cost)
     errors = conversion.code_errors(test.codes, conversion.TEST_POINTS)
+    # The model's agreement row reads the nominal runs at 20 MHz only.
+    agreement = model_agreement(env, test) if nominal_at_20mhz(env) else None
 
     print(f"trim inputs read {test.trim_codes[0]} and {test.trim_codes[1]}, trim word {test.word}")
     print("codes " + " ".join(str(code) for code in test.codes))
@@ -230,6 +251,8 @@ def main():
     print(f"offset_lsb = {conversion.offset_estimate(test.codes, conversion.TEST_POINTS):.4f}")
     print(f"code_error_lsb = {conversion.code_error(test.codes, conversion.TEST_POINTS)}")
     print(f"power_mw = {test.power * 1e3:.4f}")
+    if agreement is not None:
+        print(f"model_agreement_lsb = {agreement}")
     return 0
 
 

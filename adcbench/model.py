@@ -1,5 +1,5 @@
-"""Model bench: block characterisation at the corner, the real-number model, and its own eight-point
-run on transistors."""
+"""Model bench: block characterisation at the corner, the real-number model, and a near-Nyquist sine
+on it."""
 
 import math
 import resource
@@ -474,34 +474,22 @@ def main():
                       waveform=sine(env, SINE_CYCLES, SINE_SAMPLES))
     sndr = spectrum.sndr_db(codes, SINE_CYCLES)
 
-    # Runs side by side make each other's iterations far slower (three times in CI), so the
-    # transistors run after the block decks and the model.
-    cost = convert.Cost()
-    measured = convert.production_test(env, cost)
-
     lsb = conversion.lsb(env.vrefp, env.vrefn)
     overshoot_a, overshoot_b = characterised.overshoots()
     print("model parameters: " + ", ".join(f"{name} {value:.6g}" for name, value in values))
     print(f"model trim inputs read {test.trim_codes[0]} and {test.trim_codes[1]}, trim word {test.word}")
-    print(f"transistor trim inputs read {measured.trim_codes[0]} and {measured.trim_codes[1]}, "
-          f"trim word {measured.word}")
     print("model codes " + " ".join(str(code) for code in test.codes))
-    print("transistor codes " + " ".join(str(code) for code in measured.codes))
-    print(f"transistor cpu {cost.seconds / 60:.1f} minutes over {cost.periods} periods (ngspice rusage)")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu {(children.ru_utime + children.ru_stime) / 60:.1f} minutes in every simulation of this bench")
     print(f"overshoot_a_mv = {overshoot_a * 1e3:.4f}")
     print(f"overshoot_b_mv = {overshoot_b * 1e3:.4f}")
     print(f"model_offset_untrimmed_lsb = {test.untrimmed:.4f}")
     print(f"model_trim_code = {test.word}")
-    print(f"transistor_offset_untrimmed_lsb = {measured.untrimmed:.4f}")
-    print(f"transistor_trim_code = {measured.word}")
     print(f"model_code_error_lsb = {conversion.code_error(test.codes, conversion.TEST_POINTS)}")
     print(f"offset_out_a_lsb = {characterised.lines[0].offset / lsb:.4f}")
     print(f"offset_out_b_lsb = {characterised.lines[1].offset / lsb:.4f}")
     print(f"enob = {spectrum.enob(sndr):.3f}")
     print(f"sndr_db = {sndr:.3f}")
-    print(f"agreement_lsb = {agreement(test.codes, measured.codes)}")
     return 0
 
 
