@@ -8,12 +8,10 @@ from .spice import (BenchError, Environment, TRANSIENT_OPTIONS, analysis_seconds
                     results, run)
 
 FRAME = 20
-# The first START waits for VTHR, which charges through the pass tree and the ladder
-# after VDD rises and is within 0.2 mV of its level by about 1.9 us at slow_cold.
-POWER_UP_SECONDS = 1.5e-6
 RESET_EDGES = 4
-# A run that starts on a powered, settled converter (the DC operating point) only waits for the
-# reset and for a few zeroing windows of the comparator.
+# Every run starts on a powered, settled converter (the DC operating point), as the tester meets it
+# after the datasheet's power-up time, which the power_up bench checks. It only waits for the reset
+# and for a few zeroing windows of the comparator.
 SETTLED_START_EDGES = 8
 BIAS_BY_CLOCK = {20e6: 10e-6, 40e6: 25e-6}
 SOURCE_OHMS = 500
@@ -23,14 +21,10 @@ LEVELS = ("circuits/residue_stage.spice", "circuits/adc_core.spice", "sim/adc.sp
 class Schedule:
     """CLK edges and frame timing; edge k rises at (k + 1/4) periods."""
 
-    def __init__(self, fclk, frames, power_up=True):
+    def __init__(self, fclk, frames):
         self.period = 1 / fclk
         self.frames = frames
-        self.power_up = power_up
-        if power_up:
-            self.first_frame_edge = math.ceil(POWER_UP_SECONDS * fclk - 1e-9)
-        else:
-            self.first_frame_edge = SETTLED_START_EDGES
+        self.first_frame_edge = SETTLED_START_EDGES
 
     def edge(self, index):
         return (index + 0.25) * self.period
@@ -97,7 +91,7 @@ def deck(env, schedule, voltages, trim, measure_power, read_frames=None, resets=
         TRANSIENT_OPTIONS,
         "",
         "* supplies and references",
-        f"vsupply vdd_source 0 PWL(0 0 100n {vdd})" if schedule.power_up else f"vsupply vdd_source 0 {vdd}",
+        f"vsupply vdd_source 0 {vdd}",
         "rsupply vdd_source vdd 0.5",
         f"vrefp vrefp_source 0 {env.vrefp}",
         "rrefp vrefp_source vrefp 50",
@@ -163,10 +157,9 @@ class Cost:
         return self.seconds / self.periods
 
 
-def convert(env, name, positions, trim, measure_power=False, read_frames=None, resets=(), cost=None,
-            power_up=True):
+def convert(env, name, positions, trim, measure_power=False, read_frames=None, resets=(), cost=None):
     """Codes of the frames read, and mean power over all frames (W) when asked."""
-    schedule = Schedule(env.fclk, len(positions), power_up)
+    schedule = Schedule(env.fclk, len(positions))
     voltages = [conversion.input_voltage(position, env.vrefp, env.vrefn) for position in positions]
     read_frames = list(range(len(positions))) if read_frames is None else list(read_frames)
     text = deck(env, schedule, voltages, trim, measure_power, read_frames, resets)
@@ -208,9 +201,7 @@ def production_test(env, cost):
     trim_codes, _ = convert(env, "trim", conversion.TRIM_POINTS, zero, cost=cost)
     untrimmed = conversion.offset_estimate(trim_codes, conversion.TRIM_POINTS)
     word = conversion.trim_word(untrimmed)
-    # The tester writes the word into a converter that is already powered and settled.
-    codes, power = convert(env, "points", conversion.TEST_POINTS, word, measure_power=True, cost=cost,
-                           power_up=False)
+    codes, power = convert(env, "points", conversion.TEST_POINTS, word, measure_power=True, cost=cost)
     return ProductionTest(trim_codes, untrimmed, word, codes, power)
 
 

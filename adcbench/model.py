@@ -104,6 +104,7 @@ def taps_deck(env):
         *ladder_lines(env),
         ".control",
         "op",
+        "rusage all",
         *[f'echo "RESULT {tap} $&v({tap})"' for tap in ("vtl", "vmid", "vth")],
         ".endc",
         ".end",

@@ -72,6 +72,7 @@ cy y 0 5f
 op
 let stored_gt = v(xcmp.gt)
 echo "RESULT stored_gt $&stored_gt"
+rusage all
 .endc
 .end
 """
@@ -95,6 +96,7 @@ echo "RESULT f3db $&f3db"
 noise v(xcmp.o) vx {SWEEP}
 setplot noise1
 wrdata preamp_noise.txt inoise_spectrum
+rusage all
 .endc
 .end
 """
@@ -119,6 +121,7 @@ alter vx acmag=1
 ac lin 1 {STORAGE_FREQUENCY} {STORAGE_FREQUENCY}
 let vx_to_o = abs(v(xcmp.o))
 echo "RESULT vx_to_o $&vx_to_o"
+rusage all
 .endc
 .end
 """
@@ -150,6 +153,7 @@ meas tran t_trip when v(y)={env.vdd / 2} fall=1 td=100n
 meas tran vx_trip find v(vx) at=$&t_trip
 let offset = vx_trip - {env.vcm}
 echo "RESULT offset $&offset"
+rusage all
 .endc
 .end
 """
@@ -166,6 +170,7 @@ cy y 0 5f
 noise v(xcmp.o) vx {SWEEP}
 setplot noise1
 wrdata clamp_noise.txt onoise_spectrum
+rusage all
 .endc
 .end
 """
@@ -191,6 +196,7 @@ echo "RESULT sink_current $&sink"
 noise v(out) vhold {SWEEP}
 setplot noise1
 wrdata sink_noise.txt onoise_spectrum
+rusage all
 .endc
 .end
 """
@@ -223,6 +229,7 @@ wrdata switch_noise.txt onoise_spectrum
 ac lin 1 1meg 1meg
 let unit = abs(i(vtest)) / (2 * pi * 1meg)
 echo "RESULT unit_capacitance $&unit"
+rusage all
 .endc
 .end
 """
@@ -242,6 +249,7 @@ xladder vrefp vrefn trim4 trim3 trim2 trim1 trim0 vthr vtl vmid vth vdd 0 trim_l
 noise v(vthr) vrefp {SWEEP}
 setplot noise1
 wrdata vthr_noise.txt onoise_spectrum
+rusage all
 .endc
 .end
 """
@@ -308,6 +316,7 @@ echo "RESULT out_ramp $&out_ramp"
 echo "RESULT vx_ramp $&vx_ramp"
 echo "RESULT t_i $&t_i"
 echo "RESULT t_c $&t_c"
+rusage all
 .endc
 .end
 """

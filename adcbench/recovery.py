@@ -21,7 +21,7 @@ def main():
     start = schedule.frame_edge(1, RESET_PERIOD) + schedule.period / 2
     resets = [(start, start + RESET_PERIODS * schedule.period)]
     codes, _ = convert(env, "sequence", positions, trim, read_frames=(0, 2), resets=resets)
-    alone, _ = convert(env, "alone", (POSITION,), trim, power_up=False)
+    alone, _ = convert(env, "alone", (POSITION,), trim)
 
     print(f"over-range frame read {codes[0]}, after the reset {codes[1]}, alone {alone[0]}")
     print(f"over_range_code = {codes[0]}")

@@ -98,5 +98,6 @@ echo "fine_delay_ns = $&fine"
 echo "fine_overshoot_mv = $&overshoot"
 echo "fine_ramp_v_per_us = $&fine_ramp"
 echo "residue_v = $&out_final"
+rusage all
 .endc
 .end

@@ -75,6 +75,7 @@ if ok
 else
   echo "headroom: sweep or currents out of range, no figure"
 end
+rusage all
 .endc
 
 .end

@@ -119,5 +119,6 @@ echo "vcp_settle_us = $&vcp_us"
 echo "settle_us = $&settle"
 echo "vthr_v = $&vthr_final"
 echo "vcn_lo_v = $&vcn_lo_final"
+rusage all
 .endc
 .end

@@ -83,5 +83,6 @@ echo "ron_block_kohm = $&ron_block_kohm"
 echo "ron_signal_kohm = $&ron_signal_kohm"
 echo "ron_top_kohm = $&ron_top_kohm"
 echo "ron_max_kohm = $&ron_max_kohm"
+rusage all
 .endc
 .end

@@ -11,10 +11,14 @@ converter, made by a reviewer with no part in the design, who read the
 netlists and the logs of a clean-clone CI run and reran the decision bench at
 the three corners. The table keeps each finding with the fix that went into
 the design, or the reason it is still open, and the bench or test that covers
-it. Cases 23 to 25 come from a review of the comparator's zeroing and the
-other changes that closed case 17, made the same way by a reviewer with no
-part in them, who reran the zeroing and decision benches and small decks of
-its own at both clock rates.
+it. Cases 23 to 30 come from a review of the converter with its residue stage
+drawn and extracted (commit fe8a33d), by three reviewers with no part in the
+design. They read the landed files and the logs of a clean-clone CI run,
+rebuilt the layout and its extraction, and reran single benches at slow_cold
+and at ss, 1.62 V, 125 °C. Cases 31 to 33 come from an earlier review of the
+comparator's zeroing and the other changes that closed case 17, made the same
+way by a reviewer with no part in them, who reran the zeroing and decision
+benches and small decks of its own at both clock rates.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +196,79 @@ its own at both clock rates.
        of each device are what it judges.
      - headroom at slow_cold
    * - 23
+     - The trim range runs out. Word 31 is 29 codes above the zero-shift code
+       and covers only 13.6 LSB at slow_cold (0.469 LSB a code), so a seed
+       that adds −2.5 LSB there clips, and the 40 MHz mode clips with nominal
+       devices (−15.5 LSB untrimmed). A long correction also carries the
+       step's error, 23 codes × 0.031 LSB at slow_cold.
+     - serious
+     - Open. A fixed shift in the ladder that centres every corner, seed and
+       mode near word 16 is the next change to the circuits.
+     - convert at every corner with seeds; fast_mode_codes at tt
+   * - 24
+     - At ss, 1.62 V, 125 °C the stage's top point (0.70 V in, digit −1,
+       residue 1.20 V) still moves 7.1 mV at the end of its period. OUT
+       starts its coarse ramp 5.2 ns later than at slow_cold, because the
+       source turns on later and C1's reference switching does not kick OUT
+       up there, so the sink stops only 3.35 ns before the edge.
+     - serious
+     - Open (crossed_stage_top in the pending list). The preset, C1's move
+       to its reference and the source's start get one order timed from CLK.
+     - stage and convert at the crossed corners (make crossed)
+   * - 25
+     - The input switch's tracking time constant runs from 0.66 ns at 0.2 V to
+       4.7 ns at 0.9 V at slow_cold. The test sine then lags by 6 to 7 mV at
+       its peaks, and the model's SNDR there is 44.55 dB against 44.
+     - serious
+     - Open. The switch stays a transmission gate, flattened by a
+       gate-boosted NMOS half or by width, with a row on the spread.
+     - model bench at every corner (sndr_db); a tracking bench to come
+   * - 26
+     - The drawn banks are wired differently (OUT to TA 11.04 fF, OUT to TB
+       13.72 fF), so bank A's gain reads 1.986 and bank B's 1.980 at tt with
+       their offsets 5.5 mV apart. VX runs beside OUT and under 13 trunks with
+       no shield, and the layout script is a placer and router of its own.
+     - serious
+     - Open. The stage is redrawn by hand with mirrored banks and a shielded
+       VX.
+     - stage bench (gain and offset of each bank); residue.toml DRC and LVS
+   * - 27
+     - The reduced extraction grounds every coupling under 1 fF, which drops
+       4.12 fF between VX and the switch gates and 0.89 fF between TB and bank
+       A's C1 bottom plate while keeping its mirror.
+     - serious
+     - Open, with the redrawn stage. The reduction keeps every coupling on the
+       charge-setting nets.
+     - stage and convert on the new netlist; a test of the reduction
+   * - 28
+     - The zeroing loop is a feedback amplifier, and only its large-signal
+       settling was shown.
+     - moderate
+     - The zeroing bench breaks the loop at GT in an AC run and prints the
+       phase margin, which the zeroing_stability row holds to 45° at every
+       corner.
+     - zeroing at every corner
+   * - 29
+     - Some results had no record. The README credited a second circuit fault
+       that did not exist, flow.py and sequencer.py had no tests, the
+       datasheet's long-record figures at slow_cold and fast_hot came from no
+       committed record, two block decks included a header from a machine
+       path, and the recovery row claimed coverage by the convert rows.
+     - moderate
+     - Each figure now names its run, both scripts have tests, the
+       datasheet's long-record rows keep only the committed tt records, the
+       decks include the kit's models through PDK_ROOT, and the recovery
+       row's reason says what it runs.
+     - README and datasheet against the CI log; pytest
+   * - 30
+     - The sequencer's 1 ns output budget was a guess, and the flow missed it
+       by 0.61 ns at the slow corner.
+     - moderate
+     - The latest arrival of each control output that leaves the residues and
+       the fine delay unchanged is measured at slow_cold, and the output
+       constraint is half of that window.
+     - make output-window; flow_slack_slow
+   * - 31
      - With the source off, P3 holds PX at 0.75 to 1.1 V and the cascode P2
        conducts backwards once OUT is above about VCP + |Vtp|: 85 nA at
        1.2 V and 2.6 µA at 1.4 V at fast_hot. A held residue near 1.24 V
@@ -205,7 +282,7 @@ its own at both clock rates.
      - decision at the crossed corners (fine overshoot 15 and 25 mV at
        1.62 V, 125 °C, against 66 to 188 mV before); stage bench; convert at
        fast_hot
-   * - 24
+   * - 32
      - AMP arrives before PRESET in the first amplify period of a frame, so
        the coarse source ran from OUT's sampled level while the sub-ADC was
        still deciding the first digit (OUT rose by 0.18 V within 2 ns at
@@ -214,7 +291,7 @@ its own at both clock rates.
      - A latch set by PRESET and cleared while AMP is low now gates the
        charging sources' enable.
      - decision bench (first amplify period after tracking); convert
-   * - 25
+   * - 33
      - The zeroing row runs at 20 MHz only. At 40 MHz the zeroing window is
        8 ns at slow_cold, shorter than the 16.9 ns the bench needs from VX
        held 0.1 V low.

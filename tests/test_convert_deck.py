@@ -77,17 +77,13 @@ def test_unknown_clock_has_no_bias_current():
 
 
 @pytest.mark.parametrize("fclk", [20e6, 40e6])
-def test_first_start_waits_for_power_up(fclk):
+def test_a_run_starts_settled_and_waits_past_the_reset(fclk):
     schedule = convert.Schedule(fclk, 1)
-    assert convert.POWER_UP_SECONDS <= schedule.frame_edge(0) < convert.POWER_UP_SECONDS + 1.5 / fclk
-    points = pwl_points(source_line(convert.deck(FakeEnvironment(), schedule, [0.5], 6, False), "vstart"))
-    assert level_at(points, convert.POWER_UP_SECONDS - schedule.period) == pytest.approx(0.0)
-
-
-def test_settled_start_has_a_steady_supply_and_an_early_first_frame():
-    schedule = convert.Schedule(20e6, 1, power_up=False)
     deck = convert.deck(FakeEnvironment(), schedule, [0.5], 6, False)
     assert source_line(deck, "vsupply").split()[-1] == "1.8"
-    assert schedule.edge(convert.RESET_EDGES) < schedule.frame_edge(0) < convert.POWER_UP_SECONDS / 2
-    powered = convert.deck(FakeEnvironment(), convert.Schedule(20e6, 1), [0.5], 6, False)
-    assert "PWL(0 0 100n 1.8)" in source_line(powered, "vsupply")
+    release = max(time for time, level in pwl_points(source_line(deck, "vrst")) if level == 0)
+    assert schedule.edge(convert.RESET_EDGES - 1) < release < schedule.edge(convert.RESET_EDGES)
+    assert schedule.frame_edge(0) - release > 3 / fclk
+    points = pwl_points(source_line(deck, "vstart"))
+    assert level_at(points, schedule.frame_edge(0) - schedule.period) == pytest.approx(0.0)
+    assert level_at(points, schedule.frame_edge(0)) == pytest.approx(1.8)
