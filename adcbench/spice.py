@@ -9,7 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE_OPTIONS = ".options reltol=1e-3"
-# KLU takes a quarter off the whole-converter runs; it breaks .noise, so only transients use it
+# KLU takes a quarter off the whole-converter runs. It breaks .noise and shifts the zeroing
+# bench's AC result, so only transients use it
 TRANSIENT_OPTIONS = ".options reltol=1e-3 klu"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 EXTRACTED = re.compile(r"^\*\s*residue_stage, extracted", re.IGNORECASE | re.MULTILINE)

@@ -160,7 +160,7 @@ clamps while zeroing even for a 3σ pair offset. AZ runs from the end of PRESET
 to the CLK fall in every period in which no bank amplifies, so it ends half a
 period before the sampling edge, and Y is held low meanwhile. The same
 seven-seed bench moves the trip point by at most 0.4 mV at any corner. The
-zeroing row of the project (benches/zeroing.sp) shows the loop settling from
+zeroing row of the project (the zeroing bench) shows the loop settling from
 VX held 0.1 V low; the noise bench carries the sampled kT/C of CC as its own
 term (43 µV at tt).
 

@@ -166,7 +166,7 @@ lacks them.
 | corners/ | the crossed corners, a configuration that CI never runs |
 | sim/ | the adc level with the sequencer in d_cosim |
 | benches/ | ngspice decks of the rows; block benches in benches/blocks/ |
-| adcbench/ | the command benches (convert, recovery, noise, stage, model, sequencer, flow), the model's long records and their measurements |
+| adcbench/ | the command benches (convert, recovery, noise, stage, model, zeroing, sequencer, flow), the model's long records and their measurements |
 | signoff/ | adc.toml, residue.toml for the drawn core, their locked limits (adc.limits.toml, residue.limits.toml) and the pending list |
-| tests/ | pytest, the sequencer testbenches (tests/sv: around an ideal stage, the reset test, and around the model), the model testbench's parameter files (tests/cases), planted faults |
+| tests/ | pytest, the sequencer testbenches (tests/sv: around an ideal stage, the reset test, and around the model), the model testbench's parameter files and a small comparator netlist for the zeroing bench (tests/cases), planted faults |
 | doc/ | datasheet, design review, design notes, the model's description, the pictures of the drawn core and of the model's records |
