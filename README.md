@@ -91,6 +91,22 @@ that we aim at, because the model bench adds a whole-converter run at each
 corner and a Newton iteration cost about 3.3 ms of CPU on this machine in that
 run, against 2.7 ms in the CI run of cf3389f.
 
+While AZ is high the comparator's threshold inverter is closed on itself
+through its zeroing switch, with the storage capacitor on its gate, which makes
+a two-pole feedback loop. The zeroing bench therefore also breaks that loop at
+the inverter's gate in an AC run and reads its phase margin. These figures are
+from `signoff sim signoff/adc.toml zeroing --corner CORNER` at commit 072ebf5,
+one corner at a time, on the comparator's schematic with nominal devices, and
+are not yet in a CI run.
+
+| corner | phase margin | unity-gain frequency | DC loop gain |
+|---|---|---|---|
+| tt | 69.2° | 3.10 GHz | 22.8 |
+| slow_cold | 48.0° | 1.50 GHz | 26.5 |
+| fast_hot | 76.8° | 3.27 GHz | 17.5 |
+
+The row asks for at least 45°, so slow_cold is met with 3° to spare.
+
 ![drawn residue stage](doc/residue_stage_layout.png)
 
 The picture is drawn by layout/residue_stage_png.py from build/gds. The
