@@ -163,10 +163,10 @@ Linearity and spectrum on the model
 
 These figures come from the real-number model (doc/model.rst), with every
 parameter taken from block runs of the extracted stage at the same corner,
-trimmed by the same two inputs as the transistors. They were made by
-the model bench in the CI run of a603883, and the long records by ``make
-histogram`` and ``make spectrum`` at tt and by the records configuration in
-model/records.toml at the other corners. At every corner the model's eight test
+trimmed by the same two inputs as the transistors. The 2048-conversion
+SNDR comes from the model bench in the CI run of a603883, and the long records
+from ``make histogram`` and ``make spectrum`` at tt, whose records are in
+model/records/. No long record has been kept at the other corners. At every corner the model's eight test
 codes agree with the transistors' within 1 LSB.
 
 .. list-table::
@@ -184,8 +184,8 @@ codes agree with the transistors' within 1 LSB.
      - at least 46 at tt, 44 at every corner
    * - SNDR, SFDR, 499.9 kHz sine, 16,384 conversions (dB)
      - 46.93, 52.93
-     - 44.58, 49.93
-     - 45.81, 52.84
+     - not recorded
+     - not recorded
      -
    * - DNL, INL over codes 1 to 254 (LSB)
      - +0.16 / −0.49, +0.65 / −0.73
