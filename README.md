@@ -37,9 +37,13 @@ zeroing) stay on that block's schematic, because the block is drawn only as
 part of the stage. All figures come from `.ci/run` on a clean clone of commit
 a603883 (39.9 minutes on 8 cores; signoff/adc.toml ended SIGNOFF OPEN with
 flow_slack_slow as its one open row besides the pending list, and
-signoff/residue.toml SIGNOFF PASS; both planted circuit faults and the logic
-fault were caught). The noise figures are estimates from the
-periodic-filtering model applied to ngspice .noise results. The rows marked
+signoff/residue.toml SIGNOFF PASS; the three planted faults of that commit,
+in the sink cascode, the contact pitch and the sequencer's reset, were caught).
+The fourth planted fault (vth_tap_from_wrong_end, which moves the model's VTH)
+came later and has not been through `signoff run` yet. On a patched copy,
+`signoff sim signoff/adc.toml model --corner tt` read an SNDR of 20.88 dB,
+against 46.93 dB on the unpatched tree at 0cc35c5. The noise figures are
+estimates from the periodic-filtering model applied to ngspice .noise results. The rows marked
 model come from the real-number model, whose parameters the model bench takes
 from block runs of the extracted stage at the same corner in the same run.
 
