@@ -123,8 +123,10 @@ def threshold_deck(env, schedule, taps):
         f"* sub-ADC thresholds at {env.corner}",
         env.includes(),
         TRANSIENT_OPTIONS,
-        # The latches regenerate in tens of ps; with the default trtol ngspice steps over a
-        # decision and can settle it wrongly at up to 20 mV of overdrive.
+        # The latches regenerate in tens of ps. With the default trtol ngspice steps over a
+        # decision and settles it wrongly even at 24 mV of overdrive, also with a 0.1 ns step cap.
+        # trtol = 1 alone is enough, and the trip levels with a 0.5 ns cap are those with 0.1 ns
+        # within 3 uV at tt, for half the iterations.
         ".options trtol=1",
         "",
         f"vsupply vdd 0 {env.vdd}",
@@ -158,7 +160,7 @@ def threshold_deck(env, schedule, taps):
     lines += [
         "",
         ".save " + " ".join(columns),
-        f".tran 20p {schedule.stop():.6e} 0 100p",
+        f".tran 20p {schedule.stop():.6e} 0 0.5n",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
