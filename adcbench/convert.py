@@ -210,11 +210,12 @@ def nominal_at_20mhz(env):
 
 
 def model_agreement(env, test):
-    """Block runs at the corner, the real-number model built from them, and the same production
-    test on it; the largest difference from the transistors' codes."""
-    from . import model
+    """Block runs at the corner (the stage's figures among them), the real-number model built from
+    them, and the same production test on it; the largest difference from the transistors' codes."""
+    from . import model, stage
 
-    values, _ = model.characterise(env)
+    values, characterised = model.characterise(env)
+    print("\n".join(stage.report(env, characterised)))
     parameters = env.directory / "adc_model.par"
     model.write_parameters(parameters, values, f"adc_model parameters at {env.corner}, written by the convert bench")
     on_model = model.model_production_test(env, parameters)

@@ -409,31 +409,39 @@ def characterise(env):
     return Characterisation(points, settled, thresholds, held, lines, step, vx_gain, seconds)
 
 
-def main():
-    env = Environment()
-    stage = characterise(env)
+def report(env, stage):
+    """The stage's residues and figures, as lines of the bench's output."""
     lines = stage.lines
     worst_gain = max((line.gain for line in lines), key=lambda gain: abs(gain - 2))
     offset = np.mean([line.offset for line in lines])
-
-    for point, residue in zip(stage.points, stage.settled):
-        print(f"vin {point.vin:.4f} V, digit {point.digit:+d}, bank {'AB'[point.bank]}: residue {residue:.5f} V, "
-              f"ideal {point.ideal(env.vrefp, env.vrefn, env.vcm):.5f} V")
-    print(f"cpu {stage.seconds:.1f} s over the three runs (ngspice rusage)")
-    print(f"gain_error = {(worst_gain - 2) / 2:.6f}")
-    # offset_mv is the mean of the banks' offsets, referred to VX by the VX-to-OUT gain
-    print(f"offset_mv = {offset / stage.vx_gain * 1e3:.4f}")
-    print(f"offset_out_mv = {offset * 1e3:.4f}")
-    print(f"deviation_mv = {max(line.deviation for line in lines) * 1e3:.4f}")
+    out = [f"vin {point.vin:.4f} V, digit {point.digit:+d}, bank {'AB'[point.bank]}: residue {residue:.5f} V, "
+           f"ideal {point.ideal(env.vrefp, env.vrefn, env.vcm):.5f} V"
+           for point, residue in zip(stage.points, stage.settled)]
+    out += [
+        f"stage cpu {stage.seconds:.1f} s over the three runs (ngspice rusage)",
+        f"gain_error = {(worst_gain - 2) / 2:.6f}",
+        # offset_mv is the mean of the banks' offsets, referred to VX by the VX-to-OUT gain
+        f"offset_mv = {offset / stage.vx_gain * 1e3:.4f}",
+        f"offset_out_mv = {offset * 1e3:.4f}",
+        f"deviation_mv = {max(line.deviation for line in lines) * 1e3:.4f}",
+    ]
     for bank, line in zip("ab", lines):
-        print(f"gain_{bank} = {line.gain:.6f}")
-        print(f"reference_step_{bank}_v = {line.step:.6f}")
-        print(f"offset_out_{bank}_mv = {line.offset * 1e3:.4f}")
-    # how far the fine phase carries OUT past the level where VX equals VTHR
-    print(f"fine_overshoot_mv = {np.mean(stage.thresholds - stage.held) * stage.vx_gain * 1e3:.4f}")
-    print(f"trim_step_lsb = {stage.trim_step_lsb:.5f}")
-    print(f"vx_to_out_gain = {stage.vx_gain:.5f}")
-    print(f"vthr_mv = {np.mean(stage.thresholds) * 1e3:.4f}")
+        out += [f"gain_{bank} = {line.gain:.6f}",
+                f"reference_step_{bank}_v = {line.step:.6f}",
+                f"offset_out_{bank}_mv = {line.offset * 1e3:.4f}"]
+    out += [
+        # how far the fine phase carries OUT past the level where VX equals VTHR
+        f"fine_overshoot_mv = {np.mean(stage.thresholds - stage.held) * stage.vx_gain * 1e3:.4f}",
+        f"trim_step_lsb = {stage.trim_step_lsb:.5f}",
+        f"vx_to_out_gain = {stage.vx_gain:.5f}",
+        f"vthr_mv = {np.mean(stage.thresholds) * 1e3:.4f}",
+    ]
+    return out
+
+
+def main():
+    env = Environment()
+    print("\n".join(report(env, characterise(env))))
     return 0
 
 
