@@ -1,11 +1,11 @@
-"""Convert bench: power-up, one-shot trim at the corner, then eight DC inputs on the trimmed converter."""
+"""Convert bench: one-shot trim at the corner, then eight DC inputs on the trimmed converter."""
 
 import math
 import sys
 
 from . import conversion
-from .spice import (BenchError, Environment, TRANSIENT_OPTIONS, analysis_seconds, command, cosim_model,
-                    results, run)
+from .spice import (BenchError, Environment, RESIDUE_MAX_STEP, RESIDUE_OPTIONS, analysis_seconds, command,
+                    cosim_model, results, run)
 
 FRAME = 20
 RESET_EDGES = 4
@@ -88,7 +88,7 @@ def deck(env, schedule, voltages, trim, measure_power, read_frames=None, resets=
         f"* convert run at {env.corner}",
         env.includes(*LEVELS),
         cosim_model(),
-        TRANSIENT_OPTIONS,
+        RESIDUE_OPTIONS,
         "",
         "* supplies and references",
         f"vsupply vdd_source 0 {vdd}",
@@ -124,7 +124,7 @@ def deck(env, schedule, voltages, trim, measure_power, read_frames=None, resets=
         "",
         ".save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)",
         ".save i(vsupply) i(vrefp) i(vrefn) i(vcm) v(vdd)",
-        f".tran 0.1n {schedule.stop():.6e} 0 0.5n",
+        f".tran 0.1n {schedule.stop():.6e} 0 {RESIDUE_MAX_STEP:.3g}",
         ".control",
         "run",
         "rusage all",

@@ -12,6 +12,12 @@ SPICE_OPTIONS = ".options reltol=1e-3"
 # KLU takes a quarter off the whole-converter runs. It breaks .noise and shifts the zeroing
 # bench's AC result, so only transients use it
 TRANSIENT_OPTIONS = ".options reltol=1e-3 klu"
+# Decks that settle residues: the whole converter and the stage alone. ngspice lowers trtol to 1 in
+# any deck with XSPICE devices, as the converter's decks have, and the stage bench needs it too:
+# with trtol = 1 and a 1 ns cap its residues come within 0.06 mV of a run with a 0.1 ns cap, against
+# 0.7 mV at the default trtol with a 0.2 ns cap. A cap of 5 ns lost a trimmed code at trtol = 2.
+RESIDUE_OPTIONS = ".options reltol=1e-3 trtol=1 klu"
+RESIDUE_MAX_STEP = 1e-9
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 EXTRACTED = re.compile(r"^\*\s*residue_stage, extracted", re.IGNORECASE | re.MULTILINE)
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import conversion
 from .convert import bias_current, pwl
-from .spice import ANALYSIS_TIME, BenchError, Environment, TRANSIENT_OPTIONS, command, run
+from .spice import ANALYSIS_TIME, BenchError, Environment, RESIDUE_MAX_STEP, RESIDUE_OPTIONS, command, run
 
 ZERO_CODE = conversion.TRIM_ZERO_CODE
 TRIM_HIGH, TRIM_LOW = 31, 0
@@ -35,9 +35,6 @@ COARSE_RISE = 10e-3
 # taken back to the run's mean VTHR through the VX-to-OUT gain. A ladder that had not settled
 # after the operating point would move it by tens of millivolts.
 VTHR_DRIFT_LIMIT = 2e-3
-# A 0.5 ns step moves single fine trips, and so residues, by up to 2 mV. At 0.2 ns the
-# residues scatter by up to 1 mV about the fitted line, against 0.3 mV at reltol 1e-4.
-MAX_STEP = 0.2e-9
 LEVELS = ("circuits/residue_stage.spice",)
 COLUMNS = ("time", "v(out)", "v(vx)", "v(vthr)")
 
@@ -204,7 +201,7 @@ def deck(env, schedule, points):
     lines = [
         f"* stage run at {env.corner}",
         env.includes(*LEVELS),
-        TRANSIENT_OPTIONS,
+        RESIDUE_OPTIONS,
         f".param trim = {ZERO_CODE}",
         "",
         "* supplies and references",
@@ -243,7 +240,7 @@ def deck(env, schedule, points):
         "cwire_vmid vmid 0 8f",
         "",
         ".save v(out) v(vx) v(vthr)",
-        f".tran 0.1n {full:.6e} 0 {MAX_STEP:.3g}",
+        f".tran 0.1n {full:.6e} 0 {RESIDUE_MAX_STEP:.3g}",
         "",
         ".control",
         "set wr_singlescale",
@@ -257,7 +254,7 @@ def deck(env, schedule, points):
         lines += [
             f"alterparam trim = {code}",
             "reset",
-            f"tran 0.1n {short:.6e} 0 {MAX_STEP:.3g}",
+            f"tran 0.1n {short:.6e} 0 {RESIDUE_MAX_STEP:.3g}",
             "rusage all",
             f"wrdata {wave_file(code)} v(out) v(vx) v(vthr)",
         ]
