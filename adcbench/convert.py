@@ -8,11 +8,13 @@ from .spice import (BenchError, Environment, RESIDUE_MAX_STEP, RESIDUE_OPTIONS, 
                     cosim_model, results, run)
 
 FRAME = 20
-RESET_EDGES = 4
 # Every run starts on a powered, settled converter (the DC operating point), as the tester meets it
-# after the datasheet's power-up time, which the power_up bench checks. It only waits for the reset
-# and for a few zeroing windows of the comparator.
-SETTLED_START_EDGES = 8
+# after the datasheet's power-up time, which the power_up bench checks. The clock runs through the
+# stage during the reset, and the first frame's own tracking periods zero the comparator, so the
+# first START follows the reset by one edge. Against a start at edge 8 the trim run's residues
+# moved by less than 0.01 mV in the first amplify period at tt.
+RESET_EDGES = 2
+SETTLED_START_EDGES = 3
 BIAS_BY_CLOCK = {20e6: 10e-6, 40e6: 25e-6}
 SOURCE_OHMS = 500
 LEVELS = ("circuits/residue_stage.spice", "circuits/adc_core.spice", "sim/adc.spice")

@@ -83,7 +83,7 @@ def test_a_run_starts_settled_and_waits_past_the_reset(fclk):
     assert source_line(deck, "vsupply").split()[-1] == "1.8"
     release = max(time for time, level in pwl_points(source_line(deck, "vrst")) if level == 0)
     assert schedule.edge(convert.RESET_EDGES - 1) < release < schedule.edge(convert.RESET_EDGES)
-    assert schedule.frame_edge(0) - release > 3 / fclk
+    assert schedule.frame_edge(0) - release > 1 / fclk
     points = pwl_points(source_line(deck, "vstart"))
     assert level_at(points, schedule.frame_edge(0) - schedule.period) == pytest.approx(0.0)
     assert level_at(points, schedule.frame_edge(0)) == pytest.approx(1.8)
