@@ -424,3 +424,92 @@ parameters and a flat time constant the model gives 47.7 dB. The stretch row
 transistors' within 1 LSB at tt, where it reads 52 instead of 53 at the first
 trim input and takes word 24 instead of 23. The cause of that half-LSB
 difference in gain is not found yet.
+
+Simulation cost and the converter's time step
+---------------------------------------------
+
+One signoff run of adc.toml made 5.3 million Newton iterations, and a
+whole-converter run at tt about 284,000 (63,000 for the trim frames, about
+221,000 for the eight test frames), against budgets of 3.5 million and
+200,000. Three things were found on the way to cutting it.
+
+First, ngspice lowers trtol to 1 in any deck that holds XSPICE devices, and
+prints "Reducing trtol to 1 for xspice 'A' devices". The converter's decks
+have the sequencer in d_cosim and its bridges, so they have always run at
+trtol = 1, whatever the options say (only `set xtrtol` overrides it). That is
+why an earlier trial of trtol = 10 gave exactly the same time points. The
+stage bench has no XSPICE device and ran at the default of 7.
+
+Second, trtol is what sets the residues' accuracy, not the step cap. We ran
+the stage deck's main run (fifteen points at tt) once for each setting and
+compared its settled residues with a run capped at 0.1 ns at trtol = 1 and one
+capped at 0.05 ns at the default trtol. These were single runs with scripts
+kept outside the project, on the drawn stage of commit 747d25b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol, step cap
+     - Newton iterations
+     - largest residue difference from 0.1 ns at trtol 1 (mV)
+   * - 7, 0.5 ns (the old converter setting, were it not for XSPICE)
+     - 30,374
+     - 1.56
+   * - 7, 0.2 ns (the old stage bench)
+     - 40,705
+     - 0.72
+   * - 7, 0.1 ns
+     - 61,130
+     - 0.26
+   * - 3, 0.5 ns
+     - 40,521
+     - 0.77
+   * - 2, 0.5 ns
+     - 46,389
+     - 0.42
+   * - 1, 0.5 ns
+     - 57,619
+     - 0.06
+   * - 1, 1 ns
+     - 55,430
+     - 0.06
+   * - 1, 5 ns
+     - 54,663
+     - 0.16
+
+Raising chgtol to loosen the small digital nodes does not work, because the
+comparator's inner nodes carry charges of the same size: at trtol = 1 a chgtol
+of 7e-14 C gave 1.31 mV and 2e-13 C gave 2.0 mV. A reltol of 2e-4 at the
+default trtol gives 0.10 mV for about the same cost as trtol = 1.
+
+The stage deck and the converter's decks now both run at trtol = 1 with a
+1 ns cap. The stage's residues then agree with the converter's own tolerance,
+which the model takes its parameters from. The cap stays, because long steps
+can flip the phase latch (see above): one test frame read 175 instead of 182
+at trtol = 2 with a 5 ns cap. The sub-ADC's threshold deck needs trtol = 1 as
+well. At the default trtol its latches decided wrongly even at 24 mV of
+overdrive, with a 0.1 ns cap too, while at trtol = 1 the trip levels with a
+0.5 ns or a 5 ns cap equal those with 0.1 ns within 3 µV. The converter's
+latch decisions, made at trtol = 1, can therefore be trusted.
+
+Third, most of the time points are spent on clock edges. In one test frame at
+tt, the clock's own path (the bench's CLK node, the input buffer, the core's
+clock gate and the stage's clock inputs) was the fastest-moving node in about
+2,000 of the 4,600 steps shorter than 0.1 ns, and the stage's delay chain,
+break window, latches and switch drivers in most of the rest. Those are steps
+that the accuracy needs, so what is left to cut lies in the circuits: fewer
+gates in the clock path and fewer switching stages in the sampling network.
+
+What went in besides the settings:
+
+- The model bench no longer makes its own production test on transistors.
+  The convert bench's nominal runs at 20 MHz characterise the blocks, build
+  the model and compare its codes with their own, and they also give the
+  stage's figures, so the stage bench runs only outside CI.
+- Every converter run starts on the settled converter, one edge after a
+  two-edge reset. The trim run at tt went from 71,400 iterations with its
+  power-up to 54,100, with the same codes.
+- The sub-ADC's threshold deck takes a 0.5 ns cap at trtol = 1, which halves
+  its iterations (37,900 to 17,700 at tt).
+- Every deck ends with ngspice's rusage, and .ci/run prints the sum over the
+  run with the whole-converter run at tt.
