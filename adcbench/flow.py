@@ -90,6 +90,14 @@ def run_flow(work):
     return minutes
 
 
+def summary(timing):
+    """Worst slack of each corner, and the latest control output at the slow corner."""
+    worst = {corner: min(timing[corner]["setup_slack_ns"], timing[corner]["hold_slack_ns"]) for corner in CORNERS}
+    delays = {port: timing["slow"][f"clk_to_{port}_ns"] for port in CONTROL_OUTPUTS}
+    latest = max(delays, key=delays.get)
+    return worst, latest, delays[latest]
+
+
 def main():
     if not os.environ.get("SIGNOFF_DIR"):
         raise BenchError("not run by signoff: missing SIGNOFF_DIR")
@@ -99,9 +107,7 @@ def main():
     routing = route_violations(work)
     antennas = antenna_nets(work)
     timing = {corner: corner_timing(work, corner) for corner in CORNERS}
-    slow = timing["slow"]
-    delays = {port: slow[f"clk_to_{port}_ns"] for port in CONTROL_OUTPUTS}
-    latest = max(delays, key=delays.get)
+    worst, latest, delay = summary(timing)
 
     print(f"flow took {minutes:.1f} minutes of wall time")
     print(f"routing {routing} violations, antennas {antennas} nets")
@@ -111,9 +117,8 @@ def main():
     print(f"latest control output at the slow corner: {latest}")
     print(f"violations = {routing + antennas}")
     for corner in CORNERS:
-        worst = min(timing[corner]["setup_slack_ns"], timing[corner]["hold_slack_ns"])
-        print(f"slack_{corner}_ns = {worst:.4f}")
-    print(f"clk_to_output_ns = {delays[latest]:.4f}")
+        print(f"slack_{corner}_ns = {worst[corner]:.4f}")
+    print(f"clk_to_output_ns = {delay:.4f}")
     return 0
 
 

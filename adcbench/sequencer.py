@@ -29,6 +29,39 @@ def logged(argv, log, directory):
     return completed.returncode, text
 
 
+def one_count(pattern, text, what):
+    counts = pattern.findall(text)
+    if len(counts) != 1:
+        raise BenchError(f"{what} gave {len(counts)} counts instead of one")
+    return counts[0]
+
+
+def reset_count(text, status, log):
+    """Unknown output bits that the reset test counted, checked against its exit status."""
+    if UNKNOWN.search(text) is None or SUMMARY.search(text) is None:
+        raise BenchError(f"the reset test ended without its count (vvp exited with {status}); see {log}")
+    unknown = int(one_count(UNKNOWN, text, "the reset test"))
+    summary = SUMMARY.search(text)
+    # The test stops on $fatal exactly when it saw an unknown output, so any other status is a broken run.
+    if status != (1 if unknown else 0):
+        raise BenchError(f"vvp exited with {status} after counting {unknown} unknown outputs; see {log}")
+    if int(summary.group(2)) == 0:
+        raise BenchError("the reset test presented no code, so its frames never ran")
+    return unknown, summary.group(0)
+
+
+def failure_count(text, status, log):
+    """Failed checks that the model testbench counted, checked against make's exit status."""
+    if FAILURES.search(text) is None:
+        raise BenchError(f"the model testbench ended without its failure count (make exited with {status}); "
+                         f"see {log}")
+    failures = int(one_count(FAILURES, text, "the model testbench"))
+    # make fails exactly when the testbench counted failures, so any other status is a broken run
+    if status != (2 if failures else 0):
+        raise BenchError(f"make exited with {status} after the testbench counted {failures} failures; see {log}")
+    return failures
+
+
 def reset_test(directory):
     """Count of unknown output bits over the reset test's samples."""
     image = directory / "tb_sequencer_reset.vvp"
@@ -38,19 +71,8 @@ def reset_test(directory):
         raise BenchError(f"iverilog exited with {status}; see {directory / 'reset_compile.log'}")
 
     status, text = logged([tool("vvp"), "-n", image], directory / "reset_test.log", directory)
-    count = UNKNOWN.search(text)
-    summary = SUMMARY.search(text)
-    if count is None or summary is None:
-        raise BenchError(f"the reset test ended without its count (vvp exited with {status}); "
-                         f"see {directory / 'reset_test.log'}")
-    unknown = int(count.group(1))
-    # The test stops on $fatal exactly when it saw an unknown output, so any other status is a broken run.
-    if status != (1 if unknown else 0):
-        raise BenchError(f"vvp exited with {status} after counting {unknown} unknown outputs; "
-                         f"see {directory / 'reset_test.log'}")
-    if int(summary.group(2)) == 0:
-        raise BenchError("the reset test presented no code, so its frames never ran")
-    print(f"reset test: {summary.group(0)}")
+    unknown, summary = reset_count(text, status, directory / "reset_test.log")
+    print(f"reset test: {summary}")
     return unknown
 
 
@@ -59,16 +81,7 @@ def model_failures(directory):
     build = directory / "model_testbench"
     status, text = logged([tool("make"), "-s", "-C", ROOT, "sequencer-tb", f"SEQUENCER_TB_DIR={build}"],
                           directory / "model_testbench.log", directory)
-    count = FAILURES.search(text)
-    if count is None:
-        raise BenchError(f"the model testbench ended without its failure count (make exited with {status}); "
-                         f"see {directory / 'model_testbench.log'}")
-    failures = int(count.group(1))
-    # make fails exactly when the testbench counted failures, so any other status is a broken run
-    if status != (2 if failures else 0):
-        raise BenchError(f"make exited with {status} after the testbench counted {failures} failures; "
-                         f"see {directory / 'model_testbench.log'}")
-    return failures
+    return failure_count(text, status, directory / "model_testbench.log")
 
 
 def main():
