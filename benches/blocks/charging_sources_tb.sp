@@ -1,6 +1,9 @@
 * charging_sources with comparator: coarse and fine trips in one amplify period
 
-.include /tmp/headers/tt.spice
+* typical corner: the PDK's own models, 1.8 V and 27 C
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vdd=1.8 vcm=0.7
 .include ../../circuits/charging_sources.spice
 .include ../../circuits/comparator.spice
 
