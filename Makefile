@@ -28,7 +28,7 @@ FLOW_THREADS ?= 4
 ORFS = $(MAKE) --no-print-directory -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=$(FLOW_THREADS)
 
-.PHONY: all sim model sequencer-tb histogram spectrum gds extracted test convert crossed flow tools packages clean
+.PHONY: all sim model sequencer-tb histogram spectrum gds extracted test convert crossed output-window flow tools packages clean
 
 all: sim model gds extracted
 
@@ -135,6 +135,17 @@ crossed: tools extracted
 		grep -q -E "^$$bench $$corner: [a-z_0-9]+=[-+0-9.]" $(CROSSED_DIR).log || \
 			{ echo "make: $$bench gave no figures at $$corner" >&2; status=1; }; \
 	done; done; exit $$status
+
+# Latest arrival of each sequencer control output after CLK that leaves the stage unchanged at
+# slow_cold, which sets the flow's output constraint. CI never runs it.
+OUTPUT_WINDOW_DIR := build/output_window
+output-window: sim extracted packages
+	@echo "output-window: about 30 runs of a short frame at slow_cold, two at a time, 20 to 30 minutes"
+	-signoff sim flow/output_window.toml output_window --corner slow_cold --samples 0 --out $(OUTPUT_WINDOW_DIR)
+	@grep -h -E "^(reference|cpu|shortest|window_)|: window|ns: " \
+		$(OUTPUT_WINDOW_DIR)/spec/output_window/slow_cold/command.log && \
+		grep -q -E "^window_ns = [0-9.]+$$" $(OUTPUT_WINDOW_DIR)/spec/output_window/slow_cold/command.log || \
+		{ echo "make: the output window was not measured; see $(OUTPUT_WINDOW_DIR)/spec/output_window" >&2; exit 1; }
 
 # The sequencer through the stock OpenROAD flow on sky130hd, then the antenna check and OpenSTA at
 # each corner with that corner's Liberty alone, because the flow's own reports mix the two corners
