@@ -424,3 +424,90 @@ parameters and a flat time constant the model gives 47.7 dB. The stretch row
 transistors' within 1 LSB at tt, where it reads 52 instead of 53 at the first
 trim input and takes word 24 instead of 23. The cause of that half-LSB
 difference in gain is not found yet.
+
+Sequencer output window
+-----------------------
+
+The sequencer's control outputs change on the edge that starts the period
+they configure, and the stage must take them on that same edge. To see how
+late they may arrive, `make output-window` runs adc_core at slow_cold with the
+sequencer replaced by sources at its bridge points, each output through its
+own control buffer as in sim/adc.spice, and CLK driven at the sequencer's
+clock pin, so the clock gate's delay counts as it does in the chip. The frame
+is the sequencer's with two tracking periods and three amplify periods, on an
+input of 0.908 V at trim code 31 (digits +1, 0 and −1 on banks A, B and A, then
+a last bit of 1).
+
+In the reference run every output arrives 0.5 ns after CLK. Each output alone,
+then all five together, is moved to 1, 2, 3, 4, 6 and 8 ns until a run fails,
+and then once more halfway back. A run passes when no amplify period adds more
+than 0.2 mV to its residue (its change less twice the change of the residue
+before it), no fine delay moves by more than 0.05 ns, and every sub-ADC
+decision and digit latch reads as in the reference. The figures below come
+from one run of `make output-window` on the bench of commit 254b8e0, which
+took 28 runs, 2,656 s of CPU and 28 minutes on two cores.
+
+===========  ===============  ===============  ===============================================
+Output       Unchanged up to  First failure    What failed
+===========  ===============  ===============  ===============================================
+track        4 ns             5 ns             the track latch missed and no period amplified
+bank         3.5 ns           4 ns             the third amplify period lost both trips
+amp          0.75 ns          1 ns             the first amplify period added 0.445 mV
+latch_en     8 ns             none up to 8 ns
+final_bit    8 ns             none up to 8 ns
+all five     0.75 ns          1 ns             the first amplify period added 0.453 mV
+===========  ===============  ===============  ===============================================
+
+TRACK and BANK fail where they miss the configuration latches. AMP does not
+fail in that way. Moved to 1 ns it changes the first amplify period alone,
+and a further run of the same deck with AMP at 3 ns read 0.68 mV there, still
+with every trip and decision in place. VX already differs from the reference
+by 0.3 to 0.65 mV between 3 and 6 ns after the sampling edge, before the
+preset, so the charge of AMP's rising edge reaches the amplifying bank's top
+plate once that plate floats. Referred to the input it is about 0.06 to 0.09
+LSB, a constant that the trim takes up, but it is above the 0.2 mV that the
+bench allows.
+
+The output constraint is therefore half of 0.75 ns: the control outputs must
+arrive 0.375 ns after CLK at the slow corner. The flow delivers them about
+1.6 ns after CLK (0.65 ns of clock tree and about 0.95 ns of a dfrtp_1), and
+two attempts to launch them earlier failed:
+
+- Without the dfrtp_1, dfrtp_2, dfrbp_1 and dfrbp_2 the flow used dfrtp_4
+  everywhere, and the outputs arrived at 1.83 ns, because its output stage
+  adds delay (1.17 ns CLK-to-Q into 22 fF, falling).
+- Sink clusters of 32 or 40 (CTS_CLUSTER_SIZE, CTS_ARGS) left the clock tree
+  at a root and four leaf clkbuf_16, 0.66 ns.
+
+No flip-flop of sky130_fd_sc_hd switches in less than about 0.8 ns into 22 fF
+at ss, −40 °C and 1.60 V, so the flow alone cannot meet 0.375 ns. With the
+new constraint, `signoff sim signoff/adc.toml flow` reads a slack of −1.23 ns
+at the slow corner and −0.16 ns at the fast corner, where the outputs arrive
+0.53 ns after CLK. The fast corner met its row with +0.16 ns under the old
+budget of 1 ns. Either the
+stage keeps AMP's edge off the floating top plate, or the sequencer moves
+AMP's rise to the CLK fall before the sampling edge, where the stage reads AMP
+only through its latches and the arming latch stays clear until the preset.
+Either change needs the window measured again. The hold side is not measured
+here, and the constraints keep LATCH_EN and FINAL at their old values for
+0.2 ns after CLK at the fast corner.
+
+Two things in the bench itself failed first. At reltol 1e-3 a run that moved
+only BUSY changed residues by 0.3 to 0.5 mV, so the bench runs at reltol 1e-4,
+where that run moved them by 0.02 mV. The decision bench's sink stop, taken
+where OUT's slope rises through half of the fine ramp, moved by 0.5 ns between
+runs on 0.2 ns steps, so this bench divides the fine overshoot by the fine
+ramp fitted over the nanosecond before the trip.
+
+Block decks of the comparator and the charging sources
+------------------------------------------------------
+
+benches/blocks/comparator_tb.sp and charging_sources_tb.sp included a corner
+header from a temporary folder of one machine and could not run from a clone.
+They now take the PDK's typical models through $PDK_ROOT, with VDD, VCM and the
+temperature set in the deck, and both run with `ngspice -b` from the
+repository root. Several of their measures fail with the present blocks,
+though. In charging_sources_tb.sp OUT never leaves the preset level, so no
+trip is found, and comparator_tb.sp reads a fine delay of 35 ns and finds no
+trip after the last step. Both decks predate the comparator's offset
+cancellation and hold AZ low, and no configuration runs them.

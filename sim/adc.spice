@@ -15,7 +15,7 @@ xcore VIN VREFP VREFN VCM IBIAS clk_core start_core rst_core track amp bank latc
 
 * sequencer
 * The bridges and the 300 ps model delay put the sequencer's outputs about 0.7 ns after
-* the clock edge at tt (0.6 ns after the buffered clock), inside the 1 ns that the core allows.
+* the clock edge at tt (0.6 ns after the buffered clock).
 .model adc_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model adc_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 abridge_in [clk_core RST_N START QA_HI QA_LO QB_HI QB_LO D_LO]
