@@ -321,29 +321,35 @@ def period_errors(reference, reading, periods):
 
 
 def differences(reference, reading):
-    """Why a run differs from the reference, or an empty list where it does not."""
+    """Why a run differs from the reference, as (kind, reason) pairs, or an empty list where it
+    does not. A "residue" change alone leaves every trip, decision and digit as they were; any
+    other kind changes what the converter decides or how long its fine phase takes."""
     found = []
     errors = np.abs(period_errors(reference.residues, reading.residues, LAST_AMP - FIRST_AMP + 1))
     worst = int(np.argmax(errors))
     if errors[worst] > RESIDUE_TOLERANCE:
-        found.append(f"amplify period {worst + 1} added {errors[worst] * 1e3:.3f} mV")
+        found.append(("residue", f"amplify period {worst + 1} added {errors[worst] * 1e3:.3f} mV"))
     for index, (expected, delay) in enumerate(zip(reference.delays, reading.delays)):
         if delay is None:
-            found.append(f"amplify period {index + 1} lost a trip")
+            found.append(("function", f"amplify period {index + 1} lost a trip"))
         elif abs(delay - expected) > FINE_TOLERANCE:
-            found.append(f"fine delay {index + 1} moved {(delay - expected) * 1e9:+.3f} ns")
+            found.append(("function", f"fine delay {index + 1} moved {(delay - expected) * 1e9:+.3f} ns"))
     if reading.decisions != reference.decisions:
-        found.append("a sub-ADC decision changed")
+        found.append(("function", "a sub-ADC decision changed"))
     if reading.latches != reference.latches:
-        found.append("a digit latch did not load its decision")
+        found.append(("function", "a digit latch did not load its decision"))
     return found
 
 
-def window(results):
+def functional(reasons):
+    return [reason for kind, reason in reasons if kind != "residue"]
+
+
+def window(results, judge=lambda reasons: reasons):
     """Latest arrival that passes with every earlier one, and the first that fails (None if none)."""
     latest, failed = REFERENCE_ARRIVAL, None
     for arrival in sorted(results):
-        if results[arrival]:
+        if judge(results[arrival]):
             failed = arrival
             break
         latest = arrival
@@ -376,20 +382,23 @@ class Runner:
         return read(waves, self.schedule, self.env.vdd, self.thresholds)
 
     def search(self, output, reference):
-        """Failures at each arrival tried, stepping up until the first failure, then halving the gap."""
+        """Differences at each arrival tried, stepping up until the first change of function, then
+        halving the gap before the first change of any kind and before the first change of function."""
         results = {}
         for arrival in ARRIVALS:
             results[arrival] = differences(reference, self.reading(f"{output}_{arrival * 1e9:g}ns",
                                                                    {output: arrival}))
-            if results[arrival]:
+            if functional(results[arrival]):
                 break
-        for _ in range(REFINE_STEPS):
-            latest, failed = window(results)
-            if failed is None:
-                break
-            arrival = round((latest + failed) / 2, 12)
-            results[arrival] = differences(reference, self.reading(f"{output}_{arrival * 1e9:g}ns",
-                                                                   {output: arrival}))
+        for judge in (lambda reasons: reasons, functional):
+            for _ in range(REFINE_STEPS):
+                latest, failed = window(results, judge)
+                if failed is None:
+                    break
+                arrival = round((latest + failed) / 2, 12)
+                if arrival not in results:
+                    results[arrival] = differences(reference, self.reading(f"{output}_{arrival * 1e9:g}ns",
+                                                                           {output: arrival}))
         return results
 
 
@@ -408,20 +417,27 @@ def main():
           f"inputs {', '.join(f'{value:g} V' for value in INPUTS)}")
     print("reference residues: " + ", ".join(f"{value:.4f}" for value in reference.residues) + " V")
     print("reference fine delays: " + ", ".join(f"{value * 1e9:.3f}" for value in reference.delays) + " ns")
-    windows = {}
+    windows, residue_windows = {}, {}
     for output in names:
         for arrival, reasons in sorted(found[output].items()):
-            print(f"{output} at {arrival * 1e9:g} ns: " + ("; ".join(reasons) if reasons else "unchanged"))
-        windows[output] = window(found[output])
+            text = "; ".join(reason for _, reason in reasons)
+            print(f"{output} at {arrival * 1e9:g} ns: " + (text if reasons else "unchanged"))
+        windows[output] = window(found[output], functional)
+        residue_windows[output] = window(found[output])
     print(f"cpu {sum(runner.seconds.values()):.0f} s over {len(runner.seconds)} runs (ngspice rusage)")
     for output in names:
-        latest, failed = windows[output]
-        bound = f"first failure at {failed * 1e9:g} ns" if failed else "no failure up to the last arrival tried"
-        print(f"{output}: window {latest * 1e9:g} ns, {bound}")
-        print(f"window_{output}_ns = {latest * 1e9:.4g}")
+        for label, table, prefix in (("codes and fine delay", windows, "window"),
+                                     ("residues within 0.2 mV", residue_windows, "residue_window")):
+            latest, failed = table[output]
+            bound = f"first change at {failed * 1e9:g} ns" if failed else "no change up to the last arrival tried"
+            print(f"{output}, {label}: window {latest * 1e9:g} ns, {bound}")
+            print(f"{prefix}_{output}_ns = {latest * 1e9:.4g}")
     name, shortest = overall(windows)
-    print(f"shortest window: {name}")
+    print(f"shortest window for codes and fine delay: {name}")
     print(f"window_ns = {shortest * 1e9:.4g}")
+    name, shortest = overall(residue_windows)
+    print(f"shortest window for residues within 0.2 mV: {name}")
+    print(f"residue_window_ns = {shortest * 1e9:.4g}")
     return 0
 
 

@@ -60,14 +60,16 @@ def test_differences_judge_each_tolerance():
     reference = FakeReading([0.6, 0.5, 0.9], [3 * NS] * 3)
     assert window_bench.differences(reference, FakeReading([0.6001, 0.5002, 0.9004], [3.01 * NS] * 3)) == []
     found = window_bench.differences(reference, FakeReading([0.6, 0.5003, 0.9006], [3 * NS] * 3))
-    assert found == ["amplify period 2 added 0.300 mV"]
+    assert found == [("residue", "amplify period 2 added 0.300 mV")]
+    assert window_bench.functional(found) == []
     found = window_bench.differences(reference, FakeReading([0.6, 0.5, 0.9], [3 * NS, 3.1 * NS, None]))
-    assert found == ["fine delay 2 moved +0.100 ns", "amplify period 3 lost a trip"]
+    assert found == [("function", "fine delay 2 moved +0.100 ns"), ("function", "amplify period 3 lost a trip")]
+    assert window_bench.functional(found) == ["fine delay 2 moved +0.100 ns", "amplify period 3 lost a trip"]
     found = window_bench.differences(reference, FakeReading([0.6, 0.5, 0.9], [3 * NS] * 3, decisions=((0, 1),)))
-    assert found == ["a sub-ADC decision changed"]
+    assert found == [("function", "a sub-ADC decision changed")]
     found = window_bench.differences(reference, FakeReading([0.6, 0.5, 0.9], [3 * NS] * 3,
                                                             latches=((1, 1, 1, 0),)))
-    assert found == ["a digit latch did not load its decision"]
+    assert found == [("function", "a digit latch did not load its decision")]
 
 
 def test_reference_must_be_clear():
@@ -88,6 +90,14 @@ def test_window_is_the_last_pass_before_the_first_failure():
     assert window_bench.window(results) == (1 * NS, 2 * NS)
     assert window_bench.window({1 * NS: [], 8 * NS: []}) == (8 * NS, None)
     assert window_bench.window({1 * NS: ["late"]}) == (window_bench.REFERENCE_ARRIVAL, 1 * NS)
+
+
+def test_a_residue_change_alone_shortens_only_the_residue_window():
+    residue = [("residue", "amplify period 1 added 0.445 mV")]
+    lost = [("function", "amplify period 3 lost a trip")]
+    results = {1 * NS: residue, 2 * NS: residue, 3 * NS: residue, 4 * NS: residue + lost}
+    assert window_bench.window(results) == (window_bench.REFERENCE_ARRIVAL, 1 * NS)
+    assert window_bench.window(results, window_bench.functional) == (3 * NS, 4 * NS)
 
 
 @pytest.mark.parametrize("order", [("amp", "track"), ("track", "amp")])
