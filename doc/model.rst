@@ -94,11 +94,14 @@ built by ``make model`` three times: the two trim inputs at the zero-shift
 code, the eight test inputs at the word that the tester's arithmetic gives,
 and a sine of 1021 cycles in 2048 conversions (498.5 kHz) with an amplitude
 of 0.99 times half the span, at the same word. SNDR comes from the FFT of the
-codes with nothing but DC left out. Then it runs the convert bench's trim and
-eight-point test on the transistors, and agreement_lsb is the largest
-difference between the two sets of eight codes. At tt the bench took 25.5
-minutes of CPU on one core, 21.6 of them in the transistor runs and about 4
-in the block decks, while the model itself runs in seconds.
+codes with nothing but DC left out. The model itself runs in seconds, and the
+bench's cost is that of the block decks.
+
+The model's agreement with the transistors comes from the convert bench. In
+its nominal runs at 20 MHz it makes the same block decks at its corner after
+its own production test, builds the model from them, runs the same trim and
+eight inputs on it, and prints model_agreement_lsb, the largest difference
+between the two sets of eight codes.
 
 ``make sequencer-tb`` builds tests/sv/tb_adc_model.sv in Verilator and runs
 three models side by side: an ideal one, and two whose sub-ADC latches sit
