@@ -20,8 +20,9 @@ REPLICA_SUFFIX = "_REPLICA"
 LEVELS = ("circuits/sampling_network.spice",)
 
 EDGE = 100e-12
-# The ladder settles from power-up before the test begins.
-START = 2e-6
+# The supplies are steady, so the operating point already holds VTHR on its tap. At tt, a start at
+# 2 us gave the same settling time within 0.001 ns and trip points within 0.002 mV.
+START = 0.2e-6
 SOURCE_OHMS = 500
 HOLD_BELOW = 0.1
 RAMP_SPAN = 0.02
