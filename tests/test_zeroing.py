@@ -223,10 +223,11 @@ def test_loop_deck_drives_only_the_break():
 def test_transient_deck_keeps_the_zeroing_window():
     deck = zeroing.transient_deck(FakeEnvironment())
     az = next(line for line in deck.splitlines() if line.startswith("vaz "))
-    assert "2.142000e-06 0" in az and "2.142100e-06 1.8" in az
-    assert "2.220000e-06 1.8" in az and "2.220100e-06 0" in az
+    start = zeroing.START
+    assert f"{start + 142e-9:.6e} 0 " in az and f"{start + 142.1e-9:.6e} 1.8" in az
+    assert f"{start + 220e-9:.6e} 1.8" in az and f"{start + 220.1e-9:.6e} 0" in az
     test = next(line for line in deck.splitlines() if line.startswith("vtest "))
-    assert "2.310000e-06 0.72" in test and "2.390000e-06 0.68" in test
+    assert f"{start + 310e-9:.6e} 0.72" in test and f"{start + 390e-9:.6e} 0.68" in test
 
 
 def test_open_loop_of_the_project_comparator():
