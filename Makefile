@@ -140,7 +140,7 @@ crossed: tools extracted
 # slow_cold, which sets the flow's output constraint. CI never runs it.
 OUTPUT_WINDOW_DIR := build/output_window
 output-window: sim extracted packages
-	@echo "output-window: about 30 runs of a short frame at slow_cold, two at a time, 20 to 30 minutes"
+	@echo "output-window: about 35 runs of a short frame at slow_cold, two at a time, 30 to 60 minutes"
 	-signoff sim flow/output_window.toml output_window --corner slow_cold --samples 0 --out $(OUTPUT_WINDOW_DIR)
 	@grep -h -E "^(reference|cpu|shortest|window_)|: window|ns: " \
 		$(OUTPUT_WINDOW_DIR)/spec/output_window/slow_cold/command.log && \

@@ -25,10 +25,11 @@ set_input_delay -max 5.0 -clock clk $digit_inputs
 set_input_delay -min 0.5 -clock clk $digit_inputs
 
 # control outputs
-# make output-window found the stage unchanged at slow_cold up to 0.75 ns after CLK, a window
-# set by AMP (design notes, Sequencer output window). The outputs get half of it.
+# make output-window found the stage's trips, decisions, digits and fine delays unchanged at
+# slow_cold up to 3.5 ns after CLK, a window set by AMP (design notes, Sequencer output window).
+# The outputs get half of it.
 set control_outputs [get_ports {track amp bank latch_en final_bit}]
-set control_window 0.75
+set control_window 3.5
 set_output_delay -max [expr {$period - $control_window / 2}] -clock clk $control_outputs
 set_output_delay -min 0.0 -clock clk $control_outputs
 
