@@ -94,15 +94,16 @@ build/reduced/residue_stage.spice: build/gds/residue_stage.gds layout/reduce_ext
 test: sim model packages
 	$(PYTHON) -m pytest -q tests
 
-# One nominal whole-converter run at one corner: power-up, trim, then the eight test inputs.
+# One nominal whole-converter run at one corner: the trim, the eight test inputs, then the block runs
+# and the model's own production test for the agreement.
 # signoff sim exits non-zero when a row misses, so success here means the conversion ran;
 # the verdict belongs to signoff run.
 convert: sim extracted packages
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 		*) echo "make: CORNER must be one of $(CORNERS), not '$(CORNER)'" >&2; exit 2 ;; esac
-	@echo "convert: one whole-converter run at $(CORNER), 10 to 20 minutes on one core depending on the load"
+	@echo "convert: one whole-converter run at $(CORNER) with the model's block runs, 25 to 45 minutes on one core depending on the load"
 	-signoff sim signoff/adc.toml convert --corner $(CORNER) --samples 0 --at fclk=20e6 --out $(CONVERT_DIR)
-	@grep -h -E "^(trim inputs|codes|errors|cpu)" $(CONVERT_DIR)/spec/convert/$(CORNER)_fclk_*/command.log || \
+	@grep -h -E "^(trim inputs|codes|errors|cpu|model)" $(CONVERT_DIR)/spec/convert/$(CORNER)_fclk_*/command.log || \
 		{ echo "make: the conversion did not run; see $(CONVERT_DIR)/spec/convert" >&2; exit 1; }
 
 # Long records on the model at tt, which CI never runs: a ramp histogram for DNL and INL, and a

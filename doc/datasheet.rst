@@ -57,9 +57,10 @@ codes c1 and c2. The untrimmed offset is
 and the word written is n = 2 + round(−e / 0.5), clipped to 0 to 31, which
 covers untrimmed offsets from −14.5 to +1 LSB. For example, codes 54 and 182
 give e = −10.0 LSB and n = 22. A higher word raises every residue. The word
-must be written at the conditions of use. In our benches the trim frames run
-from power-up, and the eight test frames then run on a converter that is
-already powered with the word applied.
+must be written at the conditions of use. In our benches the trim frames and
+the eight test frames each run on a converter that is already powered and
+settled, as the tester meets it after the power-up time, and the power_up
+bench checks that time on its own.
 
 Pins
 ----

@@ -264,9 +264,12 @@ benches and small decks of its own at both clock rates.
      - The sequencer's 1 ns output budget was a guess, and the flow missed it
        by 0.61 ns at the slow corner.
      - moderate
-     - The latest arrival of each control output that leaves the residues and
-       the fine delay unchanged is measured at slow_cold, and the output
-       constraint is half of that window.
+     - The latest arrival of each control output that leaves the trips,
+       decisions, digits and fine delays unchanged is measured at slow_cold.
+       It is 3.5 ns, set by AMP, and the output constraint is half of it.
+       AMP arriving later than 0.75 ns adds up to 0.69 mV to the first
+       residue, which the trim takes up. That coupling is listed until the
+       stage is redrawn.
      - make output-window; flow_slack_slow
    * - 31
      - With the source off, P3 holds PX at 0.75 to 1.1 V and the cascode P2
