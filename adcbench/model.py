@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from . import conversion, convert, noise, spectrum, stage
-from .spice import ROOT, BenchError, Environment, TRANSIENT_OPTIONS, command, results, run
+from .spice import ROOT, BenchError, Environment, TRANSIENT_OPTIONS, command, read_wrdata, results, run
 
 MODEL_BINARY = ROOT / "build" / "model" / "adc_model_run"
 MODEL_SOURCES = ("rtl/adc_sequencer.sv", "model/adc_model.sv", "model/adc_model_run.sv")
@@ -176,12 +176,7 @@ def threshold_deck(env, schedule, taps):
 
 def read_columns(path, names, stop):
     """Named columns of a wrdata file with one time column, which must reach `stop`."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
+    header, data = read_wrdata(path)
     expected = ["time", *names]
     if header != expected:
         raise BenchError(f"{path} has columns {' '.join(header)}, not {' '.join(expected)}")

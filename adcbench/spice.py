@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 SPICE_OPTIONS = ".options reltol=1e-3"
 # KLU takes a quarter off the whole-converter runs. It breaks .noise and shifts the zeroing
@@ -130,6 +132,17 @@ def results(log, names=None):
     if missing:
         raise BenchError("no result for " + ", ".join(missing))
     return values
+
+
+def read_wrdata(path):
+    """Column names and rows of a file that ngspice's wrdata wrote with wr_vecnames set."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    return header, data
 
 
 def analysis_seconds(log):

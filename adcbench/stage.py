@@ -6,7 +6,8 @@ import numpy as np
 
 from . import conversion
 from .convert import bias_current, pwl
-from .spice import ANALYSIS_TIME, BenchError, Environment, RESIDUE_MAX_STEP, RESIDUE_OPTIONS, command, run
+from .spice import (ANALYSIS_TIME, BenchError, Environment, RESIDUE_MAX_STEP, RESIDUE_OPTIONS, command,
+                    read_wrdata, run)
 
 ZERO_CODE = conversion.TRIM_ZERO_CODE
 TRIM_HIGH, TRIM_LOW = 31, 0
@@ -264,12 +265,7 @@ def deck(env, schedule, points):
 
 def read_waves(path, stop):
     """Time, OUT, VX and VTHR columns of one wrdata file, which must reach `stop`."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
+    header, data = read_wrdata(path)
     if tuple(header) != COLUMNS:
         raise BenchError(f"{path} has columns {' '.join(header)}, not {' '.join(COLUMNS)}")
     if data.shape[0] < 10 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import conversion
 from .convert import pwl
-from .spice import BenchError, Environment, SPICE_OPTIONS, command, results, run
+from .spice import BenchError, Environment, SPICE_OPTIONS, command, read_wrdata, results, run
 
 COMPARATOR = "comparator"
 OPEN_LOOP = "comparator_open_loop"
@@ -169,12 +169,7 @@ def phase_margin(frequency, loop):
 
 def read_loop(path):
     """Frequency and loop gain -v(return)/v(test) from the AC run's wrdata file."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
+    header, data = read_wrdata(path)
     if tuple(column.lower() for column in header) != LOOP_COLUMNS:
         raise BenchError(f"{path} has columns {' '.join(header)}, not {' '.join(LOOP_COLUMNS)}")
     if data.shape[1] != len(LOOP_COLUMNS):
