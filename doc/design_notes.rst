@@ -537,7 +537,25 @@ unchanged). The bench also reports a tighter window, up to the first run in
 which an amplify period adds more than 0.2 mV to its residue (its change less
 twice the change of the residue before it).
 
-RESULTS_TABLE
+The figures below come from one run of `make output-window` at commit 4e4d33b,
+which took 38 runs and 5,123 s of CPU on two cores of a machine that was also
+running CI.
+
+===========  ==================  ==================  =======================================
+Output       Codes and fine      Residues within     What changed first
+             delay unchanged     0.2 mV up to
+             up to
+===========  ==================  ==================  =======================================
+track        4.5 ns              4.5 ns              at 5 ns the track latch missed and no
+                                                     period amplified
+bank         3.75 ns             3.75 ns             at 4 ns the third amplify period lost
+                                                     both trips
+amp          3.5 ns              0.75 ns             at 1 ns the first amplify period added
+                                                     0.445 mV, and at 4 ns it lost a trip
+latch_en     8 ns                8 ns                nothing up to 8 ns
+final_bit    8 ns                8 ns                nothing up to 8 ns
+all five     3.5 ns              0.75 ns             as for amp
+===========  ==================  ==================  =======================================
 
 TRACK, BANK and AMP fail where they miss the configuration latches, and
 LATCH_EN and FINAL never failed. The tighter window is set by AMP alone.
