@@ -73,7 +73,7 @@ Characteristics
 The residue stage is drawn, and every figure marked extracted comes from its
 extraction (reduced for simulation) inside the converter or loaded by its
 next stage. All figures are from `.ci/run` on a clean clone of commit
-a603883, named in the README's results table, except the amplify-period plot
+b408dfe, named in the README's results table, except the amplify-period plot
 above. Noise figures are estimates.
 
 .. list-table::
@@ -116,9 +116,9 @@ above. Noise figures are estimates.
      - at most 1.2 at tt
      - extracted
    * - Trim step (LSB per code)
-     - 0.500
-     - 0.469
-     - 0.511
+     - 0.498
+     - 0.470
+     - 0.510
      - 0.45 to 0.55
      - extracted
    * - Fine decision delay (ns)
@@ -165,10 +165,12 @@ Linearity and spectrum on the model
 These figures come from the real-number model (doc/model.rst), with every
 parameter taken from block runs of the extracted stage at the same corner,
 trimmed by the same two inputs as the transistors. The 2048-conversion
-SNDR comes from the model bench in the CI run of a603883, and the long records
+SNDR comes from the model bench in the CI run of b408dfe, and the long records
 from ``make histogram`` and ``make spectrum`` at tt, whose records are in
-model/records/. No long record has been kept at the other corners. At every corner the model's eight test
-codes agree with the transistors' within 1 LSB.
+model/records/ and were made at an earlier commit, before the stage runs took
+the converter's time step. No long record has been kept at the other corners.
+In the same CI run the convert bench built the model at each corner and found
+its eight test codes within 1 LSB of the transistors'.
 
 .. list-table::
    :header-rows: 1
@@ -179,9 +181,9 @@ codes agree with the transistors' within 1 LSB.
      - fast_hot
      - Limit
    * - SNDR, 498.5 kHz sine of 0.495 V, 2048 conversions (dB)
-     - 46.93
-     - 44.55
-     - 45.97
+     - 46.79
+     - 44.58
+     - 45.45
      - at least 46 at tt, 44 at every corner
    * - SNDR, SFDR, 499.9 kHz sine, 16,384 conversions (dB)
      - 46.93, 52.93

@@ -34,18 +34,22 @@ simulates Magic's extraction of it, reduced for simulation (parallel fingers
 merged, couplings under 1 fF moved to ground), inside the whole converter or
 loaded by its next stage. Benches of one block alone (headroom, switch_ron,
 zeroing) stay on that block's schematic, because the block is drawn only as
-part of the stage. All figures come from `.ci/run` on a clean clone of commit
-a603883 (39.9 minutes on 8 cores; signoff/adc.toml ended SIGNOFF OPEN with
-flow_slack_slow as its one open row besides the pending list, and
-signoff/residue.toml SIGNOFF PASS; the three planted faults of that commit,
-in the sink cascode, the contact pitch and the sequencer's reset, were caught).
-The fourth planted fault (vth_tap_from_wrong_end, which moves the model's VTH)
-came later and has not been through `signoff run` yet. On a patched copy,
-`signoff sim signoff/adc.toml model --corner tt` read an SNDR of 20.88 dB,
-against 46.93 dB on the unpatched tree at 0cc35c5. The noise figures are
-estimates from the periodic-filtering model applied to ngspice .noise results. The rows marked
-model come from the real-number model, whose parameters the model bench takes
-from block runs of the extracted stage at the same corner in the same run.
+part of the stage. The noise figures are estimates from the periodic-filtering
+model applied to ngspice .noise results. The rows marked model come from the
+real-number model, whose parameters come from block runs of the extracted
+stage at the same corner in the same bench.
+
+All figures come from `.ci/run` on a clean clone of commit b408dfe (exit 0,
+80.6 minutes on 8 cores, with a two-process `make output-window` sharing the
+machine for its first 55 minutes). Both signoff/adc.toml and
+signoff/residue.toml ended SIGNOFF PASS, with every binding row met (the
+stretch row for 48 dB of SNDR reads 46.79 dB) and all four planted faults
+caught: narrow_sink_cascode by the headroom row (−11.4 mV),
+vth_tap_from_wrong_end by sndr_typical (20.8 dB), code_without_reset by the
+reset test (672 unknown outputs) and tight_contact_pitch by DRC (5,911 licon.2 errors). The
+pending list still holds the simulation cost, the two crossed-corner misses
+and AMP's coupling into the floating top plate, none of which is a row of
+signoff.
 
 | figure | value | limit | corner | from |
 |---|---|---|---|---|
@@ -63,53 +67,57 @@ from block runs of the extracted stage at the same corner in the same run.
 | largest code error at 40 MHz, trimmed in that mode | 2 LSB (word 31, untrimmed −15.5 LSB) | 2 LSB (stretch) | tt | extracted |
 | fine decision delay, stage alone | 3.06 ns | at most 4 ns | slow_cold | extracted (residue.toml) |
 | fine decision delay, in adc.toml | 3.06 ns | at most 4 ns | slow_cold | extracted |
-| trim step | 0.500, 0.469, 0.511 LSB | 0.45 to 0.55 LSB | tt, slow_cold, fast_hot | extracted (stage bench) |
+| trim step | 0.498, 0.470, 0.510 LSB | 0.45 to 0.55 LSB | tt, slow_cold, fast_hot | extracted (convert bench's stage runs) |
 | power-up settling (VTHR, bias, zeroing) | 1.04, 1.29, 0.74 µs | at most 1.5 µs | tt, slow_cold, fast_hot | extracted |
 | comparator zeroing settling | 11.8, 15.0, 9.7 ns | at most 20 ns | tt, slow_cold, fast_hot | schematic |
+| phase margin of the zeroing loop, broken at the threshold inverter's gate | 69.2°, 48.0°, 76.8° | at least 45° | tt, slow_cold, fast_hot | schematic |
 | saturation margin of the charging devices | 2.40 mV | at least 0 | slow_cold | schematic |
 | switch on-resistance | 4.03 kΩ | at most 5 kΩ | slow_cold | schematic |
 | input-referred noise (estimate) | 0.165, 0.113, 0.267 LSB rms | at most 0.3 | tt, slow_cold, fast_hot | extracted and schematic |
 | code after an over-range frame and a reset, against the input alone | equal | within 1 LSB | tt, fast_hot | extracted |
-| SNDR of a 498.5 kHz sine, 2048 conversions | 46.93, 44.55, 45.97 dB | at least 46 at tt, 44 at every corner (48 stretch) | tt, slow_cold, fast_hot | model from extracted block runs |
-| largest \|model code − transistor code\| over the eight trimmed inputs | 1, 1, 1 LSB | at most 1 LSB | tt, slow_cold, fast_hot | model and extracted |
-| DNL, INL (ramp histogram, 16,384 conversions) | +0.16 / −0.49, +0.65 / −0.73 LSB | | tt | model, `make histogram` |
+| SNDR of a 498.5 kHz sine, 2048 conversions | 46.79, 44.58, 45.45 dB | at least 46 at tt, 44 at every corner (48 stretch) | tt, slow_cold, fast_hot | model from extracted block runs |
+| largest \|model code − transistor code\| over the eight trimmed inputs | 1, 1, 1 LSB | at most 1 LSB | tt, slow_cold, fast_hot | model and extracted (convert bench) |
+| DNL, INL (ramp histogram, 16,384 conversions) | +0.16 / −0.49, +0.65 / −0.73 LSB | | tt | model, `make histogram` at an earlier commit |
 | failed checks of the testbench around the model | 0 | 0 | | model |
 | unknown outputs in the sequencer's reset test | 0 | 0 | | Icarus |
 | routing, DRC and antenna violations of the sequencer after the OpenROAD flow | 0 | 0 | | flow |
-| worst slack of the sequencer, 5 % derate | −0.61 ns (missed), +0.16 ns | at least 0 | slow, fast (sky130_fd_sc_hd) | flow |
-| CLK to the control outputs | 1.61 ns | 1 ns (the stage's budget) | slow (sky130_fd_sc_hd) | flow |
-| CPU time of a whole-converter run (240 periods) | 3.2 to 4.1 s a period, 13 to 16 minutes (about 290,000 Newton iterations, against 384,000 before the clock gate) | 2.2 s a period (budget) | every corner | extracted, ngspice rusage in CI |
-| area of the drawn stage | 66,031 µm² | | | layout |
+| worst slack of the sequencer, 5 % derate | +0.14 ns, +0.15 ns | at least 0 | slow, fast (sky130_fd_sc_hd) | flow |
+| CLK to the control outputs | 1.61 ns | 1.75 ns (half of the stage's measured window) | slow (sky130_fd_sc_hd) | flow |
+| area of the drawn stage | 65,797 µm² | | | layout |
 
-The comparator now zeroes its own offset whenever the stage does not amplify,
-so mismatch no longer moves the untrimmed offset by ±9 LSB: across the seeds
-it moves by at most 2.5 LSB. The drawn stage's wiring slowed the comparator
-and the preset, so the stage was resized for it (design notes, "Drawn stage too slow for its period"),
-and the fine decision delay is now 3.1 ns at slow_cold with the extracted
-stage. Its wiring also leaves a gain error of about −1 % and untrimmed offsets
-of −10 to −14 LSB, which the trim word (zero-shift code 2) covers. A clock gate
-in the core now rests the stage and the sub-ADC while the converter is idle and
-through the tracking periods, which took a quarter off the iterations of a
-whole-converter run. CI still took 39.9 minutes on 8 cores, against the 30
-that we aim at, because the model bench adds a whole-converter run at each
-corner and a Newton iteration cost about 3.3 ms of CPU on this machine in that
-run, against 2.7 ms in the CI run of cf3389f.
+The DNL and INL come from the record in model/records/histogram_tt.txt, made
+by `make histogram` before the stage runs moved to the converter's time step,
+and were not made again here.
 
-While AZ is high the comparator's threshold inverter is closed on itself
-through its zeroing switch, with the storage capacitor on its gate, which makes
-a two-pole feedback loop. The zeroing bench therefore also breaks that loop at
-the inverter's gate in an AC run and reads its phase margin. These figures are
-from `signoff sim signoff/adc.toml zeroing --corner CORNER` at commit 072ebf5,
-one corner at a time, on the comparator's schematic with nominal devices, and
-are not yet in a CI run.
+### Simulation cost
 
-| corner | phase margin | unity-gain frequency | DC loop gain |
+The same CI run made 4,717,085 Newton iterations in 161 ngspice runs (8.2
+CPU-hours of analysis), summed by `python3 -m adcbench.cost` from ngspice's
+rusage in every log, which .ci/run prints. The whole-converter run at tt
+(trim frames and eight test frames, 208 periods) made 253,088 iterations on
+4,276 equations.
+
+| bench | ngspice runs | Newton iterations | CPU minutes |
 |---|---|---|---|
-| tt | 69.2° | 3.10 GHz | 22.8 |
-| slow_cold | 48.0° | 1.50 GHz | 26.5 |
-| fast_hot | 76.8° | 3.27 GHz | 17.5 |
+| convert (13 converter runs, and the block runs for the model in the three nominal ones) | 65 | 3,639,582 | 409.4 |
+| model (three corners and the planted fault's rerun at tt) | 52 | 572,601 | 37.9 |
+| recovery | 4 | 197,392 | 18.8 |
+| power_up | 3 | 142,701 | 18.1 |
+| noise | 27 | 80,206 | 2.9 |
+| zeroing | 6 | 49,656 | 1.1 |
+| switch_ron, headroom (with its fault's rerun), decision | 4 | 34,947 | 1.4 |
 
-The row asks for at least 45°, so slow_cold is met with 3° to spare.
+The plan's budget is 3.5 million for the whole run and 200,000 for the
+converter run at tt, so both are missed, and the row stays on the pending
+list. The clean-clone CI run of fe8a33d made 5.3 million iterations in its four
+dearest benches alone (convert, model, recovery and stage), by ngspice's
+rusage in its logs. The model bench no longer repeats the
+converter runs, every converter run starts on the settled converter, and the
+sub-ADC's threshold deck takes half its iterations. The converter's decks
+have always run at trtol = 1, because ngspice forces it wherever XSPICE
+devices are, and the stage's residues need that tolerance too, so the rest of
+the cost lies in the clock path and the stage's switch logic (design notes,
+"Simulation cost and the converter's time step").
 
 ![drawn residue stage](doc/residue_stage_layout.png)
 
