@@ -1,6 +1,5 @@
 """Convert bench: one-shot trim at the corner, then eight DC inputs on the trimmed converter."""
 
-import math
 import sys
 
 from . import conversion
@@ -214,6 +213,7 @@ def nominal_at_20mhz(env):
 def model_agreement(env, test):
     """Block runs at the corner (the stage's figures among them), the real-number model built from
     them, and the same production test on it; the largest difference from the transistors' codes."""
+    # model imports this module, so it is imported here
     from . import model, stage
 
     values, characterised = model.characterise(env)

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from adcbench import conversion, convert, spice
+from adcbench import convert, spice
 
 
 class FakeEnvironment:
