@@ -514,6 +514,14 @@ What went in besides the settings:
 - Every deck ends with ngspice's rusage, and .ci/run prints the sum over the
   run with the whole-converter run at tt.
 
+The clean-clone CI run of b408dfe then made 4,717,085 iterations in the whole
+of adc.toml, and 253,088 in the whole-converter run at tt, so both budgets
+are still missed. That count covers every deck, where the 5.3 million of
+fe8a33d covered only its four dearest benches. A trial that fed the bench's
+clock straight into the core's clock gate, without the two inverters of
+sim/adc.spice, took 7 % off a test frame. It would take away the buffer that
+every digital input of adc_core has, so it was not kept.
+
 Sequencer output window
 -----------------------
 
