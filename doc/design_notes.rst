@@ -547,7 +547,9 @@ twice the change of the residue before it).
 
 The figures below come from one run of `make output-window` at commit 4e4d33b,
 which took 38 runs and 5,123 s of CPU on two cores of a machine that was also
-running CI.
+running CI. An earlier run of the same judgement stopped at the bench's
+30-minute time-out, because it now keeps stepping past a change of residue
+alone, so the bench has 90 minutes.
 
 ===========  ==================  ==================  =======================================
 Output       Codes and fine      Residues within     What changed first
