@@ -170,7 +170,8 @@ lacks them.
 | `make convert` | builds the co-simulation and the extracted stage, then runs one nominal whole converter at tt (25 to 45 minutes, more on a busy machine): the one-shot trim and the eight test inputs on the settled converter, then the block runs, the model built from them and the same test on it; prints the two trim codes, the trim word, the eight codes, their errors, the CPU time a clock period and the model's codes. `CORNER=slow_cold` or `CORNER=fast_hot` picks another corner. It succeeds when the conversion ran; whether the rows are met is for `signoff run` to say |
 | `make gds` | draws the residue stage into build/gds/residue_stage.gds (KLayout's Python, `$PYTHON_EXE`) |
 | `make extracted` | extracts the drawn stage with Magic (`signoff extract layout/extract.toml`) and reduces it for simulation into build/reduced/residue_stage.spice |
-| `make crossed` | the short benches at the five crossed corners of corners/crossed.toml, outside CI (about 15 minutes) |
+| `make crossed` | the short benches at the five crossed corners of corners/crossed.toml, outside CI (about 15 minutes); that configuration also holds the stage bench, which `signoff sim corners/crossed.toml stage --corner tt` runs alone |
+| `make output-window` | delays each of the sequencer's control outputs at slow_cold and prints how late each may arrive with the codes and fine delay unchanged, and with the residues within 0.2 mV (30 to 60 minutes on two cores) |
 | `make model` | builds the real-number model around the sequencer with Verilator into build/model/adc_model_run, which the model bench runs |
 | `make sequencer-tb` | builds and runs the self-checking testbench of the sequencer around the model (about a minute); prints `failures = N` and fails unless N is 0 |
 | `make histogram`, `make spectrum` | block runs at tt, then a ramp histogram of 16,384 conversions or a sine of 16,384 conversions on the model, outside CI (5 to 10 minutes each); the record goes to model/records/ and the plot to doc/, also when the run fails |
@@ -188,13 +189,13 @@ lacks them.
 |---|---|
 | circuits/ | one block a file: sampling_network, comparator, charging_sources, trim_ladder, sub_adc, clock_gate, and the levels residue_stage and adc_core |
 | rtl/ | the sequencer |
-| flow/ | the OpenROAD flow's configuration and constraints for the sequencer, and the antenna and timing scripts that run after it |
+| flow/ | the OpenROAD flow's configuration and constraints for the sequencer, the antenna and timing scripts that run after it, and the configuration of the output-window bench |
 | model/ | the real-number model of adc_core (adc_model.sv), the program that runs it for the benches, the configuration of the long records and the records themselves |
 | layout/ | the klayout.db script that draws the residue stage (`make gds`), the reduction of its extraction, the configuration that extracts it, and the script of its picture |
 | corners/ | the crossed corners, a configuration that CI never runs |
 | sim/ | the adc level with the sequencer in d_cosim |
 | benches/ | ngspice decks of the rows; block benches in benches/blocks/ |
-| adcbench/ | the command benches (convert, recovery, noise, stage, model, zeroing, sequencer, flow), the model's long records and their measurements |
+| adcbench/ | the command benches (convert, recovery, noise, stage, model, zeroing, output_window, sequencer, flow), the model's long records and their measurements, and the cost summary that .ci/run prints |
 | signoff/ | adc.toml, residue.toml for the drawn core, their locked limits (adc.limits.toml, residue.limits.toml) and the pending list |
 | tests/ | pytest, the sequencer testbenches (tests/sv: around an ideal stage, the reset test, and around the model), the model testbench's parameter files and a small comparator netlist for the zeroing bench (tests/cases), planted faults |
 | doc/ | datasheet, design review, design notes, the model's description, the pictures of the drawn core and of the model's records |
