@@ -181,7 +181,9 @@ lacks them.
 | `signoff sim signoff/adc.toml BENCH --corner tt` | one bench at one corner while designing |
 
 `.ci/run` installs the Python packages, builds everything from source, runs
-`make test`, then `signoff run` on each configuration in signoff/.
+`make test`, then `signoff run` on each configuration in signoff/, and last
+prints the simulation cost of the adc.toml run (`python3 -m adcbench.cost
+build/signoff/adc`) and the pending list.
 
 ## Layout of the project
 
