@@ -5,13 +5,13 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from .spice import BenchError
+from .spice import ANALYSIS_TIME, BenchError
 
 CIRCUIT = re.compile(r"^Circuit:", re.MULTILINE)
 REPORTS = {
     "iterations": re.compile(r"^\s*Total iterations\s*=\s*(\S+)\s*$", re.MULTILINE),
     "equations": re.compile(r"^\s*Circuit Equations\s*=\s*(\S+)\s*$", re.MULTILINE),
-    "seconds": re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", re.MULTILINE),
+    "seconds": re.compile(ANALYSIS_TIME.pattern, re.MULTILINE),
 }
 # The whole-converter runs of the convert bench
 CONVERTER_RUNS = ("trim", "points")
