@@ -384,10 +384,12 @@ class Runner:
     def search(self, output, reference):
         """Differences at each arrival tried, stepping up until the first change of function, then
         halving the gap before the first change of any kind and before the first change of function."""
+        def measure(arrival):
+            return differences(reference, self.reading(f"{output}_{arrival * 1e9:g}ns", {output: arrival}))
+
         results = {}
         for arrival in ARRIVALS:
-            results[arrival] = differences(reference, self.reading(f"{output}_{arrival * 1e9:g}ns",
-                                                                   {output: arrival}))
+            results[arrival] = measure(arrival)
             if functional(results[arrival]):
                 break
         for judge in (lambda reasons: reasons, functional):
@@ -397,8 +399,7 @@ class Runner:
                     break
                 arrival = round((latest + failed) / 2, 12)
                 if arrival not in results:
-                    results[arrival] = differences(reference, self.reading(f"{output}_{arrival * 1e9:g}ns",
-                                                                           {output: arrival}))
+                    results[arrival] = measure(arrival)
         return results
 
 
