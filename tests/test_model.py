@@ -75,9 +75,9 @@ def test_stage_offset_is_trimmed_out(tmp_path):
 def test_ideal_sine_reaches_eight_bits_and_a_gain_error_costs(tmp_path):
     env = FakeEnvironment(tmp_path)
     waveform = model.sine(env, 127, 256)
-    ideal = model.run_model(env, "ideal", written(tmp_path, ideal_values(env)), 2, frames=256, waveform=waveform)
+    ideal = model.run_model(env, "ideal", written(tmp_path, ideal_values(env)), conversion.TRIM_ZERO_CODE, frames=256, waveform=waveform)
     assert spectrum.sndr_db(ideal, 127) > 47.5
-    poor = model.run_model(env, "poor", written(tmp_path, ideal_values(env, gain=1.9)), 2, frames=256,
+    poor = model.run_model(env, "poor", written(tmp_path, ideal_values(env, gain=1.9)), conversion.TRIM_ZERO_CODE, frames=256,
                            waveform=waveform)
     assert spectrum.sndr_db(poor, 127) < 40
 
@@ -88,8 +88,8 @@ def test_noise_is_seeded_and_moves_codes(tmp_path):
     noisy = {"sampler": ((0.5 * lsb) ** 2, None), "stage": ((0.5 * lsb) ** 2, "white"), "ladder": (0.0, "slow")}
     path = written(tmp_path, ideal_values(env, noise_terms=noisy))
     levels = [conversion.input_voltage(100.5, env.vrefp, env.vrefn)] * 64
-    first = model.run_model(env, "first", path, 2, levels=levels)
-    again = model.run_model(env, "again", path, 2, levels=levels)
+    first = model.run_model(env, "first", path, conversion.TRIM_ZERO_CODE, levels=levels)
+    again = model.run_model(env, "again", path, conversion.TRIM_ZERO_CODE, levels=levels)
     assert first == again
     assert len(set(first)) > 1
 
@@ -242,6 +242,6 @@ def test_model_runs_in_icarus_too(tmp_path):
     (tmp_path / "levels.txt").write_text(
         "".join(f"{conversion.input_voltage(position, env.vrefp, env.vrefn)}\n" for position in positions))
     subprocess.run([vvp, "-n", str(image), f"+parameters={written(tmp_path, ideal_values(env))}",
-                    "+levels=levels.txt", "+codes=codes.txt", "+trim=2"],
+                    "+levels=levels.txt", "+codes=codes.txt", f"+trim={conversion.TRIM_ZERO_CODE}"],
                    cwd=tmp_path, check=True, timeout=120, capture_output=True)
     assert model.read_codes(tmp_path / "codes.txt", 4) == [3, 64, 128, 252]
