@@ -22,13 +22,14 @@ RECORDS_DIR := build/records
 RECORD_CORNER := tt
 CROSSED_DIR := build/crossed
 CROSSED_CORNERS := slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high
-CROSSED_BENCHES := decision headroom switch_ron zeroing stage sub_adc_block
+CROSSED_BENCHES := decision headroom switch_ron zeroing stage sub_adc_block convert
+FAST_CLOCK_DIR := build/fast_clock
 FLOW_WORK ?= build/flow
 FLOW_THREADS ?= 4
 ORFS = $(MAKE) --no-print-directory -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/flow/config.mk NUM_CORES=$(FLOW_THREADS)
 
-.PHONY: all sim model sequencer-tb histogram spectrum gds extracted test convert crossed output-window flow tools packages clean
+.PHONY: all sim model sequencer-tb histogram spectrum gds extracted test convert fast-clock crossed output-window flow tools packages clean
 
 all: sim model gds extracted
 
@@ -124,11 +125,24 @@ histogram spectrum: model extracted packages
 		cat $$record >&2; exit 1; \
 	fi
 
-# Short benches at the five crossed corners of corners/crossed.toml, which CI never runs.
-# Misses are expected there, so signoff's exit code is ignored, and the target fails only when
-# signoff reports a run at some corner that gave no figures (a crash or a bench's own refusal).
-crossed: tools extracted
-	@echo "crossed: $(words $(CROSSED_BENCHES)) benches at 5 corners on 3 cores, about 15 minutes"
+# The 40 MHz mode, trimmed in that mode, with nominal devices at the three locked corners. CI runs
+# it at tt alone, as a stretch row.
+fast-clock: sim extracted packages
+	@echo "fast-clock: three whole-converter runs at 40 MHz on 3 cores, 20 to 40 minutes"
+	-signoff sim signoff/adc.toml convert --corner tt,slow_cold,fast_hot --samples 0 --at fclk=40e6 \
+		-j 3 --out $(FAST_CLOCK_DIR)
+	@status=0; for corner in $(CORNERS); do \
+		log=$(FAST_CLOCK_DIR)/spec/convert/$${corner}_fclk_40000000.0/command.log; \
+		echo "== $$corner"; grep -h -E "^(trim inputs|codes|errors|offset|trim_code|code_error)" $$log || \
+			{ echo "make: the conversion at $$corner did not run; see $$log" >&2; status=1; }; \
+	done; exit $$status
+
+# Short benches and a nominal whole-converter run at the five crossed corners of
+# corners/crossed.toml, which CI never runs. Misses are expected there, so signoff's exit code is
+# ignored, and the target fails only when signoff reports a run at some corner that gave no
+# figures (a crash or a bench's own refusal).
+crossed: tools sim extracted
+	@echo "crossed: $(words $(CROSSED_BENCHES)) benches at 5 corners on 3 cores, about 90 minutes"
 	mkdir -p $(dir $(CROSSED_DIR))
 	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 3 --out $(CROSSED_DIR) \
 		2>&1 | tee $(CROSSED_DIR).log

@@ -522,6 +522,68 @@ clock straight into the core's clock gate, without the two inverters of
 sim/adc.spice, took 7 % off a test frame. It would take away the buffer that
 every digital input of adc_core has, so it was not kept.
 
+Time points that the circuit sets
+---------------------------------
+
+After the cuts above, one test frame at tt (the input at 192.75, one frame on
+the settled converter) makes 29,813 Newton iterations on 7,564 time points, of
+which 1,919 were rejected. We tried the remaining simulator settings on that
+frame and looked at where its accepted points fall. These were single runs
+with scripts kept outside the project, at commit d490d23, on the drawn stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the frame's deck
+     - Newton iterations
+     - against the deck as it is
+   * - none
+     - 29,813
+     -
+   * - method = gear
+     - 37,668
+     - +26 %
+   * - vntol = 1e-5
+     - 29,161
+     - −2.2 %
+   * - abstol = 1e-10
+     - 29,328
+     - −1.6 %
+   * - itl4 = 40
+     - 29,813
+     - none
+   * - step cap 2 ns, 3 ns, 5 ns
+     - 29,190, 29,132, 28,938
+     - −2.1 %, −2.3 %, −2.9 %
+
+The itl4 run changed nothing at all, so no time point failed for want of
+Newton iterations, and every rejected point was rejected on truncation error.
+Every run read code 182.
+
+An amplify period has about 390 accepted points. About 190 of them fall in
+the 9 ns after the rising edge, one stage after another: the clock path, the
+sub-ADC's strobe and latches, the digit latches, the break window, the bottom
+plates, the preset and the start of the source. About 40 fall in the fine
+phase, and about 100 in the 10 ns after the CLK fall, where the sub-ADC's
+strobe-end chain and the stage's delay chain return low one stage at a time.
+The rest are 1 ns steps at the cap. A tracking period, with the stage's clock
+at rest, has 107 points: about 28 on each clock edge and 1 ns steps between
+them, which take about 1.5 iterations each.
+
+So we tried a fast return of both delay chains at the CLK fall: a short
+device beside the long one in each of the stage's four tap cells and in the
+sub-ADC's five strobe-end inverters, so that every tap falls within a few
+hundred picoseconds. The frame then took 29,496 iterations (−1.1 %) on 5,693
+accepted points instead of 5,645, and its first residue moved by 0.05 mV. The
+points follow the number of nodes that switch one after another, not how
+slowly each of them moves, so the trial was not kept.
+
+With the settings of the section above, the pin's clock buffers and these
+trials, the budget has had three recorded attempts. It stays in
+signoff/pending with the best counts, those of the clean-clone CI run of
+b408dfe. What is left is the number of stages that switch in sequence after
+each edge, which a stage and sub-ADC with fewer timing steps would cut.
+
 Sequencer output window
 -----------------------
 
