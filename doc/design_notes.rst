@@ -584,6 +584,60 @@ signoff/pending with the best counts, those of the clean-clone CI run of
 b408dfe. What is left is the number of stages that switch in sequence after
 each edge, which a stage and sub-ADC with fewer timing steps would cut.
 
+Centred trim stopped the top residue at slow_cold
+-------------------------------------------------
+
+We tried to centre the trim range with a fixed shift in the ladder. The fine
+string grew to 88 units across the six middle units of the main string, with
+tap 0 at 5 fine units above VMID, so that the zero-shift code became 16 at
+21 units (about 10.5 LSB) above VMID. In `signoff sim` runs of the convert
+bench at commit 96a9ee2 with nominal devices, the trim inputs then asked for
+short corrections.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - untrimmed offset (LSB)
+     - trim word
+     - largest code error (LSB)
+   * - tt, 20 MHz
+     - −0.5
+     - 17
+     - 1
+   * - fast_hot, 20 MHz
+     - +2.5
+     - 11
+     - 1
+   * - tt, 40 MHz
+     - −5.0
+     - 26
+     - 1
+   * - slow_cold, 40 MHz
+     - −7.5
+     - 31
+     - 3 (code 255 for 252)
+   * - fast_hot, 40 MHz
+     - −1.5
+     - 19
+     - 1
+
+The run at slow_cold and 20 MHz failed in its stage characterisation. At the
+last point (0.70 V in, digit −1, residue 1.20 V) OUT still moved by 2.32 mV at
+the end of the period, against the bench's 2 mV. The preset held OUT near
+0.05 V until about 8 ns after the edge, the coarse phase tripped at about
+30 ns with OUT at 1.37 V, and the sink then needed about 16 ns to bring OUT
+back to 1.19 V, so it stopped only 4 ns before the edge.
+
+The cause is not the shift itself. At code 16 the stage is characterised at
+the threshold where the production trim puts it at slow_cold (word 25 of the
+old ladder is the same level), while the old zero-shift code 2 sat at VMID,
+16.8 mV lower at VX, and hid this. The top of the range is as short of time
+in the trimmed converter as it was at ss, 1.62 V, 125 °C in the crossed
+corners. The ladder went back to zero-shift code 2 (commit cd989a4), and the
+shift will return once the period's start is defined and the top residue
+finishes with margin at every corner.
+
 Sequencer output window
 -----------------------
 
