@@ -86,7 +86,7 @@ cqa_lo qa_lo 0 20f
 cqb_hi qb_hi 0 20f
 cqb_lo qb_lo 0 20f
 
-.save v(vin_source) v(vin) v(out) v(clk) v(xresidue.xsampling.in) v(xresidue.xsampling.in_n)
+.save v(vin_source) v(vin) v(out) v(clk) v(vdd) v(xresidue.xsampling.in) v(xresidue.xsampling.in_n)
 .tran 20p {first + 11 * slot} 0 0.1n
 
 .control
@@ -145,10 +145,28 @@ end
 let tracking_tau_max_ns = tau_max * 1e9
 let tracking_tau_min_ns = tau_min * 1e9
 let tracking_spread_ns = (tau_max - tau_min) * 1e9
+
+* largest voltage between two terminals of S_in's devices, VSS being the NMOS body
+let gate_n = v(xresidue.xsampling.in)
+let gate_p = v(xresidue.xsampling.in_n)
+let supply_node = v(vdd)
+let input_node = v(vin)
+let output_node = v(out)
+let sin_terminal_max_v = 0
+foreach pair gate_n-output_node gate_n-input_node gate_n output_node-input_node output_node input_node gate_p-output_node gate_p-input_node supply_node-gate_p supply_node-output_node supply_node-input_node
+  let span = vecmax(abs($pair))
+  if span gt sin_terminal_max_v
+    let sin_terminal_max_v = span
+    set widest = $pair
+  end
+end
+
 echo "tracking_tau_max_ns = $&tracking_tau_max_ns"
 echo "tracking_tau_min_ns = $&tracking_tau_min_ns"
 echo "tracking_spread_ns = $&tracking_spread_ns"
 echo "sin_off_ns = $&sin_off_ns"
+echo "sin_terminal_max_v = $&sin_terminal_max_v"
+echo "widest terminal pair: $widest"
 rusage all
 .endc
 .end
