@@ -618,3 +618,53 @@ though. In charging_sources_tb.sp OUT never leaves the preset level, so no
 trip is found, and comparator_tb.sp reads a fine delay of 35 ns and finds no
 trip after the last step. Both decks predate the comparator's offset
 cancellation and hold AZ low, and no configuration runs them.
+
+Input switch lag that follows the level
+---------------------------------------
+
+S_in used to be the same low-Vt transmission gate as the C1 bottom-plate
+switches (NMOS 4/0.15, PMOS 8/0.35). The tracking bench
+(`signoff sim signoff/adc.toml tracking --corner slow_cold`, the drawn stage of
+d490d23 with a 10 mV step through 500 Ω at each of eleven levels) read its time
+constant as 0.66 ns at 0.2 V and 4.57 ns at 0.9 V, a spread of 3.90 ns. For the
+498.5 kHz test sine that is a lag of 6 to 7 mV at the peaks, and the model put
+the third harmonic near −46.5 dBc. Near 0.9 V at slow_cold both halves are
+weak: the NMOS has little gate drive left, and the PMOS source sits 0.7 V
+below its well, which raises its threshold.
+
+We did not boost the NMOS gate. A bootstrapped gate at VIN + VDD stands up to
+3.2 V above the grounded body at 1.98 V, beyond what the 1.8 V devices are
+rated for, and an isolated well is not something the layout script draws.
+S_in is now its own subcircuit, sampling_network_input, still a transmission
+gate of the same devices but with an NMOS of 24/0.15 and a PMOS of four copies
+of 24/0.35. On the schematic at slow_cold the NMOS width made almost no
+difference above about 24 µm, while the PMOS set the spread (0.40 ns with
+64 µm, 0.31 ns with 96 µm). The drains face OUT, which gets the fewer strips.
+One 96 µm PMOS failed DRC (LU.3, diffusion more than 15 µm from an n-tap), so
+it is drawn as four copies. XESI and XEI_in were enlarged for the 0.3 pF of
+gate, and XSID's load was adjusted, so that S_in still opens 2.9 ns after the
+sampling edge at slow_cold as drawn.
+
+The tracking bench on the drawn stage at each corner, before (d490d23) and
+after:
+
+==========  ==================  ==================  ===========  ===========
+corner      before, τ (ns)      after, τ (ns)       before (ns)  after (ns)
+                                                    spread       spread
+==========  ==================  ==================  ===========  ===========
+slow_cold   0.66 to 4.57        0.51 to 0.85        3.90         0.34
+tt          0.80 to 1.86        0.65 to 0.89        1.06         0.24
+fast_hot    0.75 to 1.19        0.62 to 0.81        0.44         0.20
+==========  ==================  ==================  ===========  ===========
+
+S_in opens 2.90 ns after the sampling edge at slow_cold (2.89 ns before),
+1.81 ns at tt (1.77 ns) and 1.36 ns at fast_hot (1.32 ns). What is left of the
+spread at slow_cold, a rise from 0.51 to 0.85 ns between 0.6 and 0.8 V, was not
+taken apart. The 500 Ω source and the unchanged C1 switches are both in that
+path. Every terminal of S_in stays between VSS and VDD apart from edge
+overshoot: the bench prints the largest voltage between any two terminals as
+1.998 V at fast_hot, where in_n dips 18 mV below VSS as XESI switches. The
+tracking_spread row holds the spread to 0.5 ns at slow_cold. With the wider
+switch on OUT the drawn stage still passes `signoff run signoff/residue.toml`,
+with a fine delay of 3.65 ns at slow_cold against its 4 ns limit, and S_in's
+largest on-resistance in the switch_ron bench is 0.31 kΩ at slow_cold.
