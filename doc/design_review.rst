@@ -220,9 +220,12 @@ benches and small decks of its own at both clock rates.
        4.7 ns at 0.9 V at slow_cold. The test sine then lags by 6 to 7 mV at
        its peaks, and the model's SNDR there is 44.55 dB against 44.
      - serious
-     - Open. The switch stays a transmission gate, flattened by a
-       gate-boosted NMOS half or by width, with a row on the spread.
-     - model bench at every corner (sndr_db); a tracking bench to come
+     - S_in is its own wider transmission gate (NMOS 24/0.15, PMOS four
+       copies of 24/0.35), because a boosted gate would stand beyond the
+       devices' rating over the grounded body. The spread at slow_cold is
+       0.34 ns, held to 0.5 ns by a project row.
+     - tracking bench at slow_cold (tracking_spread); model bench at every
+       corner (sndr_db)
    * - 26
      - The drawn banks are wired differently (OUT to TA 11.04 fF, OUT to TB
        13.72 fF), so bank A's gain reads 1.986 and bank B's 1.980 at tt with
