@@ -1,7 +1,6 @@
 switch on-resistance of the sampling network
-* sampling_network_input is S_in and sampling_network_tg serves every C1 bottom-plate choice
-* (OUT, VREFP, VCM, VREFN), both swept over 0.2 to 1.2 V. sampling_network_top serves TA, TB
-* and VX, swept over 0.1 to 0.8 V.
+* sampling_network_tg serves S_in and every C1 bottom-plate choice (OUT, VREFP, VCM, VREFN),
+* swept over 0.2 to 1.2 V. sampling_network_top serves TA, TB and VX, swept over 0.1 to 0.8 V.
 * Both ends of a switch sit at the sweep level, 1 mV apart, with gates driven from vdd.
 * S_in is also measured inside the whole block while it tracks.
 
@@ -13,11 +12,6 @@ VSIG sig_a 0 0.7
 ESIG sig_b sig_m delta 0 1
 VSIGM sig_m sig_a 0
 XSIG sig_a sig_b vdd 0 vdd 0 sampling_network_tg
-
-* input switch at the same level
-EINPUT input_b input_m delta 0 1
-VINPUTM input_m sig_a 0
-XINPUT sig_a input_b vdd 0 vdd 0 sampling_network_input
 
 * top-plate switch, its level follows the sweep from 0.1 to 0.8 V
 ETOP_LEVEL top_x 0 sig_a 0 0.7
@@ -69,14 +63,11 @@ dc VSIG 0.2 1.2 0.01
 let ron_signal = 1m / abs(i(VSIGM)) / 1k
 let ron_signal_kohm = vecmax(ron_signal)
 let ron_signal_min = vecmin(ron_signal)
-let ron_input = 1m / abs(i(VINPUTM)) / 1k
-let ron_input_kohm = vecmax(ron_input)
-let ron_input_min = vecmin(ron_input)
 let ron_top = 1m / abs(i(VTOPM)) / 1k
 let ron_top_kohm = vecmax(ron_top)
 let ron_top_min = vecmin(ron_top)
 
-if ron_signal_min le 0 or ron_top_min le 0 or ron_input_min le 0 or ron_signal_kohm gt 1e6 or ron_top_kohm gt 1e6 or ron_input_kohm gt 1e6
+if ron_signal_min le 0 or ron_top_min le 0 or ron_signal_kohm gt 1e6 or ron_top_kohm gt 1e6
   echo "error: a switch does not conduct"
   quit 1
 end
@@ -84,16 +75,12 @@ let ron_max_kohm = ron_signal_kohm
 if ron_top_kohm gt ron_max_kohm
   let ron_max_kohm = ron_top_kohm
 end
-if ron_input_kohm gt ron_max_kohm
-  let ron_max_kohm = ron_input_kohm
-end
 let ron_block_kohm = $ron_block
 if ron_block_kohm gt ron_max_kohm
   let ron_max_kohm = ron_block_kohm
 end
 echo "ron_block_kohm = $&ron_block_kohm"
 echo "ron_signal_kohm = $&ron_signal_kohm"
-echo "ron_input_kohm = $&ron_input_kohm"
 echo "ron_top_kohm = $&ron_top_kohm"
 echo "ron_max_kohm = $&ron_max_kohm"
 rusage all

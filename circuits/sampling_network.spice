@@ -93,17 +93,17 @@ XEXB amp_b brk_n vx_b_n VDD VSS sampling_network_nand2 wn=0.84 wp=0.84
 XEXT a_qn brk_n vx_top_n VDD VSS sampling_network_nand2 wn=0.84 wp=0.84
 * S_in opens a little after the top plates, so that its charge lands on OUT after the sampling
 * bank's top plate is already floating and cannot change the held charge.
-XSID brk_n brk_late_n VDD VSS sampling_network_delay capw=2.4 $ holds S_in's opening at 2.9 ns after CLK at slow_cold, as drawn
-XESI t_q a_qn brk_late_n in_n VDD VSS sampling_network_nand3 wn=2.52 wp=8.4 $ S_in's PMOS gate, about 0.3p
+XSID brk_n brk_late_n VDD VSS sampling_network_delay capw=0.5 $ about 0.15 ns
+XESI t_q a_qn brk_late_n in_n VDD VSS sampling_network_nand3
 XEI_top_a top_a_n top_a VDD VSS sampling_network_inv
 XEI_top_b top_b_n top_b VDD VSS sampling_network_inv
 XEI_vx_a vx_a_n vx_a VDD VSS sampling_network_inv
 XEI_vx_b vx_b_n vx_b VDD VSS sampling_network_inv
 XEI_vx_top vx_top_n vx_top VDD VSS sampling_network_inv
-XEI_in in_n in VDD VSS sampling_network_inv wn=2 wp=4 $ S_in's NMOS gate
+XEI_in in_n in VDD VSS sampling_network_inv
 
 * switches
-XSIN VIN OUT in in_n VDD VSS sampling_network_input
+XSIN VIN OUT in in_n VDD VSS sampling_network_tg
 XSTA TA VTOP top_a top_a_n VDD VSS sampling_network_top
 XSTB TB VTOP top_b top_b_n VDD VSS sampling_network_top
 XSXA TA VX vx_a vx_a_n VDD VSS sampling_network_top
@@ -140,16 +140,7 @@ XC2B3 TB OUT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC2B4 TB OUT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends sampling_network
 
-* input switch S_in for 0.2 to 1.2 V
-* At slow_cold both halves are weak near 0.9 V, where the NMOS has little overdrive left and the
-* PMOS, with its well 0.7 V above its source, has a raised threshold, so the gate is sized there. The drains face OUT because a device
-* has one strip fewer of them than of sources, which keeps OUT's load down while amplifying.
-.subckt sampling_network_input A B EN EN_N VDD VSS
-XN B EN A VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=5.04 as=6.72 pd=26.52 ps=35.36 $ 6 fingers, wider only adds load on OUT
-XP B EN_N A VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 m=4 ad=5.04 as=6.72 pd=26.52 ps=35.36 $ carries 0.8 to 1.0 V at slow_cold, four copies so that every finger is near an n-tap
-.ends sampling_network_input
-
-* signal transmission gate for 0.2 to 1.2 V, the C1 bottom-plate switches
+* signal transmission gate for 0.2 to 1.2 V
 .subckt sampling_network_tg A B EN EN_N VDD VSS
 XN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3.4k worst over 0.2 to 1.2 V at slow_cold
 XP A EN_N B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ with the NMOS

@@ -738,49 +738,63 @@ cancellation and hold AZ low, and no configuration runs them.
 Input switch lag that follows the level
 ---------------------------------------
 
-S_in used to be the same low-Vt transmission gate as the C1 bottom-plate
-switches (NMOS 4/0.15, PMOS 8/0.35). The tracking bench
+S_in is the same low-Vt transmission gate as the C1 bottom-plate switches
+(NMOS 4/0.15, PMOS 8/0.35). The tracking bench
 (`signoff sim signoff/adc.toml tracking --corner slow_cold`, the drawn stage of
 d490d23 with a 10 mV step through 500 Ω at each of eleven levels) read its time
 constant as 0.66 ns at 0.2 V and 4.57 ns at 0.9 V, a spread of 3.90 ns. For the
 498.5 kHz test sine that is a lag of 6 to 7 mV at the peaks, and the model put
 the third harmonic near −46.5 dBc. Near 0.9 V at slow_cold both halves are
 weak: the NMOS has little gate drive left, and the PMOS source sits 0.7 V
-below its well, which raises its threshold.
+below its well, which raises its threshold. The tracking_spread row holds the
+spread to 0.5 ns at slow_cold, and it is pending at 3.90 ns.
 
 We did not boost the NMOS gate. A bootstrapped gate at VIN + VDD stands up to
 3.2 V above the grounded body at 1.98 V, beyond what the 1.8 V devices are
 rated for, and an isolated well is not something the layout script draws.
-S_in is now its own subcircuit, sampling_network_input, still a transmission
-gate of the same devices but with an NMOS of 24/0.15 and a PMOS of four copies
-of 24/0.35. On the schematic at slow_cold the NMOS width made almost no
-difference above about 24 µm, while the PMOS set the spread (0.40 ns with
-64 µm, 0.31 ns with 96 µm). The drains face OUT, which gets the fewer strips.
-One 96 µm PMOS failed DRC (LU.3, diffusion more than 15 µm from an n-tap), so
-it is drawn as four copies. XESI and XEI_in were enlarged for the 0.3 pF of
-gate, and XSID's load was adjusted, so that S_in still opens 2.9 ns after the
-sampling edge at slow_cold as drawn.
+A wider gate of the same devices was tried instead, as its own subcircuit with
+an NMOS of 24/0.15 and a PMOS of four copies of 24/0.35. On the schematic at
+slow_cold the NMOS width made almost no difference above about 24 µm, while
+the PMOS set the spread (0.40 ns with 64 µm, 0.31 ns with 96 µm). One 96 µm
+PMOS failed DRC (LU.3, diffusion more than 15 µm from an n-tap), so it was
+drawn as four copies.
 
-The tracking bench on the drawn stage at each corner, before (d490d23) and
-after:
+.. list-table::
+   :header-rows: 1
 
-==========  ==================  ==================  ===========  ===========
-corner      before, τ (ns)      after, τ (ns)       before (ns)  after (ns)
-                                                    spread       spread
-==========  ==================  ==================  ===========  ===========
-slow_cold   0.66 to 4.57        0.51 to 0.85        3.90         0.34
-tt          0.80 to 1.86        0.65 to 0.89        1.06         0.24
-fast_hot    0.75 to 1.19        0.62 to 0.81        0.44         0.20
-==========  ==================  ==================  ===========  ===========
+   * - corner
+     - old gate, τ (ns)
+     - wider gate, τ (ns)
+     - old spread (ns)
+     - wider spread (ns)
+   * - slow_cold
+     - 0.66 to 4.57
+     - 0.51 to 0.85
+     - 3.90
+     - 0.34
+   * - tt
+     - 0.80 to 1.86
+     - 0.65 to 0.89
+     - 1.06
+     - 0.24
+   * - fast_hot
+     - 0.75 to 1.19
+     - 0.62 to 0.81
+     - 0.44
+     - 0.20
 
-S_in opens 2.90 ns after the sampling edge at slow_cold (2.89 ns before),
-1.81 ns at tt (1.77 ns) and 1.36 ns at fast_hot (1.32 ns). What is left of the
-spread at slow_cold, a rise from 0.51 to 0.85 ns between 0.6 and 0.8 V, was not
-taken apart. The 500 Ω source and the unchanged C1 switches are both in that
-path. Every terminal of S_in stays between VSS and VDD apart from edge
-overshoot: the bench prints the largest voltage between any two terminals as
-1.998 V at fast_hot, where in_n dips 18 mV below VSS as XESI switches. The
-tracking_spread row holds the spread to 0.5 ns at slow_cold. With the wider
-switch on OUT the drawn stage still passes `signoff run signoff/residue.toml`,
-with a fine delay of 3.65 ns at slow_cold against its 4 ns limit, and S_in's
-largest on-resistance in the switch_ron bench is 0.31 kΩ at slow_cold.
+The wider gate did not go in, because the stage around it failed twice at
+slow_cold. In the first version the NAND that drives S_in (XESI) was enlarged
+for the 0.3 pF of gate, which loaded a_qn, delayed the AMP latch and with it
+the first preset of a frame, to 6.5 ns after the edge. The stage bench's top
+point (0.70 V in, digit −1, residue 1.20 V) then still moved by 5.26 mV at the
+end of its period (model bench at slow_cold, commit 76b0f6b). In the second,
+a two-inverter buffer drove the gates and XESI kept its size. The top point
+finished, but the layout script had placed and routed the stage afresh, and
+VTHR at the end of each amplify period now alternated with the bank, 1.0 mV
+above and 1.6 mV below its first value, so the bench's check on VTHR (2 mV over
+the run) stopped it. The script gives every netlist change a new floorplan, so
+we keep the old switch until the stage is drawn by hand, where the wider gate
+can be placed without moving VX's neighbours. With the buffer, S_in opened
+2.60 ns after the sampling edge in the tracking bench, against 2.89 ns with
+the old gate, and the spread was 0.34 ns.

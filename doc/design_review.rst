@@ -220,10 +220,11 @@ benches and small decks of its own at both clock rates.
        4.7 ns at 0.9 V at slow_cold. The test sine then lags by 6 to 7 mV at
        its peaks, and the model's SNDR there is 44.55 dB against 44.
      - serious
-     - S_in is its own wider transmission gate (NMOS 24/0.15, PMOS four
-       copies of 24/0.35), because a boosted gate would stand beyond the
-       devices' rating over the grounded body. The spread at slow_cold is
-       0.34 ns, held to 0.5 ns by a project row.
+     - Open. A tracking bench and a project row (spread at most 0.5 ns at
+       slow_cold) are in place, and the row is pending at 3.90 ns. A wider
+       gate met it (0.34 ns), but the stage drawn again by the layout script
+       around it missed the stage bench at slow_cold, so the switch waits for
+       the stage drawn by hand (design notes).
      - tracking bench at slow_cold (tracking_spread); model bench at every
        corner (sndr_db)
    * - 26
