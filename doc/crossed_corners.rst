@@ -25,13 +25,16 @@ Running them
 
 The corners are in corners/crossed.toml, which includes signoff/adc.toml and
 adds them. It sits outside signoff/ because CI runs ``signoff run`` on every
-configuration there. ``make crossed`` runs the short benches at the five
-corners, three simulations at a time, into build/crossed. It takes about
-15 minutes on a shared machine (13 in our run), most of it in the sub-ADC
-testbench::
+configuration there. ``make crossed`` runs the short benches and the convert
+bench at the five corners, three simulations at a time, into build/crossed::
 
-    signoff sim corners/crossed.toml decision headroom switch_ron zeroing stage sub_adc_block \
+    signoff sim corners/crossed.toml decision headroom switch_ron zeroing stage sub_adc_block convert \
         --corner slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high -j 3 --out build/crossed
+
+The short benches alone took about 15 minutes on a shared machine (13 in our
+run at 7921fc0), most of it in the sub-ADC testbench. The convert bench adds
+a nominal whole-converter run at 20 MHz at each corner, with the block runs
+and the model, about 40 minutes each, so the whole target takes about 90.
 
 The output of signoff is kept in build/crossed.log. The target fails when a run
 gives no figures at some corner, as switch_ron and stage do now. Misses alone
@@ -138,3 +141,15 @@ corners OUT peaks near 1.3 V in the decision bench, where the source still
 runs, so the converter is not stopped by it. Either the coarse source loses
 its cascode, or the top of the row's sweep must be argued down for the hot
 corners. The miss is listed in signoff/pending.
+
+Whole converter
+---------------
+
+The convert bench joined ``make crossed`` after the table above was made, and
+it has not been run at the crossed corners yet, so no codes, trim words or
+offsets are recorded for them. Two findings point to where it will
+miss first: the stage's top residue runs out of time when the stage works at
+the threshold where the trim puts it (design notes, "Centred trim stopped the
+top residue at slow_cold"), and at ss, 1.62 V, 125 °C the stage bench already
+stops at that point.
+

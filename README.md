@@ -170,7 +170,8 @@ lacks them.
 | `make convert` | builds the co-simulation and the extracted stage, then runs one nominal whole converter at tt (25 to 45 minutes, more on a busy machine): the one-shot trim and the eight test inputs on the settled converter, then the block runs, the model built from them and the same test on it; prints the two trim codes, the trim word, the eight codes, their errors, the CPU time a clock period and the model's codes. `CORNER=slow_cold` or `CORNER=fast_hot` picks another corner. It succeeds when the conversion ran; whether the rows are met is for `signoff run` to say |
 | `make gds` | draws the residue stage into build/gds/residue_stage.gds (KLayout's Python, `$PYTHON_EXE`) |
 | `make extracted` | extracts the drawn stage with Magic (`signoff extract layout/extract.toml`) and reduces it for simulation into build/reduced/residue_stage.spice |
-| `make crossed` | the short benches at the five crossed corners of corners/crossed.toml, outside CI (about 15 minutes); that configuration also holds the stage bench, which `signoff sim corners/crossed.toml stage --corner tt` runs alone |
+| `make crossed` | the short benches and a nominal whole-converter run at the five crossed corners of corners/crossed.toml, outside CI (about 90 minutes on three cores); that configuration also holds the stage bench, which `signoff sim corners/crossed.toml stage --corner tt` runs alone |
+| `make fast-clock` | the 40 MHz mode, trimmed in that mode, with nominal devices at tt, slow_cold and fast_hot, outside CI (20 to 40 minutes on three cores); prints the trim codes, the codes and their errors at each corner |
 | `make output-window` | delays each of the sequencer's control outputs at slow_cold and prints how late each may arrive with the codes and fine delay unchanged, and with the residues within 0.2 mV (30 to 60 minutes on two cores) |
 | `make model` | builds the real-number model around the sequencer with Verilator into build/model/adc_model_run, which the model bench runs |
 | `make sequencer-tb` | builds and runs the self-checking testbench of the sequencer around the model (about a minute); prints `failures = N` and fails unless N is 0 |
