@@ -159,6 +159,53 @@ slow_cold reach 2 LSB. The largest noise term is the preamplifier's thermal
 noise, because the preamplifier is broadband, so its noise bandwidth is close
 to 1/(4 τ_o).
 
+40 MHz mode
+-----------
+
+With a 40 MHz clock (2 MS/s) IBIAS is raised to 25 µA, which scales every
+current of the stage by 2.5, and the converter must be trimmed again in that
+mode. ``make fast-clock`` at commit c318e12 ran the production trim and the
+eight test inputs with nominal devices at the three corners. The
+specification asks for 2 LSB at 40 MHz as a stretch row at tt, which CI runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim inputs read
+     - Untrimmed offset (LSB)
+     - Trim word
+     - Largest code error (LSB)
+     - Offset after trim (LSB)
+     - Power (mW)
+   * - tt
+     - 48, 177
+     - −15.5
+     - 31, clipped
+     - 2
+     - −0.75
+     - 1.98
+   * - slow_cold
+     - 46, 176
+     - −17.0
+     - 31, clipped
+     - 4
+     - −2.375
+     - 1.25
+   * - fast_hot
+     - 52, 181
+     - −11.5
+     - 25
+     - 1
+     - 0
+     - 2.49
+
+At tt and slow_cold the untrimmed offset lies beyond the 14.5 LSB that word
+31 corrects, so slow_cold misses by 4 LSB. A trial with the trim range
+centred on the typical offset (design notes, "Centred trim stopped the top
+residue at slow_cold") read 1, 3 and 1 LSB with words 26, 31 and 19, and it
+returns once the top residue finishes with margin.
+
 Linearity and spectrum on the model
 -----------------------------------
 
