@@ -73,7 +73,7 @@ Characteristics
 The residue stage is drawn, and every figure marked extracted comes from its
 extraction (reduced for simulation) inside the converter or loaded by its
 next stage. All figures are from `.ci/run` on a clean clone of commit
-b408dfe, named in the README's results table, except the amplify-period plot
+c747353, named in the README's results table, except the amplify-period plot
 above. Noise figures are estimates.
 
 .. list-table::
@@ -145,6 +145,12 @@ above. Noise figures are estimates.
      -
      - at most 5 at slow_cold
      - schematic
+   * - Spread of S_in's tracking time constant, 0.2 to 1.2 V (ns)
+     -
+     - 3.90
+     -
+     - at most 0.5 at slow_cold (pending)
+     - extracted
    * - Input-referred noise, estimate (LSB rms)
      - 0.165
      - 0.113
@@ -212,7 +218,7 @@ Linearity and spectrum on the model
 These figures come from the real-number model (doc/model.rst), with every
 parameter taken from block runs of the extracted stage at the same corner,
 trimmed by the same two inputs as the transistors. The 2048-conversion
-SNDR comes from the model bench in the CI run of b408dfe, and the long records
+SNDR comes from the model bench in the CI run of c747353, and the long records
 from ``make histogram`` and ``make spectrum`` at tt, whose records are in
 model/records/ and were made at an earlier commit, before the stage runs took
 the converter's time step. No long record has been kept at the other corners.
@@ -247,8 +253,8 @@ The two banks' gains of 1.986 and 1.980 leave the narrow codes and the steps
 in the INL at the first digits' transitions. At tt they cost about 2 dB of
 SNDR against an ideal stage (50.0 dB), the estimated noise 0.8 dB and the
 tracking time constant 0.2 dB. At slow_cold the input
-switch's time constant while tracking runs from 0.66 ns at 0.2 V to 4.7 ns at
-0.9 V, so the sampling instant moves with the level of a fast input. That
+switch's time constant while tracking runs from 0.66 ns at 0.2 V to 4.57 ns
+at 0.9 V (tracking bench), so the sampling instant moves with the level of a fast input. That
 alone costs 3.2 dB there and sets the third harmonic at −46.5 dBc.
 
 .. image:: model_histogram_tt.png

@@ -580,9 +580,11 @@ slowly each of them moves, so the trial was not kept.
 
 With the settings of the section above, the pin's clock buffers and these
 trials, the budget has had three recorded attempts. It stays in
-signoff/pending with the best counts, those of the clean-clone CI run of
-b408dfe. What is left is the number of stages that switch in sequence after
-each edge, which a stage and sub-ADC with fewer timing steps would cut.
+signoff/pending. The clean-clone CI run of c747353 made 4,740,985 iterations
+in the whole of adc.toml (23,900 of them in the new tracking bench, the rest
+as in b408dfe) and 253,088 in the whole-converter run at tt. What is left is
+the number of stages that switch in sequence after each edge, which a stage
+and sub-ADC with fewer timing steps would cut.
 
 Centred trim stopped the top residue at slow_cold
 -------------------------------------------------

@@ -39,17 +39,17 @@ model applied to ngspice .noise results. The rows marked model come from the
 real-number model, whose parameters come from block runs of the extracted
 stage at the same corner in the same bench.
 
-All figures come from `.ci/run` on a clean clone of commit b408dfe (exit 0,
-80.6 minutes on 8 cores, with a two-process `make output-window` sharing the
-machine for its first 55 minutes). Both signoff/adc.toml and
-signoff/residue.toml ended SIGNOFF PASS, with every binding row met (the
-stretch row for 48 dB of SNDR reads 46.79 dB) and all four planted faults
-caught: narrow_sink_cascode by the headroom row (−11.4 mV),
-vth_tap_from_wrong_end by sndr_typical (20.8 dB), code_without_reset by the
-reset test (672 unknown outputs) and tight_contact_pitch by DRC (5,911 licon.2 errors). The
-pending list still holds the simulation cost, the two crossed-corner misses
-and AMP's coupling into the floating top plate, none of which is a row of
-signoff.
+All figures come from `.ci/run` on a clean clone of commit c747353 (exit 0,
+56.8 minutes on 8 cores, with nothing else running). signoff/adc.toml ended
+SIGNOFF OPEN, with every binding row met except the project's own row on the
+input switch's tracking spread, which stands on the pending list, and
+signoff/residue.toml ended SIGNOFF PASS. The stretch row for 48 dB of SNDR
+reads 46.79 dB. All four planted faults were caught:
+narrow_sink_cascode by the headroom row (−11.4 mV), vth_tap_from_wrong_end by
+sndr_typical (20.8 dB), code_without_reset by the reset test (672 unknown
+outputs) and tight_contact_pitch by DRC (5,911 licon.2 errors). The pending
+list also holds the simulation cost, the two crossed-corner misses and AMP's
+coupling into the floating top plate, none of which is a row of signoff.
 
 | figure | value | limit | corner | from |
 |---|---|---|---|---|
@@ -73,6 +73,7 @@ signoff.
 | phase margin of the zeroing loop, broken at the threshold inverter's gate | 69.2°, 48.0°, 76.8° | at least 45° | tt, slow_cold, fast_hot | schematic |
 | saturation margin of the charging devices | 2.40 mV | at least 0 | slow_cold | schematic |
 | switch on-resistance | 4.03 kΩ | at most 5 kΩ | slow_cold | schematic |
+| spread of S_in's tracking time constant over 0.2 to 1.2 V | 3.90 ns (0.66 to 4.57 ns), pending | at most 0.5 ns | slow_cold | extracted |
 | input-referred noise (estimate) | 0.165, 0.113, 0.267 LSB rms | at most 0.3 | tt, slow_cold, fast_hot | extracted and schematic |
 | code after an over-range frame and a reset, against the input alone | equal | within 1 LSB | tt, fast_hot | extracted |
 | SNDR of a 498.5 kHz sine, 2048 conversions | 46.79, 44.58, 45.45 dB | at least 46 at tt, 44 at every corner (48 stretch) | tt, slow_cold, fast_hot | model from extracted block runs |
@@ -91,7 +92,7 @@ and were not made again here.
 
 ### Simulation cost
 
-The same CI run made 4,717,085 Newton iterations in 161 ngspice runs (8.2
+The same CI run made 4,740,985 Newton iterations in 162 ngspice runs (5.8
 CPU-hours of analysis), summed by `python3 -m adcbench.cost` from ngspice's
 rusage in every log, which .ci/run prints. The whole-converter run at tt
 (trim frames and eight test frames, 208 periods) made 253,088 iterations on
@@ -99,13 +100,14 @@ rusage in every log, which .ci/run prints. The whole-converter run at tt
 
 | bench | ngspice runs | Newton iterations | CPU minutes |
 |---|---|---|---|
-| convert (13 converter runs, and the block runs for the model in the three nominal ones) | 65 | 3,639,582 | 409.4 |
-| model (three corners and the planted fault's rerun at tt) | 52 | 572,601 | 37.9 |
-| recovery | 4 | 197,392 | 18.8 |
-| power_up | 3 | 142,701 | 18.1 |
-| noise | 27 | 80,206 | 2.9 |
-| zeroing | 6 | 49,656 | 1.1 |
-| switch_ron, headroom (with its fault's rerun), decision | 4 | 34,947 | 1.4 |
+| convert (13 converter runs, and the block runs for the model in the three nominal ones) | 65 | 3,639,582 | 282.5 |
+| model (three corners and the planted fault's rerun at tt) | 52 | 572,601 | 27.6 |
+| recovery | 4 | 197,392 | 16.5 |
+| power_up | 3 | 142,701 | 15.6 |
+| noise | 27 | 80,206 | 2.3 |
+| zeroing | 6 | 49,656 | 1.2 |
+| tracking | 1 | 23,900 | 2.6 |
+| switch_ron, headroom (with its fault's rerun), decision | 4 | 34,947 | 1.6 |
 
 The plan's budget is 3.5 million for the whole run and 200,000 for the
 converter run at tt, so both are missed, and the row stays on the pending
@@ -115,9 +117,12 @@ rusage in its logs. The model bench no longer repeats the
 converter runs, every converter run starts on the settled converter, and the
 sub-ADC's threshold deck takes half its iterations. The converter's decks
 have always run at trtol = 1, because ngspice forces it wherever XSPICE
-devices are, and the stage's residues need that tolerance too, so the rest of
+devices are, and the stage's residues need that tolerance too. No simulator
+setting left takes off more than 3 %, and the time points follow the number
+of stages that switch one after another after each clock edge, so the rest of
 the cost lies in the clock path and the stage's switch logic (design notes,
-"Simulation cost and the converter's time step").
+"Simulation cost and the converter's time step" and "Time points that the
+circuit sets").
 
 ![drawn residue stage](doc/residue_stage_layout.png)
 
