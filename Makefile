@@ -129,7 +129,7 @@ histogram spectrum: model extracted packages
 # it at tt alone, as a stretch row.
 fast-clock: sim extracted packages
 	@echo "fast-clock: three whole-converter runs at 40 MHz on 3 cores, 20 to 40 minutes"
-	-signoff sim signoff/adc.toml convert --corner tt,slow_cold,fast_hot --samples 0 --at fclk=40e6 \
+	-signoff sim signoff/adc.toml convert --corner $(shell echo $(CORNERS) | tr " " ,) --samples 0 --at fclk=40e6 \
 		-j 3 --out $(FAST_CLOCK_DIR)
 	@status=0; for corner in $(CORNERS); do \
 		log=$(FAST_CLOCK_DIR)/spec/convert/$${corner}_fclk_40000000.0/command.log; \
