@@ -4,7 +4,7 @@ import math
 
 CODES = 256
 TRIM_BITS = 5
-TRIM_ZERO_CODE = 2
+TRIM_ZERO_CODE = 16
 TRIM_STEP_LSB = 0.5
 
 # trim inputs, a quarter and three quarters of an LSB above their code edges

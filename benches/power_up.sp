@@ -38,11 +38,11 @@ rbusy busy 0 1k
 vin vin_source 0 {vcm}
 rin vin_source vin 500
 
-* zero-shift trim code, 2
-rtrim4 trim4 0 1k
+* zero-shift trim code, 16
+rtrim4 trim4 vdd 1k
 rtrim3 trim3 0 1k
 rtrim2 trim2 0 1k
-rtrim1 trim1 vdd 1k
+rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 xcore vin vrefp vrefn vcm ibias clk start rst_n track amp bank latch_en final valid busy

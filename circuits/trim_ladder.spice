@@ -2,11 +2,12 @@
 .subckt trim_ladder VREFP VREFN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTHR VTL VMID VTH VDD VSS
 
 * Every resistor is the same res_high_po unit, so the taps are fixed fractions of VREFP - VREFN
-* over process and temperature. The 58-unit fine string is placed across the four middle units
-* of an otherwise symmetric string (38 + 4 + 38 units), and one fine unit is 4/(304 + 80 * 58),
-* 0.000809 of the span. Its middle node, trim tap 2, and VMID both sit at exactly half the span.
-* The drawn stage's untrimmed offsets of about -7 to -11 LSB ask for codes 16 to 24, so the 27
-* units below tap 0 put tap 2 on the middle, and tap 31 is the top of the string.
+* over process and temperature. The 88-unit fine string is placed across the six middle units
+* of an otherwise symmetric string (37 + 6 + 37 units), and one fine unit is 6/(444 + 80 * 88),
+* 0.000802 of the span. VMID sits at exactly half the span.
+* The comparator's overshoot leaves the stage about 10 LSB low at tt, so the taps carry a fixed
+* shift. Tap 16, the zero-shift code, sits 21 fine units above VMID, and the codes either side
+* cover the corners, the mismatch and the 40 MHz mode.
 
 * lower string
 XRL1 VREFN lower1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5 $ unit, about 1.7k
@@ -45,14 +46,15 @@ XRL33 lower32 lower33 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRL34 lower33 lower34 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRL35 lower34 lower35 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRL36 lower35 lower36 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRL37 lower36 lower37 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRL38 lower37 seg_lo VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRL37 lower36 seg_lo VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 
 * middle units
 XRS1 seg_lo seg1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRS2 seg1 VMID VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRS3 VMID seg3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRS4 seg3 seg_hi VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRS2 seg1 seg2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRS3 seg2 VMID VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRS4 VMID seg4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRS5 seg4 seg5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRS6 seg5 seg_hi VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 
 * upper string
 XRU1 seg_hi upper1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
@@ -61,9 +63,9 @@ XRU3 upper2 upper3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU4 upper3 upper4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU5 upper4 upper5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU6 upper5 upper6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRU7 upper6 upper7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRU8 upper7 VTH VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRU9 VTH upper9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRU7 upper6 VTH VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRU8 VTH upper8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRU9 upper8 upper9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU10 upper9 upper10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU11 upper10 upper11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU12 upper11 upper12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
@@ -91,10 +93,9 @@ XRU33 upper32 upper33 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU34 upper33 upper34 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU35 upper34 upper35 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU36 upper35 upper36 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRU37 upper36 upper37 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRU38 upper37 VREFP VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRU37 upper36 VREFP VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 
-* fine string, tap 31 is seg_hi itself
+* fine string, taps 0 to 31 on its units 49 to 80
 XRF1 seg_lo pad1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF2 pad1 pad2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF3 pad2 pad3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
@@ -121,38 +122,68 @@ XRF23 pad22 pad23 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF24 pad23 pad24 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF25 pad24 pad25 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF26 pad25 pad26 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF27 pad26 fine0 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF28 fine0 fine1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF29 fine1 fine2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF30 fine2 fine3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF31 fine3 fine4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF32 fine4 fine5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF33 fine5 fine6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF34 fine6 fine7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF35 fine7 fine8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF36 fine8 fine9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF37 fine9 fine10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF38 fine10 fine11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF39 fine11 fine12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF40 fine12 fine13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF41 fine13 fine14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF42 fine14 fine15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF43 fine15 fine16 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF44 fine16 fine17 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF45 fine17 fine18 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF46 fine18 fine19 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF47 fine19 fine20 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF48 fine20 fine21 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF49 fine21 fine22 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF50 fine22 fine23 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF51 fine23 fine24 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF52 fine24 fine25 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF53 fine25 fine26 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF54 fine26 fine27 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF55 fine27 fine28 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF56 fine28 fine29 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF57 fine29 fine30 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF58 fine30 seg_hi VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF27 pad26 pad27 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF28 pad27 pad28 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF29 pad28 pad29 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF30 pad29 pad30 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF31 pad30 pad31 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF32 pad31 pad32 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF33 pad32 pad33 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF34 pad33 pad34 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF35 pad34 pad35 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF36 pad35 pad36 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF37 pad36 pad37 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF38 pad37 pad38 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF39 pad38 pad39 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF40 pad39 pad40 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF41 pad40 pad41 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF42 pad41 pad42 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF43 pad42 pad43 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF44 pad43 pad44 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF45 pad44 pad45 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF46 pad45 pad46 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF47 pad46 pad47 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF48 pad47 pad48 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF49 pad48 fine0 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF50 fine0 fine1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF51 fine1 fine2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF52 fine2 fine3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF53 fine3 fine4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF54 fine4 fine5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF55 fine5 fine6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF56 fine6 fine7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF57 fine7 fine8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF58 fine8 fine9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF59 fine9 fine10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF60 fine10 fine11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF61 fine11 fine12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF62 fine12 fine13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF63 fine13 fine14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF64 fine14 fine15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF65 fine15 fine16 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF66 fine16 fine17 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF67 fine17 fine18 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF68 fine18 fine19 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF69 fine19 fine20 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF70 fine20 fine21 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF71 fine21 fine22 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF72 fine22 fine23 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF73 fine23 fine24 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF74 fine24 fine25 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF75 fine25 fine26 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF76 fine26 fine27 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF77 fine27 fine28 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF78 fine28 fine29 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF79 fine29 fine30 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF80 fine30 fine31 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF81 fine31 top1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF82 top1 top2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF83 top2 top3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF84 top3 top4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF85 top4 top5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF86 top5 top6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF87 top6 top7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF88 top7 seg_hi VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 
 * trim bit complements
 XPI0 trim0_n TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, static
@@ -182,7 +213,7 @@ XM0_11 fine22 fine23 tree0_11 TRIM0 trim0_n VSS trim_ladder_mux
 XM0_12 fine24 fine25 tree0_12 TRIM0 trim0_n VSS trim_ladder_mux
 XM0_13 fine26 fine27 tree0_13 TRIM0 trim0_n VSS trim_ladder_mux
 XM0_14 fine28 fine29 tree0_14 TRIM0 trim0_n VSS trim_ladder_mux
-XM0_15 fine30 seg_hi tree0_15 TRIM0 trim0_n VSS trim_ladder_mux
+XM0_15 fine30 fine31 tree0_15 TRIM0 trim0_n VSS trim_ladder_mux
 
 XM1_0 tree0_0 tree0_1 tree1_0 TRIM1 trim1_n VSS trim_ladder_mux
 XM1_1 tree0_2 tree0_3 tree1_1 TRIM1 trim1_n VSS trim_ladder_mux

@@ -35,7 +35,7 @@ def test_trim_word_clips_to_the_ladder():
 
 
 def test_trim_from_quarter_points_leaves_at_most_half_an_lsb():
-    for offset in (-14.4, -10.4, -7.6, -6.3, -4.0, -1.2, 0.7):
+    for offset in (-7.4, -6.3, -4.0, -1.2, 0.7, 3.6, 7.3):
         codes = reading(offset, conversion.TRIM_POINTS)
         estimate = conversion.offset_estimate(codes, conversion.TRIM_POINTS)
         word = conversion.trim_word(estimate)
@@ -86,4 +86,4 @@ def test_empty_or_unequal_inputs_fail():
 
 def test_trim_bits_msb_first():
     assert conversion.trim_bits(0b10110) == [(4, 1), (3, 0), (2, 1), (1, 1), (0, 0)]
-    assert conversion.trim_bits(conversion.TRIM_ZERO_CODE) == [(4, 0), (3, 0), (2, 0), (1, 1), (0, 0)]
+    assert conversion.trim_bits(conversion.TRIM_ZERO_CODE) == [(4, 1), (3, 0), (2, 0), (1, 0), (0, 0)]
