@@ -187,6 +187,18 @@ def fixture_lines(env):
         "srest vx vthr rest 0 rest",
         ".model rest sw vt=0.5 ron=1k roff=1e12",
         "",
+        # The configuration latches are bistable, and the operating point can leave one half-way
+        # (bank B's at 0.87 V on both outputs at tt), which turns on both of that bank's top
+        # switches and ties VTHR to VCM until the first edge; the ladder then needs about 1 us.
+        # They start as the idle periods leave them: tracking, no bank amplifying. A name that
+        # the extracted netlist lacks is only warned of by ngspice; the VTHR drift check of
+        # this bench then fails the run.
+        "* configuration latches as after the idle periods",
+        f".ic v(xstage.xsampling_t_q)={env.vdd} v(xstage.xsampling_t_qn)=0",
+        f"+ v(xstage.xsampling_a_q)=0 v(xstage.xsampling_a_qn)={env.vdd}",
+        f"+ v(xstage.xsampling_amp_a)=0 v(xstage.xsampling_amp_a_n)={env.vdd}",
+        f"+ v(xstage.xsampling_amp_b)=0 v(xstage.xsampling_amp_b_n)={env.vdd}",
+        "",
         "* next stage: the sub-ADC strobing every edge, with its decisions on their own nodes",
         f"vlatch_en latch_en 0 {env.vdd}",
         "xsubadc out vtl vmid vth clk latch_en 0 sub_hi sub_lo vdd 0 sub_adc",
