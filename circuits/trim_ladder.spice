@@ -5,8 +5,8 @@
 * over process and temperature. The 88-unit fine string is placed across the six middle units
 * of an otherwise symmetric string (37 + 6 + 37 units), and one fine unit is 6/(444 + 80 * 88),
 * 0.000802 of the span. VMID sits at exactly half the span.
-* The comparator's overshoot leaves the stage about 10 LSB low at tt, so the taps carry a fixed
-* shift. Tap 16, the zero-shift code, sits 21 fine units above VMID, and the codes either side
+* The comparator's overshoot leaves the stage about 8 LSB low at tt, so the taps carry a fixed
+* shift. Tap 16, the zero-shift code, sits 17 fine units above VMID, and the codes either side
 * cover the corners, the mismatch and the 40 MHz mode.
 
 * lower string
@@ -95,7 +95,7 @@ XRU35 upper34 upper35 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU36 upper35 upper36 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRU37 upper36 VREFP VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 
-* fine string, taps 0 to 31 on its units 49 to 80
+* fine string, taps 0 to 31 on its units 45 to 76
 XRF1 seg_lo pad1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF2 pad1 pad2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF3 pad2 pad3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
@@ -140,50 +140,50 @@ XRF41 pad40 pad41 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF42 pad41 pad42 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF43 pad42 pad43 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 XRF44 pad43 pad44 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF45 pad44 pad45 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF46 pad45 pad46 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF47 pad46 pad47 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF48 pad47 pad48 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF49 pad48 fine0 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF50 fine0 fine1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF51 fine1 fine2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF52 fine2 fine3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF53 fine3 fine4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF54 fine4 fine5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF55 fine5 fine6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF56 fine6 fine7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF57 fine7 fine8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF58 fine8 fine9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF59 fine9 fine10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF60 fine10 fine11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF61 fine11 fine12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF62 fine12 fine13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF63 fine13 fine14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF64 fine14 fine15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF65 fine15 fine16 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF66 fine16 fine17 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF67 fine17 fine18 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF68 fine18 fine19 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF69 fine19 fine20 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF70 fine20 fine21 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF71 fine21 fine22 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF72 fine22 fine23 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF73 fine23 fine24 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF74 fine24 fine25 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF75 fine25 fine26 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF76 fine26 fine27 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF77 fine27 fine28 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF78 fine28 fine29 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF79 fine29 fine30 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF80 fine30 fine31 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF81 fine31 top1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF82 top1 top2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF83 top2 top3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF84 top3 top4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF85 top4 top5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF86 top5 top6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF87 top6 top7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
-XRF88 top7 seg_hi VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF45 pad44 fine0 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF46 fine0 fine1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF47 fine1 fine2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF48 fine2 fine3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF49 fine3 fine4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF50 fine4 fine5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF51 fine5 fine6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF52 fine6 fine7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF53 fine7 fine8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF54 fine8 fine9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF55 fine9 fine10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF56 fine10 fine11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF57 fine11 fine12 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF58 fine12 fine13 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF59 fine13 fine14 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF60 fine14 fine15 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF61 fine15 fine16 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF62 fine16 fine17 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF63 fine17 fine18 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF64 fine18 fine19 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF65 fine19 fine20 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF66 fine20 fine21 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF67 fine21 fine22 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF68 fine22 fine23 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF69 fine23 fine24 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF70 fine24 fine25 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF71 fine25 fine26 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF72 fine26 fine27 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF73 fine27 fine28 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF74 fine28 fine29 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF75 fine29 fine30 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF76 fine30 fine31 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF77 fine31 top1 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF78 top1 top2 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF79 top2 top3 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF80 top3 top4 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF81 top4 top5 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF82 top5 top6 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF83 top6 top7 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF84 top7 top8 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF85 top8 top9 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF86 top9 top10 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF87 top10 top11 VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+XRF88 top11 seg_hi VSS sky130_fd_pr__res_high_po_0p69 l=2.5
 
 * trim bit complements
 XPI0 trim0_n TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, static
