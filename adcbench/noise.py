@@ -188,6 +188,10 @@ vy y 0 {env.vdd}
 xsink out y amp preset ibias vbp vdd 0 charging_sources
 rload out hold {SINK_LOAD_OHMS} noisy=0
 vhold hold 0 DC 0.7 AC 1
+* The arming latch keeps whatever state the operating point leaves it in, and ngspice drops a
+* .nodeset once it falls back on gmin stepping (at ss, 1.62 V, 125 C the latch came out clear and
+* the sink off). A source holds ARM set, as the preset leaves it in a running period.
+varm xsink.arm 0 {env.vdd}
 .nodeset v(xsink.phase)={env.vdd} v(xsink.qb)=0
 .control
 op
