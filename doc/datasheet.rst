@@ -47,16 +47,19 @@ may run and RST_N may be released during that time. The comparator zeroes
 its own offset in the tracking periods of every frame, so nothing needs to be
 done for it.
 
-The trim word sets VTHR = VMID + (n − 2)·Δ, with Δ = 0.809 mV, so one code
-moves the residue by about half an LSB. The tester converts two inputs with
-the word at 2, one 64.25 LSB above VREFN and one 192.75 LSB above, and reads
-codes c1 and c2. The untrimmed offset is
+The trim word sets VTHR = VMID + (n + 1)·Δ, with Δ = 0.802 mV (one unit of
+the ladder's fine string, 0.000802 of VREFP − VREFN), so one code moves the
+residue by about half an LSB. The fixed shift of 17 units at the zero-shift
+word 16 cancels most of the comparator's overshoot, so the corners and the
+40 MHz mode ask for words either side of 16. The tester converts two inputs
+with the word at 16, one 64.25 LSB above VREFN and one 192.75 LSB above, and
+reads codes c1 and c2. The untrimmed offset is
 
    e = ((c1 + 0.5 − 64.25) + (c2 + 0.5 − 192.75)) / 2 LSB,
 
-and the word written is n = 2 + round(−e / 0.5), clipped to 0 to 31, which
-covers untrimmed offsets from −14.5 to +1 LSB. For example, codes 54 and 182
-give e = −10.0 LSB and n = 22. A higher word raises every residue. The word
+and the word written is n = 16 + ⌊−e / 0.5 + 0.5⌋, clipped to 0 to 31, which
+covers untrimmed offsets from −7.5 to +8 LSB. For example, codes 62 and 190
+give e = −2.0 LSB and n = 20. A higher word raises every residue. The word
 must be written at the conditions of use. In our benches the trim frames and
 the eight test frames each run on a converter that is already powered and
 settled, as the tester meets it after the power-up time, and the power_up

@@ -640,6 +640,60 @@ corners. The ladder went back to zero-shift code 2 (commit cd989a4), and the
 shift will return once the period's start is defined and the top residue
 finishes with margin at every corner.
 
+The shift came back after the period's start was moved earlier (next entry).
+With tap 16 at 21 fine units above VMID, `signoff sim signoff/adc.toml convert
+--corner tt,slow_cold,fast_hot --samples 0` and `make fast-clock` at commit
+177ea1a read, with nominal devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - untrimmed offset (LSB)
+     - trim word
+     - offset after trim (LSB)
+     - largest code error (LSB)
+   * - tt, 20 MHz
+     - +2.5
+     - 11
+     - 0.0
+     - 1
+   * - slow_cold, 20 MHz
+     - +0.5
+     - 15
+     - −0.125
+     - 1
+   * - fast_hot, 20 MHz
+     - +6.5
+     - 3
+     - +0.125
+     - 1
+   * - tt, 40 MHz
+     - −1.5
+     - 19
+     - −0.75
+     - 2
+   * - slow_cold, 40 MHz
+     - −5.5
+     - 27
+     - −0.5
+     - 1
+   * - fast_hot, 40 MHz
+     - +1.5
+     - 13
+     - +0.5
+     - 2
+
+The earlier start had moved every offset up by about 2 to 3 LSB, so fast_hot
+asked for word 3, and a seed that moves it by the 2.5 LSB seen before would
+clip at 0. The nominal offsets span −5.5 to +6.5 LSB over the corners and the
+two clock modes (and +7.0 LSB at ff, 1.62 V, 125 °C in the crossed corners),
+24 codes, so no single shift puts every one of them within 10 codes of 16.
+Tap 16 now sits 17 fine units above VMID, 2 LSB lower, which should move the
+words above to 15, 19, 7, 23, 31 and 17: fast_hot keeps room for its seeds,
+and slow_cold at 40 MHz sits at the top of the range. The clean-clone CI run
+and `make fast-clock` of the final commit give the measured words.
+
 Sequencer output window
 -----------------------
 
@@ -800,3 +854,106 @@ we keep the old switch until the stage is drawn by hand, where the wider gate
 can be placed without moving VX's neighbours. With the buffer, S_in opened
 2.60 ns after the sampling edge in the tracking bench, against 2.89 ns with
 the old gate, and the spread was 0.34 ns.
+
+A third attempt put the same wider gate, with the buffered drivers, on the
+earlier period start of the next entry and the centred trim (commit 177ea1a
+with the gate added, outside main). The tracking bench read a spread of
+0.34 ns at slow_cold (0.51 to 0.85 ns), but the stage bench at ss, 1.62 V,
+125 °C stopped at its top point, with OUT still moving by 2.51 mV at the end
+of the period, where the old gate leaves that point's sink stopping 6.2 ns
+before the edge. The gate's drains, gate overlap and its wiring (OUT's
+extracted wiring grew from 139.7 to 154.4 fF) add about 0.1 pF to OUT's load
+of about 0.72 pF, and both ramps slow in proportion, by some 4 ns in total
+for the top residue. So the wider gate needs OUT's other load to shrink
+first, which the hand-drawn stage can do (the channel router puts 140 fF of
+wiring on OUT); the row stays pending until then.
+
+First amplify period started late at ss, 1.62 V, 125 °C
+-------------------------------------------------------
+
+At ss, 1.62 V and 125 °C the stage bench's top point (0.70 V in, digit −1,
+residue 1.20 V) still moved by 3.62 mV at the end of its period
+(``signoff sim corners/crossed.toml stage --corner slow_hot`` at 95b27f8). We
+reran the bench's deck at trim code 2 with the timing nodes saved, at that
+corner and at slow_cold, and timed each event from the CLK edge with scripts
+kept outside the project. In the stage
+bench every amplify period is the first of a frame, since each point tracks
+and then amplifies.
+
+tap_e, which ends the break and the window, came 5.03 ns after the edge at
+slow_hot and 4.53 ns at slow_cold, but the period started well after it:
+
+- The configuration latches opened at tap_l, 1.4 ns before tap_e, and their
+  minimum inverters, loaded by the drawn wiring, took about 1.9 ns to pass a
+  new value. AMP's latch (a_q) settled 0.7 to 0.9 ns after tap_e, and the
+  preset, which waits for it, began 6.29 ns after the edge at slow_hot.
+- The break and top-plate drivers were minimum gates, so the amplifying
+  bank's top plate joined VX about 2 ns after tap_e, after the preset.
+- The preset device and PRESET, which enables the charging sources, ended
+  together. The enable then took 1.5 ns through charging_sources to steer
+  the source, so OUT sat at the preset level until 10.5 ns at slow_hot.
+- At slow_cold the preset ended before the sampling bank's top plate had
+  returned to VCM, and that return kicked OUT up by about 0.25 V, a head start
+  of about 3 ns that slow_hot, whose preset lasted longer, did not get. The
+  two corners started their ramps 3.5 ns apart though tap_e differed by
+  0.5 ns.
+
+The stage now starts a period in one order from the CLK chain. The latches
+open with the window at tap_w and their inverters are twice as wide, so every
+configuration and digit latch has settled when tap_e arrives; they still
+close where they did, so the sequencer's output window is unchanged. At tap_e
+the preset device pulls OUT down and the break ends, through a wider NOR and
+inverter and wider top-plate drivers. PRESET has its own gate and ends at a
+new tap, tap_s, one short delay after tap_e, so the source's steering has
+settled and its current already flows into the preset device when the device
+lets go at tap_p. The source then charges OUT at once from the preset level.
+The preset still comes about 0.8 ns before the top plates join, so the
+floating top plates dip to about −0.13 V for that time. By the diode law the
+junction charge that this draws at 125 °C is of the order of 10⁻¹⁹ C (our
+estimate, not simulated apart), far below the 0.1 fC that would show at OUT.
+
+The same runs after the change, at trim code 2 (commit 148cd1d) and at code
+16 of the centred ladder with tap 16 at 21 fine units above VMID (bb80877), in
+ns after the edge:
+
+=====================  ==============  ==============  ==============
+event                  slow_hot, old   slow_hot, new   slow_cold, new
+=====================  ==============  ==============  ==============
+tap_e                  5.03            4.92            4.39
+AMP latch settled      5.69            4.98            4.87
+preset on              6.29            5.61            5.50
+PRESET off             9.01            6.93            6.40
+source steered         10.50           8.43            8.05
+sink stops, code 2     46.01 (3.99     43.07 (6.93     41.27 (8.73
+                       before edge)    before)         before)
+sink stops, code 16    —               43.77 (6.23     42.30 (7.70
+                                       before)         before)
+=====================  ==============  ==============  ==============
+
+The old circuit at slow_cold, code 2, stopped its sink 7.36 ns before the edge.
+At tt and fast_hot the top point's sink now stops 12.5 and 16.5 ns before the
+edge at code 16. The full stage bench finished every point at slow_hot and
+slow_cold, at code 2 and at code 16 (tt failed its own VTHR check at code 16,
+next entry). While amplifying the top point, OUT peaks at 1.370 V at slow_hot
+and 1.359 V at slow_cold at code 16 with tap 16 at 21 fine units above VMID.
+A code moves VTHR by one fine unit, 0.8 mV, and OUT's peak by about 1.9 mV
+(VX to OUT gain 2.3), so with tap 16 now 4 units lower a word of 26 peaks
+near 1.38 V at slow_hot, inside the headroom row's sweep to 1.40 V; at the
+hot, low-supply corners the row's miss itself stays listed
+(crossed_headroom).
+
+Operating point that left a latch half-way
+------------------------------------------
+
+With the wider latch inverters the stage bench at tt failed on its own VTHR
+check: VTHR moved by 6.31 mV over the run, rising from 699 mV at the operating
+point to 716 mV, its ladder value at code 16, with the ladder's time constant
+of about 0.2 µs (``signoff sim corners/crossed.toml stage --corner tt`` at
+bb80877). The operating point had left bank B's configuration latch half-way,
+both outputs at 0.87 V, which turned on both of that bank's top switches and
+tied VTHR through VX to VCM until the first edge wrote the latch. At the old
+zero-shift code VTHR sat at VCM, which hid it. The bench now starts the four
+configuration latches as the idle periods leave them (tracking, no bank
+amplifying), with an initial condition on their outputs. In a short transient
+of the same deck VTHR then starts at 716.8 mV at tt, and the convert bench at
+tt, which runs the same stage deck for the model, passed at commit 177ea1a.
