@@ -19,22 +19,22 @@ XIBNK2 bank_n bank_in VDD VSS sampling_network_inv
 XD1 clk_in tap_w VDD VSS sampling_network_delay capw=8 $ window opens 2.4 ns after CLK at slow_cold, after the sub-ADC has decided
 XD2 tap_w tap_l VDD VSS sampling_network_delay capw=0.5 $ with XD3 keeps the latches open for the sequencer's outputs
 XD3 tap_l tap_e VDD VSS sampling_network_delay capw=1.5 $ tap_e 4.4 ns after CLK at slow_cold, 4.9 ns at ss, 1.62 V, 125 C
-XD4A tap_e tap_s VDD VSS sampling_network_delay capw=0.5 $ PRESET ends at tap_s, 0.8 ns after it starts at slow_hot
-XD4B tap_s tap_p VDD VSS sampling_network_delay capw=3 $ the source's steering settles (1.7 ns at slow_hot) before the preset device lets go
+XD4A tap_e tap_s VDD VSS sampling_network_delay capw=0.5 $ PRESET ends at tap_s, 1.3 ns after it starts at slow_hot
+XD4B tap_s tap_p VDD VSS sampling_network_delay capw=3 $ the device lets go as the source's steering settles, 1.5 ns after PRESET ends at slow_hot
 
 * phases
-XBRK clk_n tap_e brk VDD VSS sampling_network_nor2 wn=0.84 wp=3.36 $ the top plates join at tap_e + 1 ns at slow_hot
+XBRK clk_n tap_e brk VDD VSS sampling_network_nor2 wn=0.84 wp=3.36 $ the top plates join 1.5 ns after tap_e at slow_hot
 XBRKN brk brk_n VDD VSS sampling_network_inv wn=2 wp=4 $ fans out to five switch gates
 XTEN tap_e tap_e_n VDD VSS sampling_network_inv
 XWIN tap_w tap_e_n win_n VDD VSS sampling_network_nand2
-* The latches open with the window, so their outputs settle before tap_e at every corner; they
-* change four gates after win_n has turned every bottom-plate switch off.
+* The latches open with the window, so their outputs settle near tap_e rather than 0.7 to 0.9 ns
+* after it; they change four gates after win_n has turned every bottom-plate switch off.
 XLD1 tap_w tap_e_n load_n VDD VSS sampling_network_nand2
 XLD2 load_n load VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ opens six latches
 * The period starts in one order: at tap_e the new bank joins VX and its C1 moves, and the
 * preset device pulls OUT down; PRESET, which arms the charging sources, ends at tap_s, so the
-* source's steering has settled and its current flows into the preset device before tap_p lets
-* OUT go. The source then charges OUT from the preset level at once, at every corner.
+* source's steering settles while the preset device still holds OUT, and OUT starts to rise as
+* the device lets go at tap_p, from the preset level, at every corner.
 XTPN tap_p tap_p_n VDD VSS sampling_network_inv
 XPRE1 a_q tap_e tap_p_n preset_n VDD VSS sampling_network_nand3
 XPRE2 preset_n preset_g VDD VSS sampling_network_inv wn=2 wp=4 $ preset NMOS gate plus 20f outside
@@ -105,11 +105,11 @@ XEXT a_qn brk_n vx_top_n VDD VSS sampling_network_nand2 wn=0.84 wp=0.84
 * bank's top plate is already floating and cannot change the held charge.
 XSID brk_n brk_late_n VDD VSS sampling_network_delay capw=0.5 $ about 0.15 ns
 XESI t_q a_qn brk_late_n in_n VDD VSS sampling_network_nand3
-XEI_top_a top_a_n top_a VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ a switch and its dummies, within 0.3 ns at slow_hot
-XEI_top_b top_b_n top_b VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ a switch and its dummies, within 0.3 ns at slow_hot
-XEI_vx_a vx_a_n vx_a VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ a switch and its dummies, within 0.3 ns at slow_hot
-XEI_vx_b vx_b_n vx_b VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ a switch and its dummies, within 0.3 ns at slow_hot
-XEI_vx_top vx_top_n vx_top VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ a switch and its dummies, within 0.3 ns at slow_hot
+XEI_top_a top_a_n top_a VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ drives a switch and its dummies
+XEI_top_b top_b_n top_b VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ drives a switch and its dummies
+XEI_vx_a vx_a_n vx_a VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ drives a switch and its dummies
+XEI_vx_b vx_b_n vx_b VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ drives a switch and its dummies
+XEI_vx_top vx_top_n vx_top VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ drives a switch and its dummies
 XEI_in in_n in VDD VSS sampling_network_inv
 
 * switches
@@ -204,7 +204,7 @@ XP2 mid B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 * latch, transparent while EN is high
 .subckt sampling_network_latch D EN EN_N Q Q_N VDD VSS
 XT D store EN EN_N VDD VSS sampling_network_pass
-XI store Q_N VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ both outputs drive wires and gates across the stage; settles before tap_e at slow_hot
+XI store Q_N VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ both outputs drive wires and gates across the stage; AMP's settles 0.1 ns after tap_e at slow_hot
 XF Q_N Q VDD VSS sampling_network_inv wn=0.84 wp=1.68
 XK Q store EN_N EN VDD VSS sampling_network_pass
 .ends sampling_network_latch

@@ -899,14 +899,15 @@ slow_hot and 4.53 ns at slow_cold, but the period started well after it:
   0.5 ns.
 
 The stage now starts a period in one order from the CLK chain. The latches
-open with the window at tap_w and their inverters are twice as wide, so every
-configuration and digit latch has settled when tap_e arrives; they still
-close where they did, so the sequencer's output window is unchanged. At tap_e
-the preset device pulls OUT down and the break ends, through a wider NOR and
-inverter and wider top-plate drivers. PRESET has its own gate and ends at a
-new tap, tap_s, one short delay after tap_e, so the source's steering has
-settled and its current already flows into the preset device when the device
-lets go at tap_p. The source then charges OUT at once from the preset level.
+open with the window at tap_w and their inverters are twice as wide, so AMP's
+latch settles 0.06 ns after tap_e at slow_hot and 0.48 ns after it at
+slow_cold, where it took 0.66 and 0.94 ns; they still close where they did,
+so the sequencer's output window is unchanged. The preset device then pulls
+OUT down, and the break ends through a wider NOR and inverter and wider
+top-plate drivers. PRESET has its own gate and ends at a new tap, tap_s, one
+short delay after tap_e, so the source's steering settles while the preset
+device still holds OUT, and OUT starts to rise as the device lets go at tap_p
+(within about 0.3 ns at slow_hot).
 The preset still comes about 0.8 ns before the top plates join, so the
 floating top plates dip to about −0.13 V for that time. By the diode law the
 junction charge that this draws at 125 °C is of the order of 10⁻¹⁹ C (our

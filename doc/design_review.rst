@@ -202,9 +202,15 @@ benches and small decks of its own at both clock rates.
        devices (−15.5 LSB untrimmed). A long correction also carries the
        step's error, 23 codes × 0.031 LSB at slow_cold.
      - serious
-     - Open. A fixed shift in the ladder that centres every corner, seed and
-       mode near word 16 is the next change to the circuits.
-     - convert at every corner with seeds; fast_mode_codes at tt
+     - Partly fixed. The ladder carries a fixed shift, with tap 16 at 17 fine
+       units above VMID (design notes, "Centred trim stopped the top residue
+       at slow_cold"), so every correction starts from word 16. The nominal
+       offsets over the corners and both clock modes still span about
+       12 LSB, more than words 6 to 26 cover, so the 40 MHz mode at
+       slow_cold sits near the top of the range; the words of each run are
+       in the README and the datasheet.
+     - convert at every corner with seeds; fast_mode_codes at tt; make
+       fast-clock
    * - 24
      - At ss, 1.62 V, 125 °C the stage's top point (0.70 V in, digit −1,
        residue 1.20 V) still moves 7.1 mV at the end of its period. OUT
@@ -212,8 +218,12 @@ benches and small decks of its own at both clock rates.
        source turns on later and C1's reference switching does not kick OUT
        up there, so the sink stops only 3.35 ns before the edge.
      - serious
-     - Open (crossed_stage_top in the pending list). The preset, C1's move
-       to its reference and the source's start get one order timed from CLK.
+     - Fixed in the stage (design notes, "First amplify period started late
+       at ss, 1.62 V, 125 °C"). The latches settle before tap_e, the preset
+       starts at tap_e, and PRESET ends at its own tap so that the source is
+       steered before the preset device lets go. At that corner the top
+       point's sink now stops 6.2 ns before the edge at trim code 16, and
+       the stage bench finishes every point.
      - stage and convert at the crossed corners (make crossed)
    * - 25
      - The input switch's tracking time constant runs from 0.66 ns at 0.2 V to
@@ -222,9 +232,11 @@ benches and small decks of its own at both clock rates.
      - serious
      - Open. A tracking bench and a project row (spread at most 0.5 ns at
        slow_cold) are in place, and the row is pending at 3.90 ns. A wider
-       gate met it (0.34 ns), but the stage drawn again by the layout script
-       around it missed the stage bench at slow_cold, so the switch waits for
-       the stage drawn by hand (design notes).
+       gate met it (0.34 ns), but in three attempts the stage around it
+       missed the stage bench, twice at slow_cold as the layout script drew
+       it and once at ss, 1.62 V, 125 °C after the period's start was moved
+       earlier, because the gate adds about 0.1 pF to OUT. The switch waits
+       for the stage drawn by hand, with less wiring on OUT (design notes).
      - tracking bench at slow_cold (tracking_spread); model bench at every
        corner (sndr_db)
    * - 26
