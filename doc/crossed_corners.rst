@@ -94,8 +94,9 @@ d_lo_1mv_ns      fast_hot_high  0.79 ns      1.7 ns (budget)   met
 Two things fail, both at 1.62 V and 125 °C. The coarse source's two PMOS
 devices are short of headroom at the top of the sweep at ss and at ff, and at
 ss the stage bench stops at its last point (0.70 V in, digit −1, residue
-1.20 V), because OUT still moves by 7.1 mV at the end of the period. Both are
-listed in signoff/pending. The fine decision at the top of the range still
+1.20 V), because OUT still moves by 7.1 mV at the end of the period. Both were
+listed in signoff/pending; the second is mended now (see the end of this
+page), and the first stays listed. The fine decision at the top of the range still
 comes in 3.2 ns there, so it is the slower coarse ramp near the top of the
 source's range that leaves the fine phase short of time. The sub-ADC's 1 mV
 decision is as slow at the locked slow_cold corner (1.75 ns) as at
@@ -145,11 +146,46 @@ corners. The miss is listed in signoff/pending.
 Whole converter
 ---------------
 
-The convert bench joined ``make crossed`` after the table above was made, and
-it has not been run at the crossed corners yet, so no codes, trim words or
-offsets are recorded for them. Two findings point to where it will
-miss first: the stage's top residue runs out of time when the stage works at
-the threshold where the trim puts it (design notes, "Centred trim stopped the
-top residue at slow_cold"), and at ss, 1.62 V, 125 °C the stage bench already
-stops at that point.
+The convert bench ran with nominal devices at the crossed corners in
+``signoff sim corners/crossed.toml convert stage --corner
+slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high -j 4`` at commit
+177ea1a. That commit has the final circuits except the trim ladder, whose
+tap 16 then sat 21 fine units above VMID where it now sits 17; at the three
+locked corners that shift moved every untrimmed offset by −2.0 LSB and every
+word by +4, and left the codes as they were (tt, slow_cold and fast_hot at
+177ea1a against the CI run of the final commit). The run was stopped before
+fast_hot_high finished, so that corner has no result.
 
+===============  ===========  =========  ====  ==========  ===========  =========
+corner           trim inputs  untrimmed  word  code error  after trim   agreement
+===============  ===========  =========  ====  ==========  ===========  =========
+slow_hot         —            —          —     —           —            —
+fast_cold        65, 195      +2.0       12    1           +0.25        1
+fast_low_hot     70, 200      +7.0       2     1           +0.125       1
+slow_cold_low    62, 191      −1.5       19    1           +0.125       1
+fast_hot_high    not run      —          —     —           —            —
+===============  ===========  =========  ====  ==========  ===========  =========
+
+Offsets are in LSB and the agreement is the largest difference between the
+model's codes and the transistors'. Every code that ran is within 1 LSB, and
+the eight codes read 3 (4 at fast_cold), 37, 73, 110, 146, 182, 218 and 252.
+fast_low_hot asked for word 2, which at the final ladder is about word 6, the
+low end of the range, as fast_hot's seeds are in CI.
+
+At slow_hot the bench stopped before its codes, in the noise model's run of
+the fine sink, whose operating point left the charging sources' arming latch
+clear, so the sink drew 84 nA and the load capacitance came out at 8.4 fF.
+ngspice reaches that operating point by gmin stepping, which drops the
+deck's .nodeset. The sink run now holds ARM set with a source (commit
+17b88ae), and a copy of that deck at slow_hot then read 9.97 µA. A second
+crossed run at the final circuits, started beside the CI run at the lowest
+priority, got so little of the machine that signoff stopped its converter
+runs at the bench's 100-minute limit, so the crossed corners still have no
+converter result at the final ladder, and slow_hot and fast_hot_high none at
+all. The pending row crossed_convert_slow_hot says so.
+
+The stage bench at ss, 1.62 V, 125 °C, which stopped at its top point before,
+now finishes every point (design notes, "First amplify period started late
+at ss, 1.62 V, 125 °C"): at trim code 2 at commit 148cd1d and at code 16 with
+tap 16 at 21 units at bb80877, with the top point's sink stopping 6.9 and
+6.2 ns before the edge.

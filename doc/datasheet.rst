@@ -173,9 +173,10 @@ to 1/(4 τ_o).
 
 With a 40 MHz clock (2 MS/s) IBIAS is raised to 25 µA, which scales every
 current of the stage by 2.5, and the converter must be trimmed again in that
-mode. ``make fast-clock`` at commit c318e12 ran the production trim and the
-eight test inputs with nominal devices at the three corners. The
-specification asks for 2 LSB at 40 MHz as a stretch row at tt, which CI runs.
+mode. ``make fast-clock`` at commit 2220997 (the circuits of the final
+commit) ran the production trim and the eight test inputs with nominal
+devices at the three corners. The specification asks for 2 LSB at 40 MHz as
+a stretch row at tt, which CI runs.
 
 .. list-table::
    :header-rows: 1
@@ -188,32 +189,32 @@ specification asks for 2 LSB at 40 MHz as a stretch row at tt, which CI runs.
      - Offset after trim (LSB)
      - Power (mW)
    * - tt
-     - 48, 177
-     - −15.5
-     - 31, clipped
+     - 61, 189
+     - −3.0
+     - 22
      - 2
-     - −0.75
-     - 1.98
+     - −1.0
+     - 1.99
    * - slow_cold
-     - 46, 176
-     - −17.0
-     - 31, clipped
-     - 4
-     - −2.375
+     - 56, 185
+     - −7.5
+     - 31
+     - 1
+     - −0.5
      - 1.25
    * - fast_hot
-     - 52, 181
-     - −11.5
-     - 25
-     - 1
-     - 0
-     - 2.49
+     - 62, 193
+     - −0.5
+     - 17
+     - 2
+     - +0.5
+     - 2.50
 
-At tt and slow_cold the untrimmed offset lies beyond the 14.5 LSB that word
-31 corrects, so slow_cold misses by 4 LSB. A trial with the trim range
-centred on the typical offset (design notes, "Centred trim stopped the top
-residue at slow_cold") read 1, 3 and 1 LSB with words 26, 31 and 19, and it
-returns once the top residue finishes with margin.
+Every corner is within 2 LSB. At slow_cold the word asked for is 31, the top
+of the range, with nothing to spare for a seed; the nominal offsets of the
+corners and the two clock modes span 12 LSB, more than the ten codes either
+side of 16 that the plan aims for (design notes, "Centred trim stopped the
+top residue at slow_cold").
 
 Linearity and spectrum on the model
 -----------------------------------
