@@ -30,11 +30,11 @@ is low the clock runs.
 .. image:: amplify_period.png
 
 The plot shows the first amplify period of the decision bench at slow_cold
-with trim code 31, on the extracted stage, from the CI run of cf3389f
+with trim code 31, on the extracted stage, from the CI run of f3c6f87
 (``python3 -m adcbench.plots`` on that run's folder draws it). OUT is
-preset, ramps up at about 61 V/µs, trips at VX = VTHR, and comes back down at
-about 10 V/µs to its residue, and the sink stops about 7 ns before the next
-edge.
+preset 5.6 ns after the edge, ramps up at about 61 V/µs, trips at VX = VTHR
+near 1.38 V, and comes back down at about 10 V/µs to its residue, and the
+sink stops about 6.7 ns before the next edge.
 
 Power-up and trim
 -----------------

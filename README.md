@@ -132,11 +132,14 @@ bottom are the bias capacitors.
 
 Five crossed corners (ss and ff at 1.62 V and 125 °C, ff at 1.98 V and
 −40 °C, and slow and fast transistors against the other passives) are run
-outside CI by `make crossed`. Their results, and the fix that they led to in
-the coarse source, are in the crossed-corner notes. The coarse source's
-headroom at 1.62 V and 125 °C is still short, and at ss with that supply and
-temperature the stage's top point does not finish its fine phase; both are
-listed.
+outside CI by `make crossed`. Their results, and the fixes that they led to in
+the coarse source and the start of the amplify period, are in the
+crossed-corner notes. The coarse source's headroom at 1.62 V and 125 °C is
+still short; the stage's top point now finishes there. The whole converter
+read every code within 1 LSB at three of the five crossed corners, on the
+circuits of commit 177ea1a; at ss, 1.62 V, 125 °C its bench stopped in a
+sink run whose fix has not yet run there, and ff at 1.98 V and 125 °C has no
+result. Both are listed.
 
 The first START must come at least 1.5 µs after VDD is up, because VTHR
 charges through the trim ladder after power-up.
