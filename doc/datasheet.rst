@@ -76,8 +76,7 @@ Characteristics
 The residue stage is drawn, and every figure marked extracted comes from its
 extraction (reduced for simulation) inside the converter or loaded by its
 next stage. All figures are from `.ci/run` on a clean clone of commit
-c747353, named in the README's results table, except the amplify-period plot
-above. Noise figures are estimates.
+f3c6f87, named in the README's results table, except the 40 MHz table below. Noise figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -90,50 +89,56 @@ above. Noise figures are estimates.
      - From
    * - Largest code error after trim, nominal devices (LSB)
      - 1
-     - 2
+     - 1
      - 1
      - 1 at tt, 2 at every corner
      - extracted
    * - Largest code error after trim, seeds 1 to 3 (LSB)
      - 1
-     - 2
+     - 1
      - 1
      - 2
      - extracted
    * - Offset after trim, nominal devices (LSB)
-     - −0.375
-     - −0.75
      - 0
+     - −0.125
+     - +0.125
      - within ±1
      - extracted
    * - Untrimmed offset (LSB) and trim word, nominal devices
-     - −10.5, 23
-     - −11.5, 25
-     - −7.5, 17
+     - +0.5, 15
+     - −1.5, 19
+     - +4.5, 7
+     - reported
+     - extracted
+   * - Trim words, seeds 1 to 3
+     - 15, 15, 13
+     - 18, 19, 17
+     - 6, 7, 5
      - reported
      - extracted
    * - Power (mW)
-     - 0.885
+     - 0.888
      -
      -
      - at most 1.2 at tt
      - extracted
    * - Trim step (LSB per code)
-     - 0.498
-     - 0.470
-     - 0.510
+     - 0.489
+     - 0.462
+     - 0.499
      - 0.45 to 0.55
      - extracted
    * - Fine decision delay (ns)
      -
-     - 3.06
+     - 3.62
      -
      - at most 4 at slow_cold
      - extracted
    * - Power-up settling (µs)
      - 1.04
-     - 1.29
-     - 0.74
+     - 1.49
+     - 0.79
      - at most 1.5
      - extracted
    * - Saturation margin of the charging devices (mV)
@@ -150,21 +155,23 @@ above. Noise figures are estimates.
      - schematic
    * - Spread of S_in's tracking time constant, 0.2 to 1.2 V (ns)
      -
-     - 3.90
+     - 3.91
      -
      - at most 0.5 at slow_cold (pending)
      - extracted
    * - Input-referred noise, estimate (LSB rms)
      - 0.165
      - 0.113
-     - 0.267
+     - 0.265
      - at most 0.3
      - extracted and schematic
 
 The stage's gain is about 1.98 rather than 2 (stage bench, −1 %), because of
 the wiring around the capacitor array. It bends the transfer by about one LSB
-between the ends and the middle of the range, which is why the codes at
-slow_cold reach 2 LSB. The largest noise term is the preamplifier's thermal
+between the ends and the middle of the range. The power-up settling at
+slow_cold has only 11 ns to spare; it read 1.29 µs before the trim was
+centred, and which of its settlings is now the latest there was not read
+again. The largest noise term is the preamplifier's thermal
 noise, because the preamplifier is broadband, so its noise bandwidth is close
 to 1/(4 τ_o).
 
@@ -222,7 +229,7 @@ Linearity and spectrum on the model
 These figures come from the real-number model (doc/model.rst), with every
 parameter taken from block runs of the extracted stage at the same corner,
 trimmed by the same two inputs as the transistors. The 2048-conversion
-SNDR comes from the model bench in the CI run of c747353, and the long records
+SNDR comes from the model bench in the CI run of f3c6f87, and the long records
 from ``make histogram`` and ``make spectrum`` at tt, whose records are in
 model/records/ and were made at an earlier commit, before the stage runs took
 the converter's time step. No long record has been kept at the other corners.
@@ -238,9 +245,9 @@ its eight test codes within 1 LSB of the transistors'.
      - fast_hot
      - Limit
    * - SNDR, 498.5 kHz sine of 0.495 V, 2048 conversions (dB)
-     - 46.79
-     - 44.58
-     - 45.45
+     - 46.87
+     - 44.54
+     - 45.97
      - at least 46 at tt, 44 at every corner
    * - SNDR, SFDR, 499.9 kHz sine, 16,384 conversions (dB)
      - 46.93, 52.93
