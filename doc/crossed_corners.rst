@@ -153,7 +153,7 @@ slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high -j 4`` at commit
 tap 16 then sat 21 fine units above VMID where it now sits 17; at the three
 locked corners that shift moved every untrimmed offset by −2.0 LSB and every
 word by +4, and left the codes as they were (tt, slow_cold and fast_hot at
-177ea1a against the CI run of the final commit). The run was stopped before
+177ea1a against the CI run of f3c6f87). The run was stopped before
 fast_hot_high finished, so that corner has no result.
 
 ===============  ===========  =========  ====  ==========  ===========  =========

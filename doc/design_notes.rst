@@ -692,7 +692,11 @@ two clock modes (and +7.0 LSB at ff, 1.62 V, 125 °C in the crossed corners),
 Tap 16 now sits 17 fine units above VMID, 2 LSB lower, which should move the
 words above to 15, 19, 7, 23, 31 and 17: fast_hot keeps room for its seeds,
 and slow_cold at 40 MHz sits at the top of the range. The clean-clone CI run
-and `make fast-clock` of the final commit give the measured words.
+of f3c6f87 read words 15, 19 and 7 at tt, slow_cold and fast_hot, and 15, 15,
+13; 18, 19, 17; 6, 7, 5 with seeds 1 to 3, every code within 1 LSB and every
+offset after trim within ±0.5 LSB; `make fast-clock` on the same circuits
+(2220997) read 22, 31 and 17 at 40 MHz, each within 2 LSB. fast_hot's third
+seed and slow_cold at 40 MHz lie outside the 6 to 26 that the plan aims for.
 
 Sequencer output window
 -----------------------
