@@ -191,8 +191,8 @@ def fixture_lines(env):
         # (bank B's at 0.87 V on both outputs at tt), which turns on both of that bank's top
         # switches and ties VTHR to VCM until the first edge; the ladder then needs about 1 us.
         # They start as the idle periods leave them: tracking, no bank amplifying. A name that
-        # the extracted netlist lacks is only warned of by ngspice; the VTHR drift check of
-        # this bench then fails the run.
+        # the extracted netlist lacks is only warned of by ngspice, and then this bench's VTHR
+        # drift check is what catches a latch left half-way.
         "* configuration latches as after the idle periods",
         f".ic v(xstage.xsampling_t_q)={env.vdd} v(xstage.xsampling_t_qn)=0",
         f"+ v(xstage.xsampling_a_q)=0 v(xstage.xsampling_a_qn)={env.vdd}",

@@ -31,10 +31,10 @@ XWIN tap_w tap_e_n win_n VDD VSS sampling_network_nand2
 * after it; they change four gates after win_n has turned every bottom-plate switch off.
 XLD1 tap_w tap_e_n load_n VDD VSS sampling_network_nand2
 XLD2 load_n load VDD VSS sampling_network_inv wn=0.84 wp=1.68 $ opens six latches
-* The period starts in one order: at tap_e the new bank joins VX and its C1 moves, and the
-* preset device pulls OUT down; PRESET, which arms the charging sources, ends at tap_s, so the
-* source's steering settles while the preset device still holds OUT, and OUT starts to rise as
-* the device lets go at tap_p, from the preset level, at every corner.
+* The period starts in one order: after tap_e the preset device pulls OUT down, and the new
+* bank joins VX and its C1 moves about 0.8 ns later (slow_hot); PRESET, which arms the charging
+* sources, ends at tap_s, so the source's steering settles while the preset device still holds
+* OUT, and OUT starts to rise as the device lets go at tap_p, from the preset level.
 XTPN tap_p tap_p_n VDD VSS sampling_network_inv
 XPRE1 a_q tap_e tap_p_n preset_n VDD VSS sampling_network_nand3
 XPRE2 preset_n preset_g VDD VSS sampling_network_inv wn=2 wp=4 $ preset NMOS gate plus 20f outside
@@ -42,7 +42,7 @@ XTSN tap_s tap_s_n VDD VSS sampling_network_inv
 XPRL a_q tap_e tap_s_n preset_l_n VDD VSS sampling_network_nand3
 XPRE3 preset_l_n PRESET VDD VSS sampling_network_inv wn=0.84 wp=1.68
 
-* comparator zeroing, from the end of PRESET to the CLK fall while no bank amplifies
+* comparator zeroing, from tap_p, where the preset ends, to the CLK fall while no bank amplifies
 * It ends half a period before the sampling edge, so G and GT hold before VX leaves VTHR.
 XAZ1 clk_in tap_p a_qn az_n VDD VSS sampling_network_nand3
 XAZ2 az_n AZ VDD VSS sampling_network_inv
