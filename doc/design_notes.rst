@@ -962,3 +962,18 @@ configuration latches as the idle periods leave them (tracking, no bank
 amplifying), with an initial condition on their outputs. In a short transient
 of the same deck VTHR then starts at 716.8 mV at tt, and the convert bench at
 tt, which runs the same stage deck for the model, passed at commit 177ea1a.
+
+Sink run with its arming latch clear at ss, 1.62 V, 125 °C
+----------------------------------------------------------
+
+The convert bench at the crossed corner slow_hot stopped in the noise model's
+run of the fine sink (commit 177ea1a): the load capacitance came out at
+8.4 fF, below one bank. The run holds the sink on through its inputs and a
+.nodeset on the phase latch, but the arming latch of charging_sources is
+bistable while PRESET is low, and at that corner ngspice found the operating
+point only by gmin stepping, which drops every .nodeset, so the latch came
+out clear and the sink drew 84 nA. A .nodeset on ARM and a higher iteration
+limit changed nothing. The deck now holds ARM at VDD with a source, as the
+preset leaves it in a running period (commit 17b88ae), and a copy of the
+slow_hot deck then read 9.97 µA. The whole converter has not yet run at that
+corner with the fix.
