@@ -184,6 +184,14 @@ runs at the bench's 100-minute limit, so the crossed corners still have no
 converter result at the final ladder, and slow_hot and fast_hot_high none at
 all. The pending row crossed_convert_slow_hot says so.
 
+A last run of ``signoff sim corners/crossed.toml convert --corner
+slow_hot,fast_hot_high --samples 0`` at commit 708b187 ran the converter's
+trim and test frames and the stage characterisation at both corners, but it
+stopped before printing codes, because that clone lacked the model binary
+(``make model`` had not been run there), so it adds no codes. Its stage runs
+at slow_hot, on the final ladder, finished all fifteen points with a trim
+step of 0.480 LSB a code.
+
 The stage bench at ss, 1.62 V, 125 °C, which stopped at its top point before,
 now finishes every point (design notes, "First amplify period started late
 at ss, 1.62 V, 125 °C"): at trim code 2 at commit 148cd1d and at code 16 with
