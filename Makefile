@@ -99,7 +99,7 @@ test: sim model packages
 # and the model's own production test for the agreement.
 # signoff sim exits non-zero when a row misses, so success here means the conversion ran;
 # the verdict belongs to signoff run.
-convert: sim extracted packages
+convert: sim model extracted packages
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 		*) echo "make: CORNER must be one of $(CORNERS), not '$(CORNER)'" >&2; exit 2 ;; esac
 	@echo "convert: one whole-converter run at $(CORNER) with the model's block runs, 25 to 45 minutes on one core depending on the load"
@@ -141,7 +141,7 @@ fast-clock: sim extracted packages
 # corners/crossed.toml, which CI never runs. Misses are expected there, so signoff's exit code is
 # ignored, and the target fails only when signoff reports a run at some corner that gave no
 # figures (a crash or a bench's own refusal).
-crossed: tools sim extracted
+crossed: tools sim model extracted packages
 	@echo "crossed: $(words $(CROSSED_BENCHES)) benches at 5 corners on 3 cores, about 90 minutes"
 	mkdir -p $(dir $(CROSSED_DIR))
 	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 3 --out $(CROSSED_DIR) \
