@@ -179,7 +179,7 @@ lacks them.
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the co-simulation and the extracted stage, then runs one nominal whole converter at tt (25 to 45 minutes, more on a busy machine): the one-shot trim and the eight test inputs on the settled converter, then the block runs, the model built from them and the same test on it; prints the two trim codes, the trim word, the eight codes, their errors, the CPU time a clock period and the model's codes. `CORNER=slow_cold` or `CORNER=fast_hot` picks another corner. It succeeds when the conversion ran; whether the rows are met is for `signoff run` to say |
+| `make convert` | builds the co-simulation, the model and the extracted stage, then runs one nominal whole converter at tt (25 to 45 minutes, more on a busy machine): the one-shot trim and the eight test inputs on the settled converter, then the block runs, the model built from them and the same test on it; prints the two trim codes, the trim word, the eight codes, their errors, the CPU time a clock period and the model's codes. `CORNER=slow_cold` or `CORNER=fast_hot` picks another corner. It succeeds when the conversion ran; whether the rows are met is for `signoff run` to say |
 | `make gds` | draws the residue stage into build/gds/residue_stage.gds (KLayout's Python, `$PYTHON_EXE`) |
 | `make extracted` | extracts the drawn stage with Magic (`signoff extract layout/extract.toml`) and reduces it for simulation into build/reduced/residue_stage.spice |
 | `make crossed` | the short benches and a nominal whole-converter run at the five crossed corners of corners/crossed.toml, outside CI (about 90 minutes on three cores); that configuration also holds the stage bench, which `signoff sim corners/crossed.toml stage --corner tt` runs alone |
