@@ -78,6 +78,24 @@ rusage all
 """
 
 
+def held_deck(env):
+    """The zeroing state, VX on VTHR and AZ high: the noise across CC that the switch holds when
+    it opens."""
+    return f"""* noise across the comparator's storage capacitor while zeroing
+{comparator_bias(env, zeroing=True)}
+vx vx 0 DC {env.vcm} AC 1
+xcmp vx vthr y vbp az vdd 0 comparator
+cy y 0 5f
+.control
+noise v(xcmp.o, xcmp.gt) vx {SWEEP}
+setplot noise1
+wrdata held_noise.txt onoise_spectrum
+rusage all
+.endc
+.end
+"""
+
+
 def preamplifier_deck(env, stored):
     return f"""* preamplifier of the comparator around its threshold
 {comparator_bias(env)}
@@ -337,6 +355,8 @@ def estimate(env):
     trip = results(run(trip_deck(env), "trip", directory), ["offset"])
     storage = results(run(storage_deck(env, stored), "storage", directory),
                       ["gt_capacitance", "vx_to_o"])
+    run(held_deck(env), "held", directory)
+    held_noise = read_table(directory / "held_noise.txt", 2)
 
     run(clamp_deck(env, stored), "clamp", directory)
     clamp = read_table(directory / "clamp_noise.txt", 2)
@@ -383,7 +403,9 @@ def estimate(env):
     ladder = model.integrate(vthr[:, 0], vthr[:, 1] ** 2)
     sampler = model.kt_over_c(env.temp, bank)
 
-    zeroing = model.zeroing(env.temp, storage["gt_capacitance"], storage["vx_to_o"])
+    held_density = held_noise[:, 1] ** 2
+    held_across = model.integrate(held_noise[:, 0], held_density, low=frame_rate)
+    zeroing = model.zeroing_held(held_noise[:, 0], held_density, storage["vx_to_o"], frame_rate)
 
     gain = to_input ** 2
     terms = {
@@ -406,7 +428,8 @@ def estimate(env):
     context = {"t_i_ns": loop["t_i"] * 1e9, "t_c_ns": loop["t_c"] * 1e9, "tau_o_ns": tau_o * 1e9,
                "a0": pre["a0"], "load_ff": load * 1e15, "sink_ua": current * 1e6,
                "to_input": to_input, "trip_offset_mv": trip["offset"] * 1e3,
-               "stored_ff": storage["gt_capacitance"] * 1e15}
+               "stored_ff": storage["gt_capacitance"] * 1e15, "vx_to_o": storage["vx_to_o"],
+               "held_across_cc_mv": np.sqrt(held_across) * 1e3}
     return terms, total, context
 
 

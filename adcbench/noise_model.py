@@ -101,13 +101,16 @@ def charging_current(current_density, t_i, t_c, load_capacitance):
     return walk * (t_i / 3 + t_c)
 
 
-def zeroing(temperature_c, capacitance, vx_to_o):
-    """Noise left on the threshold inverter's storage capacitor when zeroing ends, referred to VX.
-    It holds the switch's kT/C plus about as much again from the diode-connected inverter, and a
-    step on the stored gate moves the trip point at O by the same step."""
-    if capacitance <= 0 or vx_to_o <= 0:
-        raise ValueError("storage capacitance and preamplifier gain must be positive")
-    return 2 * kt_over_c(temperature_c, capacitance) / vx_to_o ** 2
+def zeroing_held(frequency, density, vx_to_o, low):
+    """Noise that the threshold inverter's storage capacitor holds when zeroing ends, referred to
+    VX (V^2). While AZ is high the preamplifier drives CC into the diode-connected inverter, so CC
+    holds the voltage noise across it (density in V^2/Hz, from a .noise in the zeroing state) when
+    the switch opens. What lies below low is still there at the frame's decisions and cancels. A
+    step across CC moves the trip point at O by the same step, so it reaches VX over the
+    preamplifier's gain."""
+    if vx_to_o <= 0:
+        raise ValueError("the preamplifier's gain must be positive")
+    return integrate(frequency, density, low=low) / vx_to_o ** 2
 
 
 def output_sampling(temperature_c, bank_capacitance, other_capacitance):

@@ -77,13 +77,27 @@ def test_bad_inputs_fail():
         model.split_flicker([1, 2], [1, 1], (10, 20))
 
 
-def test_zeroing_refers_the_store_to_vx():
-    kt_c = model.kt_over_c(27, 100e-15)
+def test_held_noise_of_an_rc_is_kt_over_c_over_the_gain_squared():
+    # a 10 kOhm resistor's noise across 100 fF: the integral over all frequencies is kT/C
+    resistance, capacitance, temperature = 10e3, 100e-15, 27
+    frequency = np.logspace(0, 14, 14001)
+    pole = 2 * math.pi * frequency * resistance * capacitance
+    density = 4 * model.BOLTZMANN * (temperature + model.KELVIN) * resistance / (1 + pole ** 2)
+    kt_c = model.kt_over_c(temperature, capacitance)
     assert kt_c == pytest.approx(4.141e-8, rel=2e-3)
-    assert model.zeroing(27, 100e-15, 8.0) == pytest.approx(2 * kt_c / 64, rel=1e-9)
-    assert model.zeroing(27, 200e-15, 8.0) == pytest.approx(model.zeroing(27, 100e-15, 8.0) / 2)
-    assert model.zeroing(27, 100e-15, 4.0) == pytest.approx(4 * model.zeroing(27, 100e-15, 8.0))
+    assert model.zeroing_held(frequency, density, 1.0, 1.0) == pytest.approx(kt_c, rel=1e-2)
+    assert model.zeroing_held(frequency, density, 8.0, 1.0) == pytest.approx(kt_c / 64, rel=1e-2)
+    # the band below low cancels: above the pole, about kT/C * 2/pi * (pi/2 - atan(f/fp))
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    above = kt_c * (1 - 2 / math.pi * math.atan(1.0))
+    assert model.zeroing_held(frequency, density, 1.0, corner) == pytest.approx(above, rel=1e-2)
+
+
+def test_held_noise_bad_inputs_fail():
+    frequency = np.logspace(0, 9, 10)
     with pytest.raises(ValueError):
-        model.zeroing(27, 0.0, 8.0)
+        model.zeroing_held(frequency, np.ones(10), 0.0, 1.0)
     with pytest.raises(ValueError):
-        model.zeroing(27, 100e-15, -8.0)
+        model.zeroing_held(frequency, np.ones(9), 4.0, 1.0)
+    with pytest.raises(ValueError):
+        model.zeroing_held(frequency, np.ones(10), 4.0, 2e9)
