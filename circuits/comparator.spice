@@ -3,11 +3,11 @@
 .subckt comparator VX VTHR Y VBP AZ VDD VSS
 
 * tail, 240 uA
-XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 m=24 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ 24 copies of the bias diode, V_SD 0.2 V at slow_cold with VX at 0.8 V
+XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 m=24 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ 24 copies of the bias diode, V_SD 0.20 V at slow_cold with VX and VTHR at 0.7 V
 
 * input pair, wells on the tail
-XM1 O VX TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ zeroing removes its offset, so it is sized for speed
-XM2 D VTHR TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XM1 O VX TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=0.4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ wide for gm near weak inversion: its noise, and the mirror's over its gm, is what CC holds while zeroing
+XM2 D VTHR TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=0.4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ l=0.4 for a lower output conductance, so O settles on CC no slower
 
 * mirror load
 XN1 D D VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ D near 0.7 V, keeps the pair saturated at fast_hot
@@ -21,7 +21,8 @@ XC2 O O D VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 * While AZ is high, VX sits on VTHR and XTN is a diode, so CC stores the difference between
 * the preamplifier's output at balance and the inverter's own threshold. The pair's, the mirror's
 * and the inverter's offsets all drop out, and T switches exactly when VX crosses VTHR again.
-* With a gain of about 8 at balance, O stays well inside the clamps while zeroing.
+* With a gain of 6 to 12 at balance over the corners, O stays well inside the clamps while
+* zeroing.
 XTN T GT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ moderate inversion for gm; zeroing sets its threshold
 XTP T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 m=2 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ short, for current without drain area
 XCC GT O sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 100 fF, about twelve times XTN's gate
