@@ -6,7 +6,7 @@
 XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 m=24 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ 24 copies of the bias diode, V_SD 0.20 V at slow_cold with VX and VTHR at 0.7 V
 
 * input pair, wells on the tail
-XM1 O VX TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=0.4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ wide for gm near weak inversion: its noise, and the mirror's over its gm, is what CC holds while zeroing
+XM1 O VX TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=0.4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ wide for gm: its noise, and the mirror's over its gm, is what CC holds while zeroing
 XM2 D VTHR TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=48 l=0.4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ l=0.4 for a lower output conductance, so O settles on CC no slower
 
 * mirror load

@@ -18,7 +18,9 @@ rebuilt the layout and its extraction, and reran single benches at slow_cold
 and at ss, 1.62 V, 125 °C. Cases 31 to 33 come from an earlier review of the
 comparator's zeroing and the other changes that closed case 17, made the same
 way by a reviewer with no part in them, who reran the zeroing and decision
-benches and small decks of its own at both clock rates.
+benches and small decks of its own at both clock rates. Case 34 came from a
+.noise of the comparator in its zeroing state, set against the noise model's
+zeroing term.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +321,9 @@ benches and small decks of its own at both clock rates.
        gets eleven windows before every sampling edge, and the 40 MHz mode is
        a stretch row.
      - fast_mode_codes (stretch row)
+   * - 34
+     - The noise model counted only kT/C on CC; CC holds the preamplifier's
+       wideband noise (1.46 mV at fast_hot), so the estimate read 0.36 LSB.
+     - serious
+     - Zeroing term from .noise across CC; input pair 48/0.4.
+     - noise bench at every corner
