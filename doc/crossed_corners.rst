@@ -102,6 +102,27 @@ source's range that leaves the fine phase short of time. The sub-ADC's 1 mV
 decision is as slow at the locked slow_cold corner (1.75 ns) as at
 slow_cold_low, so that one is not a crossing effect.
 
+The comparator changed after that table (input pair 48/0.4, design notes
+"Noise held on CC while zeroing"), and the noise bench now counts the noise
+that CC holds. ``signoff sim corners/crossed.toml decision zeroing noise
+--corner slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high`` at
+commit dc0b768 gave:
+
+=============  ===========  ==========  =============  ============
+corner         fine delay   zeroing     phase margin   noise
+=============  ===========  ==========  =============  ============
+slow_hot       3.14 ns      15.9 ns     60.6°          0.1842 LSB
+fast_cold      1.85 ns      9.6 ns      76.7°          0.1341 LSB
+fast_low_hot   2.14 ns      12.0 ns     70.8°          0.2775 LSB
+slow_cold_low  3.36 ns      14.5 ns     48.9°          0.1311 LSB
+fast_hot_high  1.53 ns      11.3 ns     79.5°          0.2294 LSB
+=============  ===========  ==========  =============  ============
+
+Every figure is within its row (at most 4 ns, 20 ns, at least 45°, at most
+0.3 LSB rms). The noise is highest at fast_low_hot, where the ramp divider
+refers it to the input by the largest factor (1/(2β) = 1.79, as at the locked
+fast_hot).
+
 What failed, and what was done
 ------------------------------
 

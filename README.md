@@ -157,8 +157,8 @@ signoff/pending with their reason, and CI prints that list.
 | pin | direction | use |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VIN | analog in | 0.2 to 1.2 V |
-| VREFP, VREFN, VCM | analog in | 1.2 V, 0.2 V and 0.7 V references from the chip |
+| VIN | analog in | 0.2 to 1.2 V, driven through 500 Ω in every bench but the switch on-resistance bench, which drives the sampling network straight from its source |
+| VREFP, VREFN, VCM | analog in | 1.2 V, 0.2 V and 0.7 V references from the chip, each through 50 Ω in every bench but the noise bench's single amplify period, which drives them directly |
 | IBIAS | analog in | 10 µA into the pin (25 µA in the 40 MHz mode) |
 | CLK | in | 20 MHz (40 MHz in the fast mode) |
 | RST_N | in | asynchronous reset, active low |
