@@ -170,48 +170,43 @@ Whole converter
 The convert bench ran with nominal devices at the crossed corners in
 ``signoff sim corners/crossed.toml convert stage --corner
 slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high -j 4`` at commit
-177ea1a. That commit has the final circuits except the trim ladder, whose
-tap 16 then sat 21 fine units above VMID where it now sits 17; at the three
-locked corners that shift moved every untrimmed offset by −2.0 LSB and every
-word by +4, and left the codes as they were (tt, slow_cold and fast_hot at
-177ea1a against the CI run of f3c6f87). The run was stopped before
-fast_hot_high finished, so that corner has no result.
+177ea1a, and at slow_hot and fast_hot_high alone in ``signoff sim
+corners/crossed.toml convert --corner slow_hot,fast_hot_high --samples 0 -j
+2`` at commit dc0b768, on the final circuits with the wider comparator pair
+(its 40 MHz runs were stopped by hand before they finished, so that mode has
+no crossed result). 177ea1a had the final circuits except the trim ladder,
+whose tap 16 then sat 21 fine units above VMID where it now sits 17, and the
+comparator's pair, then 12/0.35; at the three locked corners that ladder
+shift moved every untrimmed offset by −2.0 LSB and every word by +4, and left
+the codes as they were (tt, slow_cold and fast_hot at 177ea1a against the CI
+run of f3c6f87).
 
-===============  ===========  =========  ====  ==========  ===========  =========
-corner           trim inputs  untrimmed  word  code error  after trim   agreement
-===============  ===========  =========  ====  ==========  ===========  =========
-slow_hot         —            —          —     —           —            —
-fast_cold        65, 195      +2.0       12    1           +0.25        1
-fast_low_hot     70, 200      +7.0       2     1           +0.125       1
-slow_cold_low    62, 191      −1.5       19    1           +0.125       1
-fast_hot_high    not run      —          —     —           —            —
-===============  ===========  =========  ====  ==========  ===========  =========
+===============  =======  ===========  =========  ====  ==========  ===========  =========
+corner           commit   trim inputs  untrimmed  word  code error  after trim   agreement
+===============  =======  ===========  =========  ====  ==========  ===========  =========
+slow_hot         dc0b768  64, 194      +1.0       14    1           +0.125       1
+fast_cold        177ea1a  65, 195      +2.0       12    1           +0.25        1
+fast_low_hot     177ea1a  70, 200      +7.0       2     1           +0.125       1
+slow_cold_low    177ea1a  62, 191      −1.5       19    1           +0.125       1
+fast_hot_high    dc0b768  67, 197      +4.0       8     2           +0.75        1
+===============  =======  ===========  =========  ====  ==========  ===========  =========
 
 Offsets are in LSB and the agreement is the largest difference between the
-model's codes and the transistors'. Every code that ran is within 1 LSB, and
-the eight codes read 3 (4 at fast_cold), 37, 73, 110, 146, 182, 218 and 252.
-fast_low_hot asked for word 2, which at the final ladder is about word 6, the
-low end of the range, as fast_hot's seeds are in CI.
+model's codes and the transistors'. Away from tt the codes may be 2 LSB off
+and the offset after trim 1 LSB, so every corner is within its rows. The
+eight codes read 2 or 3 (4 at fast_cold), 37 or 38, 73 or 74, 110 or 111,
+146, 182 or 183, 218 or 219 and 252 or 253. At fast_hot_high the errors run
+from −1 at the bottom to +2 near the top (codes 2, 38, 74, 111, 146, 183, 219
+and 253), a gain error of about 3 LSB over the span, and the model's codes
+are within 1 LSB of them. The stage runs read a trim step of 0.475 LSB there
+and 0.478 LSB at slow_hot. fast_low_hot asked for word 2, which at the final ladder
+is about word 6, the low end of the range, as fast_hot's seeds are in CI.
 
-At slow_hot the bench stopped before its codes, in the noise model's run of
-the fine sink, whose operating point left the charging sources' arming latch
-clear, so the sink drew 84 nA and the load capacitance came out at 8.4 fF.
-ngspice reaches that operating point by gmin stepping, which drops the
-deck's .nodeset. The sink run now holds ARM set with a source (commit
-17b88ae), and a copy of that deck at slow_hot then read 9.97 µA. A second
-crossed run at the final circuits, started beside the CI run at the lowest
-priority, got so little of the machine that signoff stopped its converter
-runs at the bench's 100-minute limit, so the crossed corners still have no
-converter result at the final ladder, and slow_hot and fast_hot_high none at
-all. The pending row crossed_convert_slow_hot says so.
-
-A last run of ``signoff sim corners/crossed.toml convert --corner
-slow_hot,fast_hot_high --samples 0`` at commit 708b187 ran the converter's
-trim and test frames and the stage characterisation at both corners, but it
-stopped before printing codes, because that clone lacked the model binary
-(``make model`` had not been run there), so it adds no codes. Its stage runs
-at slow_hot, on the final ladder, finished all fifteen points with a trim
-step of 0.480 LSB a code.
+At slow_hot the run at 177ea1a stopped in the noise model's run of the fine
+sink, whose operating point left the charging sources' arming latch clear, so
+the sink drew 84 nA. ngspice reaches that operating point by gmin stepping,
+which drops the deck's .nodeset. The sink run now holds ARM set with a source
+(commit 17b88ae), and the run at dc0b768 went through it.
 
 The stage bench at ss, 1.62 V, 125 °C, which stopped at its top point before,
 now finishes every point (design notes, "First amplify period started late
