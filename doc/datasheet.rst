@@ -30,11 +30,11 @@ is low the clock runs.
 .. image:: amplify_period.png
 
 The plot shows the first amplify period of the decision bench at slow_cold
-with trim code 31, on the extracted stage, from the CI run of f3c6f87
+with trim code 31, on the extracted stage, from the CI run of c921a3e
 (``python3 -m adcbench.plots`` on that run's folder draws it). OUT is
-preset 5.6 ns after the edge, ramps up at about 61 V/µs, trips at VX = VTHR
-near 1.38 V, and comes back down at about 10 V/µs to its residue, and the
-sink stops about 6.7 ns before the next edge.
+preset 5.6 ns after the edge, ramps up at about 55 V/µs, trips at VX = VTHR
+and peaks near 1.37 V, and comes back down at about 10 V/µs to its residue,
+and the sink stops about 7.4 ns before the next edge.
 
 Power-up and trim
 -----------------
@@ -42,7 +42,8 @@ Power-up and trim
 After VDD and the references are up, the first START must wait at least
 1.5 µs. Until then VTHR is still charging through the trim ladder, and the
 comparator's zeroing and the charging sources' bias are still settling. The
-power_up bench reads the latest of these (VTHR) at 1.29 µs at slow_cold. CLK
+power_up bench, which holds the references up before VDD rises, reads the
+latest of these, VTHR at tt, at 1.19 µs in the CI run of c921a3e. CLK
 may run and RST_N may be released during that time. The comparator zeroes
 its own offset in the tracking periods of every frame, so nothing needs to be
 done for it.
@@ -76,7 +77,7 @@ Characteristics
 The residue stage is drawn, and every figure marked extracted comes from its
 extraction (reduced for simulation) inside the converter or loaded by its
 next stage. All figures are from `.ci/run` on a clean clone of commit
-f3c6f87, named in the README's results table, except the 40 MHz table below. Noise figures are estimates.
+c921a3e, named in the README's results table, except the 40 MHz table below. Noise figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -100,45 +101,45 @@ f3c6f87, named in the README's results table, except the 40 MHz table below. Noi
      - 2
      - extracted
    * - Offset after trim, nominal devices (LSB)
-     - 0
-     - −0.125
+     - −0.375
+     - −0.25
      - +0.125
      - within ±1
      - extracted
    * - Untrimmed offset (LSB) and trim word, nominal devices
-     - +0.5, 15
-     - −1.5, 19
+     - +1.5, 13
+     - −0.5, 17
      - +4.5, 7
      - reported
      - extracted
    * - Trim words, seeds 1 to 3
-     - 15, 15, 13
-     - 18, 19, 17
-     - 6, 7, 5
+     - 17, 15, 15
+     - 21, 17, 19
+     - 10, 7, 8
      - reported
      - extracted
    * - Power (mW)
-     - 0.888
+     - 0.895
      -
      -
      - at most 1.2 at tt
      - extracted
    * - Trim step (LSB per code)
      - 0.489
-     - 0.462
-     - 0.499
+     - 0.461
+     - 0.495
      - 0.45 to 0.55
      - extracted
    * - Fine decision delay (ns)
      -
-     - 3.62
+     - 3.37
      -
      - at most 4 at slow_cold
      - extracted
    * - Power-up settling (µs)
-     - 1.04
-     - 1.49
-     - 0.79
+     - 1.19
+     - 0.69
+     - 0.89
      - at most 1.5
      - extracted
    * - Saturation margin of the charging devices (mV)
@@ -160,20 +161,21 @@ f3c6f87, named in the README's results table, except the 40 MHz table below. Noi
      - at most 0.5 at slow_cold (pending)
      - extracted
    * - Input-referred noise, estimate (LSB rms)
-     - 0.165
-     - 0.113
-     - 0.265
+     - 0.164
+     - 0.111
+     - 0.280
      - at most 0.3
      - extracted and schematic
 
 The stage's gain is about 1.98 rather than 2 (stage bench, −1 %), because of
 the wiring around the capacitor array. It bends the transfer by about one LSB
-between the ends and the middle of the range. The power-up settling at
-slow_cold has only 11 ns to spare; it read 1.29 µs before the trim was
-centred, and which of its settlings is now the latest there was not read
-again. The largest noise term is the preamplifier's thermal
-noise, because the preamplifier is broadband, so its noise bandwidth is close
-to 1/(4 τ_o).
+between the ends and the middle of the range. Two noise terms are the
+largest. The noise that the comparator's zeroing leaves on CC, 0.38 mV
+referred to the input at fast_hot, stays for the whole frame, so it weighs
+four times in the total. The preamplifier's own thermal noise at each
+decision, 0.58 mV there, weighs 4/3; the preamplifier is broadband, so its
+noise bandwidth is close to 1/(4 τ_o). The noise bench of the same run
+prints every term.
 
 40 MHz mode
 -----------
@@ -229,10 +231,9 @@ Linearity and spectrum on the model
 These figures come from the real-number model (doc/model.rst), with every
 parameter taken from block runs of the extracted stage at the same corner,
 trimmed by the same two inputs as the transistors. The 2048-conversion
-SNDR comes from the model bench in the CI run of f3c6f87, and the long records
+SNDR comes from the model bench in the CI run of c921a3e, and the long records
 from ``make histogram`` and ``make spectrum`` at tt, whose records are in
-model/records/ and were made at an earlier commit, before the stage runs took
-the converter's time step. No long record has been kept at the other corners.
+model/records/ and were made on the same circuits (commit c921a3e). No long record has been kept at the other corners.
 In the same CI run the convert bench built the model at each corner and found
 its eight test codes within 1 LSB of the transistors'.
 
@@ -245,23 +246,24 @@ its eight test codes within 1 LSB of the transistors'.
      - fast_hot
      - Limit
    * - SNDR, 498.5 kHz sine of 0.495 V, 2048 conversions (dB)
-     - 46.87
-     - 44.54
-     - 45.97
+     - 46.85
+     - 44.51
+     - 45.63
      - at least 46 at tt, 44 at every corner
    * - SNDR, SFDR, 499.9 kHz sine, 16,384 conversions (dB)
-     - 46.93, 52.93
+     - 46.83, 52.79
      - not recorded
      - not recorded
      -
    * - DNL, INL over codes 1 to 254 (LSB)
-     - +0.16 / −0.49, +0.65 / −0.73
+     - +0.19 / −0.43, +0.61 / −0.75
      -
      -
      -
 
-The two banks' gains of 1.986 and 1.980 leave the narrow codes and the steps
-in the INL at the first digits' transitions. At tt they cost about 2 dB of
+The two banks' gains of 1.985 and 1.981 (convert bench at tt, CI run of c921a3e) leave the narrow codes and the steps
+in the INL at the first digits' transitions. By model runs at commit 77004d9,
+on the earlier comparator and noise model, at tt they cost about 2 dB of
 SNDR against an ideal stage (50.0 dB), the estimated noise 0.8 dB and the
 tracking time constant 0.2 dB. At slow_cold the input
 switch's time constant while tracking runs from 0.66 ns at 0.2 V to 4.57 ns

@@ -39,20 +39,19 @@ model applied to ngspice .noise results. The rows marked model come from the
 real-number model, whose parameters come from block runs of the extracted
 stage at the same corner in the same bench.
 
-All figures come from `.ci/run` on a clean clone of commit f3c6f87 (exit 0,
-64.6 minutes on 8 cores, two runs at the lowest priority beside it for
-its first 27 minutes). signoff/adc.toml ended
+All figures come from `.ci/run` on a clean clone of commit c921a3e (exit 0,
+55.3 minutes on 8 cores with nothing else running). signoff/adc.toml ended
 SIGNOFF OPEN, with every binding row met except the project's own row on the input
 switch's tracking spread, which stands on the pending list, and
 signoff/residue.toml ended SIGNOFF PASS. The stretch row for 48 dB of SNDR reads
-46.87 dB. All four planted faults were caught:
+46.85 dB. All four planted faults were caught:
 narrow_sink_cascode by the headroom row (−11.4 mV), vth_tap_from_wrong_end by
-sndr_typical (20.8 dB), code_without_reset by the reset test (672 unknown
+sndr_typical (20.7 dB), code_without_reset by the reset test (672 unknown
 outputs) and tight_contact_pitch by DRC. The pending list also holds the simulation cost, the
 crossed-corner items and AMP's coupling into the floating top plate, none of
-which is a row of signoff. The trim words of the runs with mismatch reach 5
-at fast_hot, below the 6 to 26 that the plan aims for, and 31 in the 40 MHz
-mode at slow_cold (datasheet).
+which is a row of signoff. The trim words of the 20 MHz runs, with and
+without mismatch, run from 7 to 21, inside the 6 to 26 that the plan aims
+for; the 40 MHz mode asks for word 20 at tt.
 
 | figure | value | limit | corner | from |
 |---|---|---|---|---|
@@ -61,28 +60,28 @@ mode at slow_cold (datasheet).
 | largest code error with mismatch, seeds 1, 2, 3 | 1, 1, 1 LSB | at most 2 LSB | tt | extracted |
 | largest code error with mismatch, seeds 1, 2, 3 | 1, 1, 1 LSB | at most 2 LSB | slow_cold | extracted |
 | largest code error with mismatch, seeds 1, 2, 3 | 1, 1, 1 LSB | at most 2 LSB | fast_hot | extracted |
-| offset after trim, nominal devices | 0, −0.125, +0.125 LSB | within ±1 LSB | tt, slow_cold, fast_hot | extracted |
-| offset after trim with mismatch, seeds 1, 2, 3 | +0.5, 0, 0 LSB | within ±1 LSB | tt | extracted |
-| offset after trim with mismatch, seeds 1, 2, 3 | +0.25, −0.25, +0.125 LSB | within ±1 LSB | slow_cold | extracted |
+| offset after trim, nominal devices | −0.375, −0.25, +0.125 LSB | within ±1 LSB | tt, slow_cold, fast_hot | extracted |
+| offset after trim with mismatch, seeds 1, 2, 3 | 0, +0.375, −0.5 LSB | within ±1 LSB | tt | extracted |
+| offset after trim with mismatch, seeds 1, 2, 3 | −0.25, −0.375, −0.125 LSB | within ±1 LSB | slow_cold | extracted |
 | offset after trim with mismatch, seeds 1, 2, 3 | +0.125, +0.125, +0.125 LSB | within ±1 LSB | fast_hot | extracted |
-| untrimmed offset and trim word, nominal devices (zero-shift word 16) | +0.5 LSB and 15, −1.5 LSB and 19, +4.5 LSB and 7 | reported | tt, slow_cold, fast_hot | extracted |
-| trim words with mismatch, seeds 1, 2, 3 | 15, 15, 13; 18, 19, 17; 6, 7, 5 | reported | tt; slow_cold; fast_hot | extracted |
-| power | 0.888 mW | at most 1.2 mW | tt | extracted |
-| largest code error at 40 MHz, trimmed in that mode | 2 LSB (word 22, untrimmed −3.0 LSB) | 2 LSB (stretch) | tt | extracted |
-| fine decision delay, stage alone | 3.62 ns | at most 4 ns | slow_cold | extracted (residue.toml) |
-| fine decision delay, in adc.toml | 3.62 ns | at most 4 ns | slow_cold | extracted |
-| trim step | 0.489, 0.462, 0.499 LSB | 0.45 to 0.55 LSB | tt, slow_cold, fast_hot | extracted (convert bench's stage runs) |
-| power-up settling (VTHR, bias, zeroing) | 1.04, 1.49, 0.79 µs | at most 1.5 µs | tt, slow_cold, fast_hot | extracted |
-| comparator zeroing settling | 11.9, 15.1, 9.8 ns | at most 20 ns | tt, slow_cold, fast_hot | schematic |
-| phase margin of the zeroing loop, broken at the threshold inverter's gate | 69.1°, 47.8°, 76.6° | at least 45° | tt, slow_cold, fast_hot | schematic |
+| untrimmed offset and trim word, nominal devices (zero-shift word 16) | +1.5 LSB and 13, −0.5 LSB and 17, +4.5 LSB and 7 | reported | tt, slow_cold, fast_hot | extracted |
+| trim words with mismatch, seeds 1, 2, 3 | 17, 15, 15; 21, 17, 19; 10, 7, 8 | reported | tt; slow_cold; fast_hot | extracted |
+| power | 0.895 mW | at most 1.2 mW | tt | extracted |
+| largest code error at 40 MHz, trimmed in that mode | 2 LSB (word 20, untrimmed −2.0 LSB) | 2 LSB (stretch) | tt | extracted |
+| fine decision delay, stage alone | 3.37 ns | at most 4 ns | slow_cold | extracted (residue.toml) |
+| fine decision delay, in adc.toml | 3.37 ns | at most 4 ns | slow_cold | extracted |
+| trim step | 0.489, 0.461, 0.495 LSB | 0.45 to 0.55 LSB | tt, slow_cold, fast_hot | extracted (convert bench's stage runs) |
+| power-up settling (VTHR, bias, zeroing) | 1.19, 0.69, 0.89 µs | at most 1.5 µs | tt, slow_cold, fast_hot | extracted |
+| comparator zeroing settling | 12.1, 15.4, 11.5 ns | at most 20 ns | tt, slow_cold, fast_hot | schematic |
+| phase margin of the zeroing loop, broken at the threshold inverter's gate | 71.0°, 51.0°, 78.2° | at least 45° | tt, slow_cold, fast_hot | schematic |
 | saturation margin of the charging devices | 2.40 mV | at least 0 | slow_cold | schematic |
 | switch on-resistance | 4.03 kΩ | at most 5 kΩ | slow_cold | schematic |
 | spread of S_in's tracking time constant over 0.2 to 1.2 V | 3.91 ns, pending | at most 0.5 ns | slow_cold | extracted |
-| input-referred noise (estimate) | 0.165, 0.113, 0.265 LSB rms | at most 0.3 | tt, slow_cold, fast_hot | extracted and schematic |
+| input-referred noise (estimate) | 0.164, 0.111, 0.280 LSB rms | at most 0.3 | tt, slow_cold, fast_hot | extracted and schematic |
 | code after an over-range frame and a reset, against the input alone | equal | within 1 LSB | tt, fast_hot | extracted |
-| SNDR of a 498.5 kHz sine, 2048 conversions | 46.87, 44.54, 45.97 dB | at least 46 at tt, 44 at every corner (48 stretch) | tt, slow_cold, fast_hot | model from extracted block runs |
+| SNDR of a 498.5 kHz sine, 2048 conversions | 46.85, 44.51, 45.63 dB | at least 46 at tt, 44 at every corner (48 stretch) | tt, slow_cold, fast_hot | model from extracted block runs |
 | largest \|model code − transistor code\| over the eight trimmed inputs | 1, 1, 1 LSB | at most 1 LSB | tt, slow_cold, fast_hot | model and extracted (convert bench) |
-| DNL, INL (ramp histogram, 16,384 conversions) | +0.16 / −0.49, +0.65 / −0.73 LSB | | tt | model, `make histogram` at an earlier commit |
+| DNL, INL (ramp histogram, 16,384 conversions) | +0.19 / −0.43, +0.61 / −0.75 LSB | | tt | model, `make histogram` (record of commit c921a3e) |
 | failed checks of the testbench around the model | 0 | 0 | | model |
 | unknown outputs in the sequencer's reset test | 0 | 0 | | Icarus |
 | routing, DRC and antenna violations of the sequencer after the OpenROAD flow | 0 | 0 | | flow |
@@ -91,27 +90,26 @@ mode at slow_cold (datasheet).
 | area of the drawn stage | 67,631 µm² | | | layout |
 
 The DNL and INL come from the record in model/records/histogram_tt.txt, made
-by `make histogram` before the stage runs moved to the converter's time step,
-and were not made again here.
+by `make histogram` on the circuits of this run and committed in c921a3e.
 
 ### Simulation cost
 
-The same CI run made 4,689,469 Newton iterations in 162 ngspice runs (6.83
-CPU-hours of analysis, some of it beside the two low-priority runs), summed
-by `python3 -m adcbench.cost` from ngspice's rusage in every log, which
-.ci/run prints. The whole-converter run at tt (trim frames and eight test
-frames, 208 periods) made 244,923 iterations on 4,407 equations.
+The same CI run made 4,680,759 Newton iterations in 172 ngspice runs (5.77
+CPU-hours of analysis), summed by `python3 -m adcbench.cost` from ngspice's
+rusage in every log, which .ci/run prints. The whole-converter run at tt
+(trim frames and eight test frames, 208 periods) made 245,295 iterations on
+4,407 equations.
 
 | bench | ngspice runs | Newton iterations | CPU minutes |
 |---|---|---|---|
-| convert (13 converter runs, and the block runs for the model in the three nominal ones) | 65 | 3,598,673 | 332.3 |
-| model (three corners and the planted fault's rerun at tt) | 52 | 563,516 | 31.1 |
-| recovery | 4 | 192,421 | 20.0 |
-| power_up | 3 | 145,646 | 17.5 |
-| noise | 27 | 79,955 | 3.0 |
-| zeroing | 6 | 49,201 | 1.0 |
-| tracking | 1 | 24,335 | 3.3 |
-| switch_ron, headroom (with its fault's rerun), decision | 4 | 35,722 | 1.5 |
+| convert (13 converter runs, and the block runs for the model in the three nominal ones) | 68 | 3,585,188 | 279.5 |
+| model (three corners and the planted fault's rerun at tt) | 56 | 565,210 | 28.9 |
+| recovery | 4 | 192,312 | 15.7 |
+| power_up | 3 | 146,183 | 15.3 |
+| noise | 30 | 82,583 | 2.6 |
+| zeroing | 6 | 49,309 | 0.8 |
+| tracking | 1 | 24,328 | 2.2 |
+| switch_ron, headroom (with its fault's rerun), decision | 4 | 35,646 | 1.2 |
 
 The plan's budget is 3.5 million for the whole run and 200,000 for the
 converter run at tt, so both are missed, and the row stays on the pending
@@ -140,10 +138,9 @@ outside CI by `make crossed`. Their results, and the fixes that they led to in
 the coarse source and the start of the amplify period, are in the
 crossed-corner notes. The coarse source's headroom at 1.62 V and 125 °C is
 still short; the stage's top point now finishes there. The whole converter
-read every code within 1 LSB at three of the five crossed corners, on the
-circuits of commit 177ea1a; at ss, 1.62 V, 125 °C its bench stopped in a
-sink run whose fix has not yet run there, and ff at 1.98 V and 125 °C has no
-result. Both are listed.
+read every code within 1 LSB at three of the five crossed corners on the
+circuits of commit 177ea1a, and within 1 LSB at ss, 1.62 V, 125 °C and 2 LSB
+at ff, 1.98 V, 125 °C on the final circuits (commit dc0b768).
 
 The first START must come at least 1.5 µs after VDD is up, because VTHR
 charges through the trim ladder after power-up.
