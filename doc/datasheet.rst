@@ -182,8 +182,8 @@ prints every term.
 
 With a 40 MHz clock (2 MS/s) IBIAS is raised to 25 µA, which scales every
 current of the stage by 2.5, and the converter must be trimmed again in that
-mode. ``make fast-clock`` at commit 2220997 (the circuits of the final
-commit) ran the production trim and the eight test inputs with nominal
+mode. ``make fast-clock`` at commit 1f9e567 (the circuits of the CI run of
+c921a3e) ran the production trim and the eight test inputs with nominal
 devices at the three corners. The specification asks for 2 LSB at 40 MHz as
 a stretch row at tt, which CI runs.
 
@@ -198,32 +198,35 @@ a stretch row at tt, which CI runs.
      - Offset after trim (LSB)
      - Power (mW)
    * - tt
-     - 61, 189
-     - −3.0
-     - 22
+     - 62, 190
+     - −2.0
+     - 20
      - 2
-     - −1.0
-     - 1.99
+     - −0.75
+     - 2.03
    * - slow_cold
-     - 56, 185
-     - −7.5
-     - 31
+     - 58, 187
+     - −5.5
+     - 27
      - 1
-     - −0.5
-     - 1.25
+     - −0.25
+     - 1.53
    * - fast_hot
      - 62, 193
      - −0.5
      - 17
      - 2
-     - +0.5
-     - 2.50
+     - +1.125
+     - 2.53
 
-Every corner is within 2 LSB. At slow_cold the word asked for is 31, the top
-of the range, with nothing to spare for a seed; the nominal offsets of the
-corners and the two clock modes span 12 LSB, more than the ten codes either
-side of 16 that the plan aims for (design notes, "Centred trim stopped the
-top residue at slow_cold").
+Every corner is within 2 LSB. At fast_hot the eight codes read 1 to 2 LSB
+high from the second input up (errors −1, +1, +1, +1, +2, +2, +2, +1), so
+their mean after the trim is +1.125 LSB; the 20 MHz row of 1 LSB on the
+offset after trim does not apply to this mode, and the spread looks like a
+gain error that the two-input trim cannot remove, which was not looked into
+further. The words asked for run from 17 to 27, inside the 6 to 26 either
+side of 16 that the plan aims for except at slow_cold (27), and the nominal
+offsets of the corners and the two clock modes span 10 LSB.
 
 Linearity and spectrum on the model
 -----------------------------------

@@ -208,9 +208,9 @@ zeroing term.
        units above VMID (design notes, "Centred trim stopped the top residue
        at slow_cold"), so every correction starts from word 16. The nominal
        offsets over the corners and both clock modes still span about
-       12 LSB, more than words 6 to 26 cover, so the 40 MHz mode at
-       slow_cold sits near the top of the range; the words of each run are
-       in the README and the datasheet.
+       10 LSB, as much as words 6 to 26 cover, so the 40 MHz mode at
+       slow_cold asks for word 27; the words of each run are in the README
+       and the datasheet.
      - convert at every corner with seeds; fast_mode_codes at tt; make
        fast-clock
    * - 24

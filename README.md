@@ -51,7 +51,7 @@ outputs) and tight_contact_pitch by DRC. The pending list also holds the simulat
 crossed-corner items and AMP's coupling into the floating top plate, none of
 which is a row of signoff. The trim words of the 20 MHz runs, with and
 without mismatch, run from 7 to 21, inside the 6 to 26 that the plan aims
-for; the 40 MHz mode asks for word 20 at tt.
+for; the 40 MHz mode asks for 17 to 27 over the three corners (datasheet).
 
 | figure | value | limit | corner | from |
 |---|---|---|---|---|
