@@ -698,6 +698,9 @@ of f3c6f87 read words 15, 19 and 7 at tt, slow_cold and fast_hot, and 15, 15,
 offset after trim within ±0.5 LSB; `make fast-clock` on the same circuits
 (2220997) read 22, 31 and 17 at 40 MHz, each within 2 LSB. fast_hot's third
 seed and slow_cold at 40 MHz lie outside the 6 to 26 that the plan aims for.
+After the comparator's pair was widened (Noise held on CC while zeroing) the
+CI run of c921a3e read words 13, 17 and 7, and 17, 15, 15; 21, 17, 19; 10, 7,
+8 with the seeds, and `make fast-clock` at 1f9e567 read 20, 27 and 17.
 
 Sequencer output window
 -----------------------
