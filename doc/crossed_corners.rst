@@ -167,46 +167,44 @@ corners. The miss is listed in signoff/pending.
 Whole converter
 ---------------
 
-The convert bench ran with nominal devices at the crossed corners in
-``signoff sim corners/crossed.toml convert stage --corner
-slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high -j 4`` at commit
-177ea1a, and at slow_hot and fast_hot_high alone in ``signoff sim
-corners/crossed.toml convert --corner slow_hot,fast_hot_high --samples 0 -j
-2`` at commit dc0b768, on the final circuits with the wider comparator pair
-(its 40 MHz runs were stopped by hand before they finished, so that mode has
-no crossed result). 177ea1a had the final circuits except the trim ladder,
-whose tap 16 then sat 21 fine units above VMID where it now sits 17, and the
-comparator's pair, then 12/0.35; at the three locked corners that ladder
-shift moved every untrimmed offset by −2.0 LSB and every word by +4, and left
-the codes as they were (tt, slow_cold and fast_hot at 177ea1a against the CI
-run of f3c6f87).
+``make crossed`` at commit dc9f71b (the circuits of the CI run of c921a3e)
+ran the convert bench with nominal devices at the five crossed corners. The
+target also queues mismatch seeds there, which would have taken hours more,
+so it was stopped by hand once the nominal runs were done (one seed at
+slow_hot had finished: word 17, every code within 1 LSB); its short benches
+were run on their own (below).
 
-===============  =======  ===========  =========  ====  ==========  ===========  =========
-corner           commit   trim inputs  untrimmed  word  code error  after trim   agreement
-===============  =======  ===========  =========  ====  ==========  ===========  =========
-slow_hot         dc0b768  64, 194      +1.0       14    1           +0.125       1
-fast_cold        177ea1a  65, 195      +2.0       12    1           +0.25        1
-fast_low_hot     177ea1a  70, 200      +7.0       2     1           +0.125       1
-slow_cold_low    177ea1a  62, 191      −1.5       19    1           +0.125       1
-fast_hot_high    dc0b768  67, 197      +4.0       8     2           +0.75        1
-===============  =======  ===========  =========  ====  ==========  ===========  =========
+===============  ===========  =========  ====  ==========  ===========  =========
+corner           trim inputs  untrimmed  word  code error  after trim   agreement
+===============  ===========  =========  ====  ==========  ===========  =========
+slow_hot         64, 194      +1.0       14    1           +0.125       1
+fast_cold        64, 193      +0.5       15    1           +0.5         2
+fast_low_hot     68, 198      +5.0       6     1           +0.125       1
+slow_cold_low    61, 190      −2.5       21    1           +0.125       1
+fast_hot_high    67, 197      +4.0       8     2           +0.75        1
+===============  ===========  =========  ====  ==========  ===========  =========
 
 Offsets are in LSB and the agreement is the largest difference between the
 model's codes and the transistors'. Away from tt the codes may be 2 LSB off
-and the offset after trim 1 LSB, so every corner is within its rows. The
-eight codes read 2 or 3 (4 at fast_cold), 37 or 38, 73 or 74, 110 or 111,
-146, 182 or 183, 218 or 219 and 252 or 253. At fast_hot_high the errors run
-from −1 at the bottom to +2 near the top (codes 2, 38, 74, 111, 146, 183, 219
-and 253), a gain error of about 3 LSB over the span, and the model's codes
-are within 1 LSB of them. The stage runs read a trim step of 0.475 LSB there
-and 0.478 LSB at slow_hot. fast_low_hot asked for word 2, which at the final ladder
-is about word 6, the low end of the range, as fast_hot's seeds are in CI.
+and the offset after trim 1 LSB, so every corner is within those rows, and
+the words run from 6 to 21. At fast_hot_high the errors run from −1 at the
+bottom to +2 near the top (codes 2, 38, 74, 111, 146, 183, 219 and 253), a
+gain error of about 3 LSB over the span, and the model's codes are within
+1 LSB of them. At fast_cold the model misses the agreement row: it reads the
+trim inputs as 63 and 193 and takes word 16 where the transistors read 64
+and 193 and take 15, and the transistors' lowest code reads 4 (one above its
+ideal, as at 177ea1a) against the model's 2. That case is listed in
+signoff/pending (crossed_model_agreement); its cause was not looked into.
+
+An earlier run (commit 177ea1a, tap 16 then 21 fine units above VMID and the
+comparator's old 12/0.35 pair) read every code within 1 LSB at fast_cold,
+fast_low_hot and slow_cold_low, with the model within 1 LSB.
 
 At slow_hot the run at 177ea1a stopped in the noise model's run of the fine
 sink, whose operating point left the charging sources' arming latch clear, so
 the sink drew 84 nA. ngspice reaches that operating point by gmin stepping,
 which drops the deck's .nodeset. The sink run now holds ARM set with a source
-(commit 17b88ae), and the run at dc0b768 went through it.
+(commit 17b88ae), and the runs since went through it.
 
 The stage bench at ss, 1.62 V, 125 °C, which stopped at its top point before,
 now finishes every point (design notes, "First amplify period started late

@@ -138,9 +138,10 @@ outside CI by `make crossed`. Their results, and the fixes that they led to in
 the coarse source and the start of the amplify period, are in the
 crossed-corner notes. The coarse source's headroom at 1.62 V and 125 °C is
 still short; the stage's top point now finishes there. The whole converter
-read every code within 1 LSB at three of the five crossed corners on the
-circuits of commit 177ea1a, and within 1 LSB at ss, 1.62 V, 125 °C and 2 LSB
-at ff, 1.98 V, 125 °C on the final circuits (commit dc0b768).
+read every code within 1 LSB at four of the five crossed corners and within
+2 LSB at ff, 1.98 V, 125 °C, on the circuits of the CI run below (`make crossed` at
+commit dc9f71b, nominal devices); at ff, 1.98 V, −40 °C the model's codes
+came 2 LSB from the transistors', which is listed.
 
 The first START must come at least 1.5 µs after VDD is up, because VTHR
 charges through the trim ladder after power-up.
