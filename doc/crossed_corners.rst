@@ -51,18 +51,24 @@ the edge.
 Results
 -------
 
-The table comes from ``make crossed`` at commit 7921fc0, with nominal devices.
-The decision and stage benches simulate the drawn stage extracted, the others
-the schematic of their block.
+The table comes from single runs of the short benches with nominal devices
+on the circuits of the CI run of c921a3e: ``signoff sim corners/crossed.toml
+decision zeroing noise`` at commit dc0b768 and ``signoff sim
+corners/crossed.toml headroom switch_ron sub_adc_block stage`` at dc9f71b,
+each with ``--corner slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high
+--samples 0``. The headroom, switch and sub-ADC figures are the same to the
+last digit as in ``make crossed`` at commit 7921fc0. The decision and stage
+benches simulate the drawn stage extracted, the others the schematic of
+their block.
 
 ===============  =============  ===========  ================  ===========
 figure           corner         value        limit             verdict
 ===============  =============  ===========  ================  ===========
-fine_delay_ns    slow_hot       3.20 ns      at most 4 ns      met
-fine_delay_ns    fast_cold      1.80 ns      at most 4 ns      met
+fine_delay_ns    slow_hot       3.14 ns      at most 4 ns      met
+fine_delay_ns    fast_cold      1.85 ns      at most 4 ns      met
 fine_delay_ns    fast_low_hot   2.14 ns      at most 4 ns      met
-fine_delay_ns    slow_cold_low  3.54 ns      at most 4 ns      met
-fine_delay_ns    fast_hot_high  1.48 ns      at most 4 ns      met
+fine_delay_ns    slow_cold_low  3.36 ns      at most 4 ns      met
+fine_delay_ns    fast_hot_high  1.53 ns      at most 4 ns      met
 sat_margin_mv    slow_hot       −80.1 mV     at least 0        missed
 sat_margin_mv    fast_cold      13.4 mV      at least 0        met
 sat_margin_mv    fast_low_hot   −133.2 mV    at least 0        missed
@@ -73,16 +79,16 @@ ron_max_kohm     fast_cold      0.50 kΩ      at most 5 kΩ      met
 ron_max_kohm     fast_low_hot   0.99 kΩ      at most 5 kΩ      met
 ron_max_kohm     slow_cold_low  4.03 kΩ      at most 5 kΩ      met
 ron_max_kohm     fast_hot_high  0.55 kΩ      at most 5 kΩ      met
-settle_ns        slow_hot       15.2 ns      at most 20 ns     met
-settle_ns        fast_cold      9.1 ns       at most 20 ns     met
-settle_ns        fast_low_hot   9.7 ns       at most 20 ns     met
-settle_ns        slow_cold_low  12.6 ns      at most 20 ns     met
-settle_ns        fast_hot_high  10.9 ns      at most 20 ns     met
-trim_step_lsb    slow_hot       no value     0.45 to 0.55 LSB  missed
-trim_step_lsb    fast_cold      0.512 LSB    0.45 to 0.55 LSB  met
-trim_step_lsb    fast_low_hot   0.503 LSB    0.45 to 0.55 LSB  met
-trim_step_lsb    slow_cold_low  0.488 LSB    0.45 to 0.55 LSB  met
-trim_step_lsb    fast_hot_high  0.489 LSB    0.45 to 0.55 LSB  met
+settle_ns        slow_hot       15.9 ns      at most 20 ns     met
+settle_ns        fast_cold      9.6 ns       at most 20 ns     met
+settle_ns        fast_low_hot   12.0 ns      at most 20 ns     met
+settle_ns        slow_cold_low  14.5 ns      at most 20 ns     met
+settle_ns        fast_hot_high  11.3 ns      at most 20 ns     met
+trim_step_lsb    slow_hot       0.478 LSB    0.45 to 0.55 LSB  met
+trim_step_lsb    fast_cold      0.496 LSB    0.45 to 0.55 LSB  met
+trim_step_lsb    fast_low_hot   0.493 LSB    0.45 to 0.55 LSB  met
+trim_step_lsb    slow_cold_low  0.478 LSB    0.45 to 0.55 LSB  met
+trim_step_lsb    fast_hot_high  0.475 LSB    0.45 to 0.55 LSB  met
 decision_errors  every corner   0            none wrong        met
 d_lo_1mv_ns      slow_hot       1.58 ns      1.7 ns (budget)   met
 d_lo_1mv_ns      fast_cold      0.66 ns      1.7 ns (budget)   met
@@ -91,22 +97,20 @@ d_lo_1mv_ns      slow_cold_low  1.75 ns      1.7 ns (budget)   over budget
 d_lo_1mv_ns      fast_hot_high  0.79 ns      1.7 ns (budget)   met
 ===============  =============  ===========  ================  ===========
 
-Two things fail, both at 1.62 V and 125 °C. The coarse source's two PMOS
-devices are short of headroom at the top of the sweep at ss and at ff, and at
-ss the stage bench stops at its last point (0.70 V in, digit −1, residue
-1.20 V), because OUT still moves by 7.1 mV at the end of the period. Both were
-listed in signoff/pending; the second is mended now (see the end of this
-page), and the first stays listed. The fine decision at the top of the range still
-comes in 3.2 ns there, so it is the slower coarse ramp near the top of the
-source's range that leaves the fine phase short of time. The sub-ADC's 1 mV
+One row fails, at 1.62 V and 125 °C: the coarse source's two PMOS devices
+are short of headroom at the top of the sweep at ss and at ff, which stays
+listed in signoff/pending. At 7921fc0 the stage bench at ss also stopped at
+its last point (0.70 V in, digit −1, residue 1.20 V), because OUT still moved
+by 7.1 mV at the end of the period; it finishes now (see the end of this
+page). The fine decision at the top of the range came in 3.2 ns there then
+(3.1 ns now), so it was the slower coarse ramp near the top of the source's
+range that left the fine phase short of time. The sub-ADC's 1 mV
 decision is as slow at the locked slow_cold corner (1.75 ns) as at
 slow_cold_low, so that one is not a crossing effect.
 
-The comparator changed after that table (input pair 48/0.4, design notes
-"Noise held on CC while zeroing"), and the noise bench now counts the noise
-that CC holds. ``signoff sim corners/crossed.toml decision zeroing noise
---corner slow_hot,fast_cold,fast_low_hot,slow_cold_low,fast_hot_high`` at
-commit dc0b768 gave:
+The comparator's pair is 48/0.4 on these circuits (design notes, "Noise held
+on CC while zeroing"), and the noise bench counts the noise that CC holds.
+The same decision, zeroing and noise runs at dc0b768 gave:
 
 =============  ===========  ==========  =============  ============
 corner         fine delay   zeroing     phase margin   noise
