@@ -85,7 +85,7 @@ build/gds/residue_stage.gds: layout/residue_stage.py $(CORE_CIRCUITS)
 	$(KLAYOUT_PYTHON) layout/residue_stage.py
 
 # Magic's extraction of the drawn stage, reduced for the converter runs: parallel fingers merged
-# into one device (m = count), couplings under 1 fF moved to ground
+# into one device (m = count), couplings under 1 fF moved to ground unless they touch TA or TB
 extracted: build/reduced/residue_stage.spice
 
 build/reduced/residue_stage.spice: build/gds/residue_stage.gds layout/reduce_extracted.py $(CORE_CIRCUITS)

@@ -349,6 +349,7 @@ def noise_levels(terms):
 def model_parameters(env, characterised, noise_terms, found, pairs):
     lsb = conversion.lsb(env.vrefp, env.vrefn)
     bank_a, bank_b = characterised.lines
+    cross_a, cross_b = characterised.crossings
     sampler, period, frame = noise_levels(noise_terms)
     values = [
         ("vcm", env.vcm),
@@ -356,6 +357,10 @@ def model_parameters(env, characterised, noise_terms, found, pairs):
         ("step_a", bank_a.step), ("step_b", bank_b.step),
         ("offset_a", bank_a.offset), ("offset_b", bank_b.offset),
         ("trim_step", characterised.trim_step_lsb * lsb), ("trim_zero", conversion.TRIM_ZERO_CODE),
+        ("vrefp", env.vrefp), ("vrefn", env.vrefn),
+        ("cross_a", cross_a.coupling), ("cross_b", cross_b.coupling),
+        ("follow_gain_a", cross_a.gain), ("follow_gain_b", cross_b.gain),
+        ("follow_offset_a", cross_a.offset), ("follow_offset_b", cross_b.offset),
         ("vtl", found["vtl"]), ("vth", found["vth"]), ("vmid", found["vmid"]),
         ("offset_low", found["low"]), ("offset_high", found["high"]), ("offset_mid", found["mid"]),
     ]

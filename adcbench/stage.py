@@ -36,6 +36,13 @@ COARSE_RISE = 10e-3
 # taken back to the run's mean VTHR through the VX-to-OUT gain. A ladder that had not settled
 # after the operating point would move it by tens of millivolts.
 VTHR_DRIFT_LIMIT = 2e-3
+# Chains of amplify periods after the points, as in a conversion: each bank samples OUT while
+# the other amplifies, so the other bank's C1 bottom plate leaves its reference for OUT just after
+# the sample is held. The digits are set in advance, so the residues' errors double each period
+# and a chain stops after four. These inputs and first banks put steps of both signs, up to
+# 0.7 V, on each bank.
+CHAINS = ((0.525, 0), (1.025, 1), (0.875, 0), (0.55, 1))
+CHAIN_PERIODS = 4
 LEVELS = ("circuits/residue_stage.spice",)
 COLUMNS = ("time", "v(out)", "v(vx)", "v(vthr)")
 
@@ -52,6 +59,28 @@ class Point:
 
     def __repr__(self):
         return f"Point({self.vin:.4f}, {self.digit:+d}, {'AB'[self.bank]})"
+
+
+def reference(digit, vrefp, vrefn, vcm):
+    return vrefp if digit > 0 else vrefn if digit < 0 else vcm
+
+
+class Chain:
+    """One tracked input, then amplify periods with the digits of an ideal conversion, banks in turn."""
+
+    def __init__(self, vin, bank, vrefp, vrefn, vcm, periods=CHAIN_PERIODS):
+        self.vin = vin
+        self.banks = [(bank + period) % 2 for period in range(periods)]
+        vref = (vrefp - vrefn) / 2
+        residue, self.digits = vin, []
+        for _ in range(periods):
+            digit = 1 if residue > vcm + vref / 4 else -1 if residue < vcm - vref / 4 else 0
+            self.digits.append(digit)
+            residue = 2 * (residue - vcm) + vcm - digit * vref
+
+
+def chains(vrefp, vrefn, vcm):
+    return [Chain(vin, bank, vrefp, vrefn, vcm) for vin, bank in CHAINS]
 
 
 def plan(vrefp, vrefn, vcm):
@@ -99,6 +128,19 @@ class Schedule:
     def stop(self, points):
         return self.edge(self.first_edge(points))
 
+    # the chains follow the points, each tracking its input and then amplifying period after period
+    def chain_track_edge(self, points, chain):
+        return self.edge(self.first_edge(points) + chain * (self.track_periods + CHAIN_PERIODS))
+
+    def chain_edge(self, points, chain, period):
+        return self.chain_track_edge(points, chain) + (self.track_periods + period) * self.period
+
+    def chain_settled_time(self, points, chain, period):
+        return self.chain_edge(points, chain, period + 1) - SETTLE_READ
+
+    def chain_stop(self, points, chains):
+        return self.chain_track_edge(points, chains)
+
 
 def step_source(initial, changes):
     """PWL that starts at `initial` and moves to each (time, level) with a 100 ps edge."""
@@ -111,7 +153,7 @@ def step_source(initial, changes):
     return pwl(points)
 
 
-def sources(env, schedule, points):
+def sources(env, schedule, points, chains):
     """Input, digit and phase waveforms. VIN moves while the previous point amplifies, with S_in open."""
     vdd = env.vdd
     vin_changes, track, amp, bank, high, low = [], [], [], [], [], []
@@ -130,6 +172,23 @@ def sources(env, schedule, points):
         track.append((amplify, 0))
         amp.append((amplify, vdd))
         bank.append((amplify, vdd * point.bank))
+
+    # chains
+    count, previous = len(points), points[-1].vin
+    for index, chain in enumerate(chains):
+        moved = schedule.chain_track_edge(count, index) - schedule.period + 0.2 * schedule.period
+        vin_changes += [(moved, previous), (moved + slew, chain.vin)]
+        previous = chain.vin
+        start = schedule.chain_track_edge(count, index) + LAG
+        track.append((start, vdd))
+        amp.append((start, 0))
+        for period, (digit, which) in enumerate(zip(chain.digits, chain.banks)):
+            edge = schedule.chain_edge(count, index, period)
+            high.append((edge - schedule.period / 2, vdd if digit > 0 else 0))
+            low.append((edge - schedule.period / 2, vdd if digit >= 0 else 0))
+            track.append((edge + LAG, 0))
+            amp.append((edge + LAG, vdd))
+            bank.append((edge + LAG, vdd * which))
     return {
         "vin": pwl([(0, points[0].vin)] + vin_changes),
         "track": step_source(vdd, track),
@@ -207,10 +266,10 @@ def fixture_lines(env):
     ]
 
 
-def deck(env, schedule, points):
+def deck(env, schedule, points, chains):
     period = schedule.period
-    waves = sources(env, schedule, points)
-    full, short = schedule.stop(len(points)), schedule.stop(TRIM_POINTS)
+    waves = sources(env, schedule, points, chains)
+    full, short = schedule.chain_stop(len(points), len(chains)), schedule.stop(TRIM_POINTS)
     lines = [
         f"* stage run at {env.corner}",
         env.includes(*LEVELS),
@@ -287,23 +346,27 @@ def read_waves(path, stop):
     return data.T
 
 
-def residues(waves, schedule, count):
-    """Settled OUT, VTHR and VX of each amplify period; raises where a period did not finish.
+def residues(waves, schedule, count, chains=0):
+    """Settled OUT, VTHR and VX of each amplify period, the points' and then the chain's; raises
+    where a period did not finish.
 
     VX is read rather than the time that it crosses VTHR, because with mismatch the comparator
     can trip with VX still above VTHR, and then there is no crossing at all.
     """
     time, out, vx, vthr = waves
+    periods = [(f"point {index}", schedule.amplify_edge(index), schedule.settled_time(index)) for index in range(count)]
+    periods += [(f"chain {chain} period {period}", schedule.chain_edge(count, chain, period),
+                 schedule.chain_settled_time(count, chain, period))
+                for chain in range(chains) for period in range(CHAIN_PERIODS)]
     settled, thresholds, held = [], [], []
-    for index in range(count):
-        start, read = schedule.amplify_edge(index), schedule.settled_time(index)
+    for name, start, read in periods:
         final = np.interp(read, time, out)
         ramp = (time > start + PRESET_TIME) & (time < read)
         if not np.any(ramp) or np.max(out[ramp]) < final + COARSE_RISE:
-            raise BenchError(f"point {index}: OUT never rose above its residue, so there was no coarse phase")
+            raise BenchError(f"{name}: OUT never rose above its residue, so there was no coarse phase")
         drift = final - np.interp(read - SETTLE_CHECK, time, out)
         if abs(drift) > DRIFT_LIMIT:
-            raise BenchError(f"point {index}: OUT still moves by {drift * 1e3:.2f} mV at the end of its period")
+            raise BenchError(f"{name}: OUT still moves by {drift * 1e3:.2f} mV at the end of its period")
         settled.append(final)
         thresholds.append(np.interp(read, time, vthr))
         held.append(np.interp(read, time, vx))
@@ -345,6 +408,43 @@ def fit(points, settled, vcm):
     return lines
 
 
+class Crossing:
+    """Shift at OUT of a bank's residue when its input came from the other bank's amplify period,
+    against the bank's own line: coupling (previous reference - VCM) + gain (input - VCM) + offset."""
+
+    def __init__(self, coupling, gain, offset, deviation):
+        self.coupling = coupling
+        self.gain = gain
+        self.offset = offset
+        self.deviation = deviation
+
+
+def fit_crossings(lines, chains, inputs, settled, vrefp, vrefn, vcm):
+    """Each bank's crossing terms, by least squares over the chain periods that follow the other bank.
+
+    `inputs` and `settled` hold OUT at each chain period's edge and its settled residue, chain by
+    chain. A chain's first period takes its input from VIN, like the points, so it has no term.
+    """
+    crossings = []
+    inputs, settled = np.reshape(inputs, (len(chains), -1)), np.reshape(settled, (len(chains), -1))
+    for bank, line in enumerate(lines):
+        step, shift = [], []
+        for index, chain in enumerate(chains):
+            for period in range(1, len(chain.digits)):
+                if chain.banks[period] != bank:
+                    continue
+                held = inputs[index][period]
+                expected = vcm + line.gain * (held - vcm) - chain.digits[period] * line.step + line.offset
+                step.append([reference(chain.digits[period - 1], vrefp, vrefn, vcm) - vcm, held - vcm, 1.0])
+                shift.append(settled[index][period] - expected)
+        matrix, shift = np.array(step), np.array(shift)
+        if len(shift) <= matrix.shape[1] or np.linalg.cond(matrix) > 100:
+            raise BenchError(f"the chains do not determine bank {'AB'[bank]}'s crossing term")
+        coefficients, *_ = np.linalg.lstsq(matrix, shift, rcond=None)
+        crossings.append(Crossing(*coefficients, np.max(np.abs(shift - matrix @ coefficients))))
+    return crossings
+
+
 def at_mean_threshold(settled, thresholds, vx_gain):
     """Residues as they would settle with VTHR at its mean over the run."""
     thresholds = np.asarray(thresholds)
@@ -375,12 +475,13 @@ def analysis_seconds(log, runs):
 class Characterisation:
     """What one stage run found: the settled residues and the fitted transfer of each bank."""
 
-    def __init__(self, points, settled, thresholds, held, lines, trim_step_lsb, vx_gain, seconds):
+    def __init__(self, points, settled, thresholds, held, lines, crossings, trim_step_lsb, vx_gain, seconds):
         self.points = points
         self.settled = settled
         self.thresholds = thresholds
         self.held = held
         self.lines = lines
+        self.crossings = crossings
         self.trim_step_lsb = trim_step_lsb
         self.vx_gain = vx_gain
         self.seconds = seconds
@@ -396,22 +497,29 @@ def characterise(env):
     """Stage runs at the zero-shift trim code and at codes 31 and 0, and the fit of each bank."""
     schedule = Schedule(env.fclk)
     points = plan(env.vrefp, env.vrefn, env.vcm)
+    chained = chains(env.vrefp, env.vrefn, env.vcm)
     codes = (ZERO_CODE, TRIM_HIGH, TRIM_LOW)
     for code in codes:
         (env.directory / wave_file(code)).unlink(missing_ok=True)
-    log = run(deck(env, schedule, points), "stage", env.directory)
+    log = run(deck(env, schedule, points, chained), "stage", env.directory)
     seconds = analysis_seconds(log, len(codes))
 
+    count = len(points)
+    waves = read_waves(env.directory / wave_file(ZERO_CODE), schedule.chain_stop(count, len(chained)))
+    settled, thresholds, held = residues(waves, schedule, count, len(chained))
+    edges = [schedule.chain_edge(count, chain, period) for chain in range(len(chained)) for period in range(CHAIN_PERIODS)]
+    inputs = np.interp(edges, waves[0], waves[1])
     measured = {}
-    for code, count in ((ZERO_CODE, len(points)), (TRIM_HIGH, TRIM_POINTS), (TRIM_LOW, TRIM_POINTS)):
-        waves = read_waves(env.directory / wave_file(code), schedule.stop(count))
-        measured[code] = residues(waves, schedule, count)
-    settled, thresholds, held = measured[ZERO_CODE]
+    for code in (TRIM_HIGH, TRIM_LOW):
+        measured[code] = residues(read_waves(env.directory / wave_file(code), schedule.stop(TRIM_POINTS)),
+                                  schedule, TRIM_POINTS)
     step, vx_gain = trim_figures(measured[TRIM_HIGH][0], measured[TRIM_LOW][0],
                                  measured[TRIM_HIGH][1], measured[TRIM_LOW][1], env.vrefp - env.vrefn)
     settled = at_mean_threshold(settled, thresholds, vx_gain)
-    lines = fit(points, settled, env.vcm)
-    return Characterisation(points, settled, thresholds, held, lines, step, vx_gain, seconds)
+    lines = fit(points, settled[:count], env.vcm)
+    crossings = fit_crossings(lines, chained, inputs, settled[count:], env.vrefp, env.vrefn, env.vcm)
+    return Characterisation(points, settled[:count], thresholds[:count], held[:count], lines, crossings, step,
+                            vx_gain, seconds)
 
 
 def report(env, stage):
@@ -434,7 +542,13 @@ def report(env, stage):
         out += [f"gain_{bank} = {line.gain:.6f}",
                 f"reference_step_{bank}_v = {line.step:.6f}",
                 f"offset_out_{bank}_mv = {line.offset * 1e3:.4f}"]
+    for bank, crossing in zip("ab", stage.crossings):
+        out += [f"cross_coupling_{bank} = {crossing.coupling:.6f}",
+                f"follow_gain_{bank} = {crossing.gain:.6f}",
+                f"follow_offset_{bank}_mv = {crossing.offset * 1e3:.4f}"]
     out += [
+        f"cross_coupling = {max(abs(crossing.coupling) for crossing in stage.crossings):.6f}",
+        f"cross_deviation_mv = {max(crossing.deviation for crossing in stage.crossings) * 1e3:.4f}",
         # how far the fine phase carries OUT past the level where VX equals VTHR
         f"fine_overshoot_mv = {np.mean(stage.thresholds - stage.held) * stage.vx_gain * 1e3:.4f}",
         f"trim_step_lsb = {stage.trim_step_lsb:.5f}",

@@ -20,8 +20,20 @@ step to
 where d = D_HI + D_LO − 1 is the digit latched for that bank when its period
 began, g, s and e are the bank's gain, reference step and offset at OUT,
 t is the trim step at OUT and n0 the zero-shift code (2). The fine phase's
-overshoot is part of e, because the stage bench fits e with it. OUT is then
-clipped to the stage's range (0 V to VDD).
+overshoot is part of e, because the stage bench fits e with it.
+
+Every amplify period but the first of a frame takes its sample from OUT while
+the other bank amplifies, and the stage then behaves differently from a sample
+taken from VIN. The other bank's C1 bottom plate leaves its reference for OUT
+just after the sample is held, and part of that step reaches the floating top
+plate. The bank's gain and offset also differ. Such a period adds
+
+   k_bank (V_ref,prev − VCM) + h_bank (r_prev − VCM) + f_bank,
+
+where V_ref,prev is the reference that the other bank used in the period
+before (VREFP, VCM or VREFN), k is the share of it that the residue takes up,
+and h and f are the changes of gain and offset. OUT is then clipped to the
+stage's range (0 V to VDD).
 
 The sub-ADC compares OUT with VTH plus its latch offset for D_HI, and with VTL
 plus its offset for D_LO (VMID plus its offset when FINAL is high), on every
@@ -66,6 +78,12 @@ Parameters
    * - trim_step, trim_zero
      - residue shift per trim code at OUT (V), zero-shift code
      - stage bench runs at codes 31 and 0
+   * - vrefp, vrefn
+     - the references, for the other bank's previous reference
+     - the corner's references
+   * - cross_a, cross_b, follow_gain_a, follow_gain_b, follow_offset_a, follow_offset_b
+     - k, h and f of each bank, for a sample taken from OUT after the other bank amplified
+     - stage bench chains, fitted for each bank against its own line
    * - vtl, vth, vmid
      - ladder taps at the zero-shift code
      - operating point of trim_ladder

@@ -10,6 +10,8 @@ so the width itself must not change.
 Most of Magic's 3,100 capacitors are couplings under 1 fF, which together hold about an eighth of
 the wiring capacitance but fill the matrix. Each of them is moved to ground on both of its nets,
 summed into one capacitor a net. Larger couplings, devices and every other line pass unchanged.
+Couplings on the top plates are kept whatever their size, because each top plate floats with its
+sample while the other bank's switches move.
 """
 
 import re
@@ -18,6 +20,7 @@ from pathlib import Path
 
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 SMALL_COUPLING = 1e-15
+FLOATING = {"TA", "TB"}
 SUPPLIES = {"VDD", "VSS"}
 GROUND = "VSS"
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -108,7 +111,7 @@ def lump_small_capacitors(lines):
             kept.append(line)
             continue
         value = number(fields[3], line)
-        if value >= SMALL_COUPLING:
+        if value >= SMALL_COUPLING or FLOATING & set(fields[1:3]):
             kept.append(line)
             continue
         for net in fields[1:3]:

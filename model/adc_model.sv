@@ -30,6 +30,10 @@ module adc_model #(
     real gain_a, gain_b, step_a, step_b, offset_a, offset_b;
     real trim_step, trim_zero;
 
+    // change of a bank's transfer when the other bank amplified just before it
+    real vrefp, vrefn;
+    real cross_a, cross_b, follow_gain_a, follow_gain_b, follow_offset_a, follow_offset_b;
+
     // sub-ADC taps and latch offsets
     real vtl, vth, vmid, offset_low, offset_high, offset_mid;
 
@@ -51,6 +55,11 @@ module adc_model #(
     realtime followed_at = 0.0;
     bit      switch_closed = 1'b0;
     real     frame_noise = 0.0;
+
+    // the period before: whether a bank amplified, which one, and its reference
+    bit      amplified = 1'b0;
+    logic    amplified_bank = 1'b0;
+    real     amplified_reference = 0.0;
 
     // sequencer
     logic track, amp, bank, latch_en, final_bit;
@@ -134,6 +143,15 @@ module adc_model #(
         offset_b  = take("offset_b");
         trim_step = take("trim_step");
         trim_zero = take("trim_zero");
+
+        vrefp          = take("vrefp");
+        vrefn          = take("vrefn");
+        cross_a         = take("cross_a");
+        cross_b         = take("cross_b");
+        follow_gain_a   = take("follow_gain_a");
+        follow_gain_b   = take("follow_gain_b");
+        follow_offset_a = take("follow_offset_a");
+        follow_offset_b = take("follow_offset_b");
 
         vtl         = take("vtl");
         vth         = take("vth");
@@ -226,7 +244,14 @@ module adc_model #(
         vin_held = vin;
     end
 
-    // one amplify period
+    function automatic real reference(input int digit);
+        return digit > 0 ? vrefp : digit < 0 ? vrefn : vcm;
+    endfunction
+
+    // One amplify period. When the other bank amplified in the period before, its C1 bottom plate
+    // moved from its reference to OUT after this bank's sample was held, and part of that step
+    // reaches the floating top plate. The bank's gain and offset also differ from those of a
+    // sample taken from VIN.
     function automatic real residue(input real previous, input int digit, input logic bank_b);
         real gain, step, offset, level;
         gain   = bank_b ? gain_b : gain_a;
@@ -235,6 +260,10 @@ module adc_model #(
         level = vcm + gain * (previous - vcm) - digit * step + offset
                 + trim_step * (real'(trim) - trim_zero)
                 + noise_period * gaussian() + frame_noise;
+        if (amplified && amplified_bank != bank_b)
+            level += (bank_b ? cross_b : cross_a) * (amplified_reference - vcm)
+                     + (bank_b ? follow_gain_b : follow_gain_a) * (previous - vcm)
+                     + (bank_b ? follow_offset_b : follow_offset_a);
         return clip(level);
     endfunction
 
@@ -277,7 +306,10 @@ module adc_model #(
             end
             digit = int'(d_hi) + int'(d_lo) - 1;
             out = residue(out, digit, bank);
+            amplified_reference = reference(digit);
         end
+        amplified = amp;
+        amplified_bank = bank;
     end
 
 endmodule

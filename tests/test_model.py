@@ -29,10 +29,16 @@ class Line:
         self.gain, self.step, self.offset = gain, step, offset
 
 
+class Crossing:
+    def __init__(self, coupling, gain, offset):
+        self.coupling, self.gain, self.offset = coupling, gain, offset
+
+
 class Stage:
-    def __init__(self, lines, trim_step_lsb=0.5):
+    def __init__(self, lines, trim_step_lsb=0.5, crossings=(Crossing(0.0, 0.0, 0.0), Crossing(0.0, 0.0, 0.0))):
         self.lines = lines
         self.trim_step_lsb = trim_step_lsb
+        self.crossings = crossings
 
 
 TAPS = {"vtl": 0.575, "vmid": 0.7, "vth": 0.825, "low": 0.0, "high": 0.0, "mid": 0.0}
@@ -40,8 +46,10 @@ TRACKING = [(0.2, 2e-9), (0.7, 1e-9), (1.2, 2e-9)]
 QUIET = {"sampler": (0.0, None), "stage": (0.0, "white"), "ladder": (0.0, "slow")}
 
 
-def ideal_values(env, gain=2.0, offset=0.0, trim_step_lsb=0.5, noise_terms=QUIET, taps=TAPS):
-    stage = Stage([Line(gain, 0.5, offset), Line(gain, 0.5, offset)], trim_step_lsb)
+def ideal_values(env, gain=2.0, offset=0.0, trim_step_lsb=0.5, noise_terms=QUIET, taps=TAPS, coupling=0.0,
+                 follow_gain=0.0):
+    crossings = (Crossing(coupling, follow_gain, 0.0), Crossing(coupling, follow_gain, 0.0))
+    stage = Stage([Line(gain, 0.5, offset), Line(gain, 0.5, offset)], trim_step_lsb, crossings)
     return model.model_parameters(env, stage, noise_terms, taps, TRACKING)
 
 
@@ -80,6 +88,30 @@ def test_ideal_sine_reaches_eight_bits_and_a_gain_error_costs(tmp_path):
     poor = model.run_model(env, "poor", written(tmp_path, ideal_values(env, gain=1.9)), conversion.TRIM_ZERO_CODE, frames=256,
                            waveform=waveform)
     assert spectrum.sndr_db(poor, 127) < 40
+
+
+def test_crossing_term_costs_on_the_sine(tmp_path):
+    env = FakeEnvironment(tmp_path)
+    waveform = model.sine(env, 127, 256)
+    ideal = model.run_model(env, "ideal", written(tmp_path, ideal_values(env)), conversion.TRIM_ZERO_CODE,
+                            frames=256, waveform=waveform)
+    for name, values, low, high in (("coupled", ideal_values(env, coupling=0.05), 3, 10),
+                                    ("following", ideal_values(env, follow_gain=-0.02), 1.5, 5)):
+        codes = model.run_model(env, name, written(tmp_path, values), conversion.TRIM_ZERO_CODE, frames=256,
+                                waveform=waveform)
+        assert low < spectrum.sndr_db(ideal, 127) - spectrum.sndr_db(codes, 127) < high
+
+
+def test_crossing_term_follows_the_previous_reference(tmp_path):
+    env = FakeEnvironment(tmp_path)
+    lsb = conversion.lsb(env.vrefp, env.vrefn)
+    # Just above mid-scale every digit is 0, so every reference is VCM and even a large term moves
+    # nothing; at a quarter of the span the first digit is -1 and the term moves the code.
+    coupled = written(tmp_path, ideal_values(env, coupling=0.05))
+    levels = [env.vcm + 0.5 * lsb, env.vrefn + 0.25 * (env.vrefp - env.vrefn) + 0.5 * lsb]
+    codes = model.run_model(env, "coupled", coupled, conversion.TRIM_ZERO_CODE, levels=levels)
+    assert codes[0] == 128
+    assert codes[1] != 64
 
 
 def test_noise_is_seeded_and_moves_codes(tmp_path):
@@ -129,8 +161,13 @@ def test_noise_levels_at_out():
 
 def test_parameters_carry_each_bank_and_the_trim_step_in_volts(tmp_path):
     env = FakeEnvironment(tmp_path)
-    stage = Stage([Line(1.98, 0.49, -0.04), Line(1.97, 0.48, -0.05)], trim_step_lsb=0.52)
+    stage = Stage([Line(1.98, 0.49, -0.04), Line(1.97, 0.48, -0.05)], trim_step_lsb=0.52,
+                  crossings=(Crossing(0.008, -0.02, 1e-3), Crossing(0.009, -0.021, -2e-3)))
     values = dict(model.model_parameters(env, stage, QUIET, TAPS, TRACKING))
+    assert (values["cross_a"], values["cross_b"]) == (0.008, 0.009)
+    assert (values["follow_gain_a"], values["follow_gain_b"]) == (-0.02, -0.021)
+    assert (values["follow_offset_a"], values["follow_offset_b"]) == (1e-3, -2e-3)
+    assert (values["vrefp"], values["vrefn"]) == (1.2, 0.2)
     assert (values["gain_a"], values["gain_b"]) == (1.98, 1.97)
     assert (values["step_a"], values["step_b"]) == (0.49, 0.48)
     assert (values["offset_a"], values["offset_b"]) == (-0.04, -0.05)

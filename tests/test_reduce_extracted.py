@@ -9,7 +9,7 @@ reduce_extracted = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(reduce_extracted)
 
 NETLIST = """* residue_stage, extracted by Magic
-.subckt residue_stage A B G VDD VSS
+.subckt residue_stage A B G TA TB VDD VSS
 X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.0 as=0.4 ps=2.0 w=4 l=0.5
 X1 B G A VSS sky130_fd_pr__nfet_01v8 ad=0.6 pd=3.0 as=0.8 ps=4.0 w=4 l=0.5
 X2 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.0 as=0.2 ps=1.0 w=4 l=1
@@ -19,6 +19,8 @@ C0 A B 1.5e-15
 C1 A B 4e-16
 C2 A G 2e-16
 C3 G VSS 3e-16
+C4 TA B 2e-16
+C5 G TB 1e-16
 .ends
 """
 
@@ -73,3 +75,10 @@ def test_small_couplings_go_to_ground_on_both_nets():
     assert grounded["G"] == pytest.approx(5e-16)
     lines = text.splitlines()
     assert lines.index(".ends") > max(index for index, line in enumerate(lines) if line.startswith("Cground"))
+
+
+def test_small_couplings_on_the_top_plates_stay():
+    text, _, _ = reduce_extracted.merge(NETLIST)
+    assert "C4 TA B 2e-16" in text and "C5 G TB 1e-16" in text
+    grounded = [line.split()[1] for line in text.splitlines() if line.startswith("Cground")]
+    assert "TA" not in grounded and "TB" not in grounded

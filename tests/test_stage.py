@@ -77,7 +77,8 @@ def test_ideal_residue_signs():
 def test_sources_hold_input_digit_and_bank_over_each_amplify_edge(track_periods):
     schedule = stage.Schedule(20e6, track_periods)
     points = stage.plan(VREFP, VREFN, VCM)
-    deck = stage.deck(FakeEnvironment(), schedule, points)
+    chains = stage.chains(VREFP, VREFN, VCM)
+    deck = stage.deck(FakeEnvironment(), schedule, points, chains)
     vin, track, amp = pwl_points(deck, "vin"), pwl_points(deck, "vtrack"), pwl_points(deck, "vamp")
     bank, high, low = pwl_points(deck, "vbank"), pwl_points(deck, "vd_hi"), pwl_points(deck, "vd_lo")
     for index, point in enumerate(points):
@@ -93,10 +94,35 @@ def test_sources_hold_input_digit_and_bank_over_each_amplify_edge(track_periods)
         for time in (edge - 1e-9, edge + 3e-9):
             assert level_at(high, time) + level_at(low, time) == pytest.approx(1.8 * (point.digit + 1))
             assert level_at(high, time) <= level_at(low, time)
+    count = len(points)
+    for index, chain in enumerate(chains):
+        tracked = schedule.chain_track_edge(count, index)
+        assert level_at(vin, tracked) == pytest.approx(chain.vin)
+        assert level_at(track, tracked + 2e-9) == pytest.approx(1.8)
+        assert level_at(amp, tracked + 2e-9) == pytest.approx(0.0)
+        for period, (digit, which) in enumerate(zip(chain.digits, chain.banks)):
+            edge = schedule.chain_edge(count, index, period)
+            assert level_at(track, edge + 2e-9) == pytest.approx(0.0)
+            assert level_at(amp, edge + 2e-9) == pytest.approx(1.8)
+            assert level_at(bank, edge + 2e-9) == pytest.approx(1.8 * which)
+            assert level_at(vin, edge + 2e-9) == pytest.approx(chain.vin)
+            for time in (edge - 1e-9, edge + 3e-9):
+                assert level_at(high, time) + level_at(low, time) == pytest.approx(1.8 * (digit + 1))
+    assert f"{schedule.chain_stop(count, len(chains)):.6e}" in deck
+
+
+def test_chains_are_ideal_conversions_in_range_with_banks_in_turn():
+    for chain in stage.chains(VREFP, VREFN, VCM):
+        residue = chain.vin
+        for period, digit in enumerate(chain.digits):
+            residue = stage.Point(residue, digit, 0).ideal(VREFP, VREFN, VCM)
+            assert 0.45 <= residue <= 0.95
+            assert chain.banks[period] != chain.banks[period - 1] or period == 0
 
 
 def test_trim_pins_follow_the_trim_parameter_msb_first():
-    deck = stage.deck(FakeEnvironment(), stage.Schedule(20e6), stage.plan(VREFP, VREFN, VCM))
+    deck = stage.deck(FakeEnvironment(), stage.Schedule(20e6), stage.plan(VREFP, VREFN, VCM),
+                      stage.chains(VREFP, VREFN, VCM))
     for bit in range(5):
         line = next(line for line in deck.splitlines() if line.startswith(f"vtrim{bit} "))
         expression = re.search(r"\{(.*)\}", line).group(1)
@@ -161,6 +187,45 @@ def test_fit_needs_both_banks():
     points = [stage.Point(p.vin, p.digit, 0) for p in stage.plan(VREFP, VREFN, VCM)]
     with pytest.raises(spice.BenchError):
         stage.fit(points, [p.ideal(VREFP, VREFN, VCM) for p in points], VCM)
+
+
+def chain_residues(chains, lines, couplings, gains, offsets):
+    """OUT at each chain edge and each settled residue of a stage with these lines and crossing terms."""
+    inputs, settled = [], []
+    for chain in chains:
+        level, reference = chain.vin, None
+        for period, (digit, bank) in enumerate(zip(chain.digits, chain.banks)):
+            inputs.append(level)
+            line = lines[bank]
+            residue = VCM + line.gain * (level - VCM) - digit * line.step + line.offset
+            if period:
+                residue += couplings[bank] * (reference - VCM) + gains[bank] * (level - VCM) + offsets[bank]
+            reference = stage.reference(digit, VREFP, VREFN, VCM)
+            settled.append(residue)
+            level = residue
+    return inputs, settled
+
+
+def test_crossing_fit_recovers_each_bank_term():
+    chains = stage.chains(VREFP, VREFN, VCM)
+    lines = [stage.Line(1.98, 0.497, -0.012, 0), stage.Line(2.01, 0.502, 0.004, 0)]
+    inputs, settled = chain_residues(chains, lines, (0.0084, -0.003), (-0.02, 0.01), (0.4e-3, -1.1e-3))
+    crossings = stage.fit_crossings(lines, chains, inputs, settled, VREFP, VREFN, VCM)
+    assert [crossing.coupling for crossing in crossings] == pytest.approx([0.0084, -0.003], abs=1e-9)
+    assert [crossing.gain for crossing in crossings] == pytest.approx([-0.02, 0.01], abs=1e-9)
+    assert [crossing.offset for crossing in crossings] == pytest.approx([0.4e-3, -1.1e-3], abs=1e-9)
+    assert [crossing.deviation for crossing in crossings] == pytest.approx([0, 0], abs=1e-9)
+    inputs, settled = chain_residues(chains, lines, (0, 0), (0, 0), (0, 0))
+    crossings = stage.fit_crossings(lines, chains, inputs, settled, VREFP, VREFN, VCM)
+    assert [crossing.coupling for crossing in crossings] == pytest.approx([0, 0], abs=1e-9)
+
+
+def test_crossing_fit_needs_steps_of_both_signs():
+    chains = [stage.Chain(VCM, 0, VREFP, VREFN, VCM) for _ in range(4)]
+    lines = [stage.Line(2, 0.5, 0, 0), stage.Line(2, 0.5, 0, 0)]
+    inputs, settled = chain_residues(chains, lines, (0, 0), (0, 0), (0, 0))
+    with pytest.raises(spice.BenchError, match="do not determine"):
+        stage.fit_crossings(lines, chains, inputs, settled, VREFP, VREFN, VCM)
 
 
 def test_trim_step_is_the_residue_shift_per_code_in_lsb():

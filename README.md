@@ -31,7 +31,8 @@ to amplify and to sample. The sequencer (rtl/adc_sequencer.sv) runs the
 The residue stage is drawn (layout/residue_stage.py) and passes DRC, LVS and
 extraction in signoff/residue.toml. Every figure marked "extracted" below
 simulates Magic's extraction of it, reduced for simulation (parallel fingers
-merged, couplings under 1 fF moved to ground), inside the whole converter or
+merged, couplings under 1 fF moved to ground unless they touch the top
+plates TA and TB), inside the whole converter or
 loaded by its next stage. Benches of one block alone (headroom, switch_ron,
 zeroing) stay on that block's schematic, because the block is drawn only as
 part of the stage. The noise figures are estimates from the periodic-filtering
