@@ -37,6 +37,8 @@ TIMED = {f"xsampling.{net}" for net in ("clk_n", "clk_in", "tap_w", "tap_l", "ta
                                          "load", "load_n", "preset_n", "preset_g", "XD1.slow", "XD2.slow", "XD3.slow", "XD4.slow")}
 QUIET = ("VX", "TA", "TB", "OUT", "xsampling.bot_a", "xsampling.bot_b", "Y", "PRESET",
          "xcomparator.O", "xcomparator.D", "xcomparator.GT", "xcomparator.T", "xcharging.GN2")
+# nets that float while a sample is held; their trunks keep two columns clear on either side
+FLOATING = ("TA", "TB", "VX")
 
 
 # schematic
@@ -417,9 +419,10 @@ def leftovers(devices, placed, prefix, width=ROW_WIDTH, lead=(), first=(), pull=
 def capacitor_array(devices, placed):
     """C1A, C2A, C1B, C2B as a 4 x 4 common centroid inside a ring of shorted dummies.
 
-    Each gap between rows holds one met4 line, TA and TB in turn, and every unit reaches the
-    line of its own top plate above or below it. Bottom plates drop through via2 to met2 lines
-    under their row. Spines on the left (TA, bot_b) and right (TB, bot_a, OUT) rise to the channel.
+    Plates of one bank that sit side by side are bridged, and short met4 lines in the gaps join
+    each pair to its spine or to its bank's pair in the next row, TA in the even gaps and TB in
+    the odd. Bottom plates drop through via2 to met2 lines under their row. Spines on the left
+    (TA, bot_a) and right (TB, bot_b, OUT) rise to the channel.
     """
     take = taker(devices, placed, "xsampling.")
     banks = {letter: [take(f"XC{bank}{k}") for k in range(1, 5)] for letter, bank in zip("abcd", ("1A", "2A", "1B", "2B"))}
@@ -432,26 +435,47 @@ def capacitor_array(devices, placed):
     top_a, top_b = grid[1][1].nets[0], grid[1][3].nets[0]
     bottoms = sorted({grid[r][c].nets[1] for r in range(1, 5) for c in range(1, 5)})
     right = origin + 6 * step_x - 1.3
-    # bank A's switches lie to the right of its top-plate switches, bank B's to the left of its own
     bottom_a, bottom_b = grid[1][1].nets[1], grid[1][3].nets[1]
     shared = ({net for net in bottoms} - {bottom_a, bottom_b}).pop()
-    spine_x = {top_a: 0.5, bottom_b: 1.6, top_b: right + 0.8, bottom_a: right + 1.9, shared: right + 2.7}
+    # each bank's top plate rises beside its own C1 bottom plate, the other bank's on the far side
+    spine_x = {top_a: 0.5, bottom_a: 1.6, top_b: right + 0.8, bottom_b: right + 1.9, shared: right + 2.7}
     height = 6 * step_y - 1.22
 
-    # stub positions of each gap's line, relative to the array's left edge
-    reach = defaultdict(list)
-    for r in range(1, 5):
-        for c in range(1, 5):
-            gap = r if (r % 2 == 0) == (grid[r][c].nets[0] == top_a) else r - 1
-            reach[gap].append(origin + strip + c * step_x)
+    def column_x(c):
+        return origin + strip + c * step_x
 
-    def gap_y(y0, g):
-        return y0 + g * step_y + size + 0.28 + 0.6
+    def other_c1(unit, top):
+        return unit is not None and unit.nets[0] != top and unit.nets[1] != shared
+
+    def own_side(g, c, top):
+        """The side of gap g, up or down, where column c holds a unit on this top plate."""
+        if grid[g + 1][c] is not None and grid[g + 1][c].nets[0] == top:
+            return "up"
+        if grid[g][c] is not None and grid[g][c].nets[0] == top:
+            return "down"
+        return None
+
+    # height of a line above the lower row of its gap, onto a plate or 0.4 um clear of the plates
+    bands = {("up", True): (6.24, 6.78), ("down", True): (5.0, 5.54), ("up", False): (5.84, 6.24), ("down", False): (5.54, 5.94)}
+    riser = column_x(min(c for c in range(1, 5) if grid[4][c].nets[0] == top_a)) + 5.94
+
+    # A C1 unit on the far half from its spine joins the next row of its bank across that bank's
+    # own gap, through a met1 lane under the strips of column 3, so that no bottom-plate line
+    # runs under the other bank's plates. bot_a's top unit joins through the dummy row.
+    lane_x = {bottom_a: column_x(3) - 0.55, bottom_b: column_x(3) - 0.15}
+    lanes, far = [], set()
+    for net in (bottom_a, bottom_b):
+        for r in range(1, 5):
+            c = next(c for c in range(1, 5) if grid[r][c].nets[1] == net)
+            if (c >= 3) == (spine_x[net] < origin):
+                partner = r + 1 if (r % 2 == 0) == (net == bottom_a) else r - 1
+                lanes.append((net, min(r, partner), max(r, partner)))
+                far.add((net, r))
 
     def draw(canvas, x0, y0):
         for r in range(6):
             for c in range(6):
-                ux, uy = x0 + origin + strip + c * step_x, y0 + r * step_y
+                ux, uy = x0 + column_x(c), y0 + r * step_y
                 canvas.box("met3", ux - strip, uy, ux + size + 0.28, uy + size + 0.28)
                 canvas.box("capm", ux + 0.14, uy + 0.14, ux + 0.14 + size, uy + 0.14 + size)
                 canvas.box("met4", ux + 0.14, uy + 0.14, ux + 0.14 + size, uy + 0.14 + size)
@@ -464,21 +488,17 @@ def capacitor_array(devices, placed):
                     canvas.square("via3", ux - strip / 2, uy + 2.6, 0.1)
                     canvas.box("met4", ux - strip + 0.05, uy + 2.2, ux + 0.6, uy + 3.0)
                     continue
-                top, bottom = unit.nets[:2]
-                # Gap r - 1 lies below row r and gap r above it, and TA takes the even gaps.
-                line = gap_y(y0, r if (r % 2 == 0) == (top == top_a) else r - 1)
-                canvas.box("met4", ux + 2.14, min(line, uy + 1), ux + 3.14, max(line, uy + size))
-                level = uy + 1.0 + 1.4 * bottoms.index(bottom)
+                level = uy + 1.0 + 1.4 * bottoms.index(unit.nets[1])
                 canvas.square("via2", ux - strip / 2, level, 0.1)
 
         # The dummy ring is one net, tied to VSS, so no plate floats.
         for c in range(5):
             for r in (0, 5):
-                ux, uy = x0 + origin + strip + c * step_x, y0 + r * step_y
+                ux, uy = x0 + column_x(c), y0 + r * step_y
                 canvas.box("met3", ux + size, uy + 2.2, ux + step_x - strip + 0.1, uy + 3.0)
         for r in range(5):
             for c in (0, 5):
-                ux, uy = x0 + origin + strip + c * step_x, y0 + r * step_y
+                ux, uy = x0 + column_x(c), y0 + r * step_y
                 canvas.box("met3", ux + 1.6, uy + size, ux + 2.4, uy + step_y + 0.1)
         tie_x, tie_y = x0 + origin + strip / 2 + 2 * step_x, y0 + 5 * step_y + 4.6
         canvas.square("via2", tie_x, tie_y, 0.1)
@@ -486,31 +506,96 @@ def capacitor_array(devices, placed):
         canvas.square("via1", tie_x + 0.55, tie_y, 0.075)
         canvas.box("met1", tie_x + 0.4, tie_y - 0.3, tie_x + 0.7, y0 + height)
 
-        # top-plate lines in the gaps, TA joined on the left and TB on the right, each only as
-        # long as its stubs need
-        for g in range(5):
-            line, stubs = gap_y(y0, g), reach[g]
-            if g % 2 == 0:
-                canvas.box("met4", x0 + 0.2, line - 0.2, x0 + max(stubs) + 3.14, line + 0.2)
-            else:
-                canvas.box("met4", x0 + min(stubs) + 2.14, line - 0.2, x0 + right + 1.1, line + 0.2)
-        canvas.box("met4", x0 + 0.2, gap_y(y0, 0) - 0.2, x0 + 0.8, y0 + height)
-        canvas.box("met4", x0 + right + 0.5, gap_y(y0, 1) - 0.2, x0 + right + 1.1, y0 + height)
-
-        # bottom-plate lines under each row of units, and their spines
+        # plates of one bank side by side in a row, bridged across the column gap
         for r in range(1, 5):
+            for c in range(1, 4):
+                if grid[r][c].nets[0] == grid[r][c + 1].nets[0]:
+                    ux, uy = x0 + column_x(c), y0 + r * step_y
+                    canvas.box("met4", ux + 5.0, uy + 2.2, ux + step_x + 0.28, uy + 3.0)
+
+        # Lines in the gaps join each pair to its spine or, across the centre, to its bank's pair
+        # in the next row, and pass the other bank's C1 plates only at their corners.
+        for g in range(4):
+            top = (top_a, top_b)[g % 2]
+            base = y0 + g * step_y
+
+            def line(x1, x2, band):
+                canvas.box("met4", min(x1, x2), base + band[0], max(x1, x2), base + band[1])
+
+            def joint(x, *spans):
+                line(x - 0.2, x + 0.2, (min(low for low, _ in spans), max(high for _, high in spans)))
+
+            # from the spine to the nearest pair
+            near = next(c for c in (range(1, 5) if top == top_a else range(4, 0, -1)) if own_side(g, c, top))
+            side = own_side(g, near, top)
+            if top == top_a:
+                spine, boundary, edge = x0 + 0.2, x0 + column_x(near) - 1.0, x0 + column_x(near) + 0.64
+            else:
+                spine, boundary, edge = x0 + right + 1.1, x0 + column_x(near) + 6.28, x0 + column_x(near) + 4.64
+            line(spine, boundary, bands[side, False])
+            line(boundary, edge, bands[side, True])
+            joint(boundary, bands[side, False], bands[side, True])
+
+            # Across the centre the line keeps to the side away from the other bank's C1 unit at
+            # that corner, and changes sides over a plate of its own bank.
+            for c in range(1, 4):
+                first, second = own_side(g, c, top), own_side(g, c + 1, top)
+                if not first or not second or first == second:
+                    continue
+                boundary = x0 + column_x(c) + 6.28
+                if any(other_c1(grid[g][k], top) for k in (c, c + 1)):
+                    cross = "up"
+                elif any(other_c1(grid[g + 1][k], top) for k in (c, c + 1)):
+                    cross = "down"
+                else:
+                    cross = None
+                if cross is None:
+                    line(boundary - 1.64, boundary, bands[first, True])
+                    line(boundary, boundary + 1.64, bands[second, True])
+                    joint(boundary, bands[first, True], bands[second, True])
+                elif cross == first:
+                    jog = x0 + column_x(c + 1) + 0.5
+                    line(boundary - 1.64, boundary, bands[first, True])
+                    line(boundary, jog + 0.4, bands[cross, False])
+                    joint(jog + 0.2, bands[cross, False], bands[second, True])
+                    joint(boundary, bands[first, True], bands[cross, False])
+                else:
+                    jog = x0 + column_x(c) + 4.24
+                    joint(jog + 0.2, bands[cross, False], bands[first, True])
+                    line(jog, boundary, bands[cross, False])
+                    line(boundary, boundary + 1.64, bands[second, True])
+                    joint(boundary, bands[cross, False], bands[second, True])
+        canvas.box("met4", x0 + 0.2, y0 + bands["up", False][0], x0 + 0.8, y0 + height)
+        canvas.box("met4", x0 + right + 0.5, y0 + step_y + bands["down", False][0], x0 + right + 1.1, y0 + height)
+        # TA's top pair rises through the dummy row, so that no line passes C1B there
+        canvas.box("met4", x0 + riser - 0.2, y0 + 4 * step_y + 2.2, x0 + riser + 0.2, y0 + height)
+
+        # bottom-plate lines under each row, their lanes, and their spines
+        for r in range(1, 6):
             for k, net in enumerate(bottoms):
                 level = y0 + r * step_y + 1.0 + 1.4 * k
-                columns = [c for c in range(1, 5) if grid[r][c].nets[1] == net]
+                points = [column_x(c) - strip / 2 for c in range(1, 5) if r < 5 and grid[r][c].nets[1] == net]
+                points += [lane_x[net] for lane_net, low, high in lanes if lane_net == net and r in (low, high)]
+                if not points:
+                    continue
+                if (net, r) in far:
+                    canvas.box("met2", x0 + min(points) - 0.25, level - 0.15, x0 + max(points) + 0.25, level + 0.15)
+                    continue
                 if spine_x[net] < origin:
-                    canvas.box("met2", x0 + 1.3, level - 0.15, x0 + origin + max(columns) * step_x + strip + 0.1, level + 0.15)
+                    canvas.box("met2", x0 + 1.3, level - 0.15, x0 + max(points) + 0.25, level + 0.15)
                 else:
-                    canvas.box("met2", x0 + origin + min(columns) * step_x + 0.1, level - 0.15, x0 + right + 3.0, level + 0.15)
+                    canvas.box("met2", x0 + min(points) - 0.25, level - 0.15, x0 + spine_x[net] + 0.3, level + 0.15)
                 canvas.square("via1", x0 + spine_x[net], level, 0.075)
+        for net, low, high in lanes:
+            levels = [y0 + r * step_y + 1.0 + 1.4 * bottoms.index(net) for r in (low, high)]
+            canvas.box("met1", x0 + lane_x[net] - 0.13, levels[0] - 0.16, x0 + lane_x[net] + 0.13, levels[1] + 0.16)
+            for level in levels:
+                canvas.square("via1", x0 + lane_x[net], level, 0.075)
         for net in bottoms:
             canvas.box("met1", x0 + spine_x[net] - 0.13, y0 + step_y + 0.8, x0 + spine_x[net] + 0.13, y0 + height)
 
     terminals = [(x, height, net, "met4" if net in (top_a, top_b) else "met1") for net, x in spine_x.items()]
+    terminals.append((riser, height, top_a, "met4"))
     terminals.append((origin + strip / 2 + 2 * step_x + 0.55, height, "VSS", "met1"))
     return [Row([Unit(right + 3.4, height, terminals, draw, "mim")], "mim")]
 
@@ -523,9 +608,13 @@ def sampling_block(devices, placed):
         placed.update(d.name for d in members)
         return [unit for d in members for unit in pieces(d)]
 
-    # each switch sits above the spine of the plate it serves
-    switches = [Row([unit for name in ("XSTA", "XSXA", "XSXT", "XSIN", "XSOA", "XSPA", "XSMA", "XSNA") for unit in group(name)]),
-                Row([unit for name in ("XSOB", "XSPB", "XSMB", "XSNB", "XSXB", "XSTB") for unit in group(name)])]
+    # The top-plate switches sit next to the array, bank A's above its spines on the left and bank
+    # B's to the right, so that no plate of one bank is wired over the other bank's switches. The
+    # bottom-plate switches lie above them, XSXT where VX rises to the comparator's pair, and the
+    # gap puts bank B's over its top-plate switches.
+    switches = [Row([unit for name in ("XSTA", "XSXA", "XSXB", "XSTB") for unit in group(name)]),
+                Row([unit for name in ("XSOA", "XSPA", "XSMA", "XSNA", "XSXT") for unit in group(name)] + [spacer(10.0)]
+                    + [unit for name in ("XSIN", "XSNB", "XSMB", "XSPB", "XSOB") for unit in group(name)])]
 
     # the path from CLK to PRESET gets rows of its own next to the charging sources
     chain = ("XICLK1", "XICLK2", "XD1", "XD2", "XD3", "XTEN", "XPRE1", "XPRE3", "XPRE2", "XPRE", "XTPN", "XD4")
@@ -632,8 +721,9 @@ def assemble(canvas, rows, ports):
                       and all(high < start or low > stop for start, stop in columns[c]))
         columns[column].append((low, high))
         if net in QUIET:
-            columns[column - 1].append((low, high))
-            columns[column + 1].append((low, high))
+            for k in range(1, 3 if net in FLOATING else 2):
+                columns[column - k].append((low, high))
+                columns[column + k].append((low, high))
         trunks[net] = 0.4 + column * TRUNK
 
     # tracks, packed by the left-edge rule
@@ -648,7 +738,9 @@ def assemble(canvas, rows, ports):
             if net in trunks:
                 spans[net].append(trunks[net])
         # Supplies, then the quiet nets, take the tracks nearest the devices, short nets before
-        # long ones. A quiet net keeps the tracks on either side of it empty along its length.
+        # long ones. A quiet net keeps the tracks on either side of it empty along its length, and
+        # VX, the comparator's input, two on either side, since the gate lines of the switches on
+        # it share its channels.
         taken = defaultdict(list)
         order = sorted(spans.items(), key=lambda item: (item[0] not in SUPPLIES, item[0] not in QUIET,
                                                         max(item[1]) - min(item[1]), min(item[1])))
@@ -657,8 +749,9 @@ def assemble(canvas, rows, ports):
             slot = next(k for k in range(len(spans) * 3 + 3) if all(right + 0.4 < a or left > b + 0.4 for a, b in taken[k]))
             taken[slot].append((left, right))
             if net in QUIET:
-                taken[slot - 1].append((left, right))
-                taken[slot + 1].append((left, right))
+                for k in range(1, 3 if net == "VX" else 2):
+                    taken[slot - k].append((left, right))
+                    taken[slot + k].append((left, right))
             tracks[(r, net)] = (slot, left, right)
         counts.append(max(slot for slot, _, _ in (tracks[(r, net)] for net in spans)) + 1)
 
