@@ -16,7 +16,7 @@ XIBNK2 bank_n bank_in VDD VSS sampling_network_inv
 * Taps on rising edges only: the bottom-plate window and the latches open at tap_w, the latches
 * close at tap_e, BRK and the window end at tap_e, the preset's logic output ends at tap_s and the
 * preset device lets go at tap_p.
-XD1 clk_in tap_w VDD VSS sampling_network_delay capw=8 $ window opens 2.4 ns after CLK at slow_cold, after the sub-ADC has decided
+XD1 clk_in tap_w VDD VSS sampling_network_delay capw=8 $ window opens 2.4 ns after CLK at slow_cold; the digits may settle inside it
 XD2 tap_w tap_l VDD VSS sampling_network_delay capw=0.5 $ with XD3 keeps the latches open for the sequencer's outputs
 XD3 tap_l tap_e VDD VSS sampling_network_delay capw=1.5 $ tap_e 4.4 ns after CLK at slow_cold, 4.9 ns at ss, 1.62 V, 125 C
 XD4A tap_e tap_s VDD VSS sampling_network_delay capw=0.5 $ PRESET ends at tap_s, 1.3 ns after it starts at slow_hot

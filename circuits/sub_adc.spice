@@ -11,8 +11,13 @@ xhold_en LATCH_EN clk_b clk_buf enable_held VDD VSS sub_adc_hold
 xhold_final FINAL clk_b clk_buf final_held VDD VSS sub_adc_hold
 
 * strobe start
+* The latches kick about 3 fC onto OUT, so the strobe waits until the stage's top plates have
+* let go of the sample (1.0 ns after CLK at tt and 1.5 ns at slow_cold with the drawn wiring).
+* An earlier strobe put a level-dependent kick on the held OUT that the next bank sampled.
 xearly1 clk_buf early_b VDD VSS sub_adc_inv wn=0.42 wp=0.84 $ minimum
-xearly2 early_b early VDD VSS sub_adc_inv wn=0.42 wp=0.84 l=0.2 $ L=0.2 keeps the start 0.25 ns or more at fast_hot
+xearly2 early_b early_d1 VDD VSS sub_adc_inv wn=0.42 wp=0.84 l=1 $ L=1 for about 0.45 ns a stage
+xearly3 early_d1 early_d2 VDD VSS sub_adc_inv wn=0.42 wp=0.84 l=1 $ L=1 for about 0.45 ns a stage
+xearly4 early_d2 early VDD VSS sub_adc_inv wn=0.42 wp=0.84 l=0.5
 
 * strobe end
 * Long-channel inverters set the end of the strobe, so it tracks the corner
