@@ -35,10 +35,16 @@ SUPPLIES = ("VDD", "VSS")
 # nets of the path from CLK to PRESET and of the latch window, whose delays the timing rests on
 TIMED = {f"xsampling.{net}" for net in ("clk_n", "clk_in", "tap_w", "tap_l", "tap_e", "tap_e_n", "tap_p", "tap_p_n",
                                          "load", "load_n", "preset_n", "preset_g", "XD1.slow", "XD2.slow", "XD3.slow", "XD4.slow")}
-QUIET = ("VX", "TA", "TB", "OUT", "xsampling.bot_a", "xsampling.bot_b", "Y", "PRESET",
+QUIET = ("VX", "VTHR", "TA", "TB", "OUT", "xsampling.bot_a", "xsampling.bot_b", "Y", "PRESET",
          "xcomparator.O", "xcomparator.D", "xcomparator.GT", "xcomparator.T", "xcharging.GN2")
 # nets that float while a sample is held; their trunks keep two columns clear on either side
 FLOATING = ("TA", "TB", "VX")
+# The comparator's threshold comes from a slow ladder, which keeps every charge kicked into it for
+# many periods. Its track runs between the supplies, and the trunks of the nets outside QUIET keep
+# CLEAR from its terminals in its rows and stay on the side where their own terminals lie, so that
+# none of their tracks crosses its trunk.
+SHIELDED = ("VTHR",)
+CLEAR = 5.0
 
 
 # schematic
@@ -603,8 +609,10 @@ def capacitor_array(devices, placed):
 def sampling_block(devices, placed):
     """Two rows of switches, the rows of the path from CLK to PRESET, then the rest of the logic."""
     take = taker(devices, placed, "xsampling.")
-    def group(name):
+    def group(name, order=()):
         members = sorted((d for key, d in devices.items() if key.startswith(f"xsampling.{name}.")), key=lambda d: d.kind != "n")
+        if order:
+            members = sorted(members, key=lambda d: order.index(d.name.split(".", 2)[2]))
         placed.update(d.name for d in members)
         return [unit for d in members for unit in pieces(d)]
 
@@ -612,8 +620,13 @@ def sampling_block(devices, placed):
     # B's to the right, so that no plate of one bank is wired over the other bank's switches. The
     # bottom-plate switches lie above them, XSXT where VX rises to the comparator's pair, and the
     # gap puts bank B's over its top-plate switches.
+    # In XSXT the devices on VTHR sit together, so that its track spans no other gate line than
+    # theirs, and XPDB's VTHR drain faces the gate of XP, which gives vx_top_n as many VTHR
+    # neighbours as vx_top.
+    xsxt_order = ("XLATE.XN", "XNDA", "XN", "XNDB", "XPDB", "XP", "XPDA", "XLATE.XP")
     switches = [Row([unit for name in ("XSTA", "XSXA", "XSXB", "XSTB") for unit in group(name)]),
-                Row([unit for name in ("XSOA", "XSPA", "XSMA", "XSNA", "XSXT") for unit in group(name)] + [spacer(10.0)]
+                Row([unit for name in ("XSOA", "XSPA", "XSMA", "XSNA") for unit in group(name)]
+                    + group("XSXT", xsxt_order) + [spacer(10.0)]
                     + [unit for name in ("XSIN", "XSNB", "XSMB", "XSPB", "XSOB") for unit in group(name)])]
 
     # the path from CLK to PRESET gets rows of its own next to the charging sources
@@ -707,21 +720,36 @@ def assemble(canvas, rows, ports):
         reach[net].add(r)
         spread[net].append(x)
     blocked = [(r, u.x - 1.3, u.x + u.width + 1.3) for r, row in enumerate(rows) for u in row.units if u.kind == "mim"]
+    zones = {}
+    for net in SHIELDED:
+        xs = [x for _, x, _, n, _, _ in terminals if n == net]
+        zones[net] = (min(reach[net]), max(reach[net]), min(xs) - CLEAR, max(xs) + CLEAR)
     columns, trunks = defaultdict(list), {}
     for net in sorted((n for n in reach if len(reach[n]) > 1), key=lambda n: (n not in QUIET, -(max(reach[n]) - min(reach[n])))):
         low, high = min(reach[net]), max(reach[net])
         # A trunk may not cross a capacitor row, and must clear the met3 and met4 stubs in the
         # channel of the capacitor row where it starts.
         keep_out = [(x1, x2) for r, x1, x2 in blocked if low < r <= high]
+
+        # clear of the shielded nets, and on the side of them where its terminals lie
+        sides = []
+        if net not in QUIET:
+            keep_out += [(x1, x2) for start, stop, x1, x2 in zones.values() if low <= stop and high >= start]
+            for shielded, (start, stop, _, _) in zones.items():
+                xs = [x for r, x, _, n, _, _ in terminals if n == net and start <= r <= stop]
+                if shielded in trunks and xs and (max(xs) < trunks[shielded] or min(xs) > trunks[shielded]):
+                    sides.append((trunks[shielded], max(xs) < trunks[shielded]))
+
         stubs = [u.x + tx for u in rows[low].units for tx, _, _, layer in u.terminals if layer != "met1"]
         wanted = sum(spread[net]) / len(spread[net])
         candidates = sorted(range(2000), key=lambda c: abs(0.4 + c * TRUNK - wanted))
         column = next(c for c in candidates if all(not x1 - 0.2 < 0.4 + c * TRUNK < x2 + 0.2 for x1, x2 in keep_out)
                       and all(abs(0.4 + c * TRUNK - x) > 1.5 for x in stubs)
-                      and all(high < start or low > stop for start, stop in columns[c]))
+                      and all(high < start or low > stop for start, stop in columns[c])
+                      and all((0.4 + c * TRUNK < x) == left_of for x, left_of in sides))
         columns[column].append((low, high))
         if net in QUIET:
-            for k in range(1, 3 if net in FLOATING else 2):
+            for k in range(1, 3 if net in FLOATING + SHIELDED else 2):
                 columns[column - k].append((low, high))
                 columns[column + k].append((low, high))
         trunks[net] = 0.4 + column * TRUNK
@@ -740,16 +768,21 @@ def assemble(canvas, rows, ports):
         # Supplies, then the quiet nets, take the tracks nearest the devices, short nets before
         # long ones. A quiet net keeps the tracks on either side of it empty along its length, and
         # VX, the comparator's input, two on either side, since the gate lines of the switches on
-        # it share its channels.
+        # it share its channels. A shielded net takes the track between the supplies where its
+        # channel has both, and elsewhere keeps two tracks clear like VX.
         taken = defaultdict(list)
         order = sorted(spans.items(), key=lambda item: (item[0] not in SUPPLIES, item[0] not in QUIET,
                                                         max(item[1]) - min(item[1]), min(item[1])))
+        between = all(net in spans for net in SUPPLIES)
+        if between:
+            inner = [item for item in order if item[0] in SHIELDED]
+            order = order[:1] + inner + [item for item in order[1:] if item[0] not in SHIELDED]
         for net, xs in order:
             left, right = min(xs) - 0.3, max(xs) + 0.3
             slot = next(k for k in range(len(spans) * 3 + 3) if all(right + 0.4 < a or left > b + 0.4 for a, b in taken[k]))
             taken[slot].append((left, right))
-            if net in QUIET:
-                for k in range(1, 3 if net == "VX" else 2):
+            if net in QUIET and not (between and net in SHIELDED):
+                for k in range(1, 3 if net in ("VX",) + SHIELDED else 2):
                     taken[slot - k].append((left, right))
                     taken[slot + k].append((left, right))
             tracks[(r, net)] = (slot, left, right)
