@@ -39,9 +39,10 @@ VTHR_DRIFT_LIMIT = 2e-3
 # Chains of amplify periods after the points, as in a conversion: each bank samples OUT while
 # the other amplifies, so the other bank's C1 bottom plate leaves its reference for OUT just after
 # the sample is held. The digits are set in advance, so the residues' errors double each period
-# and a chain stops after four. These inputs and first banks put steps of both signs, up to
-# 0.7 V, on each bank.
-CHAINS = ((0.525, 0), (1.025, 1), (0.875, 0), (0.55, 1))
+# and a chain stops after four. With these inputs and first banks, each bank samples both low and
+# high inputs after the other bank used VREFP and after it used VREFN, so that the fit can tell
+# the reference's share from a change of gain.
+CHAINS = ((0.275, 0), (0.85, 0), (0.85, 1), (1.125, 1))
 CHAIN_PERIODS = 4
 LEVELS = ("circuits/residue_stage.spice",)
 COLUMNS = ("time", "v(out)", "v(vx)", "v(vthr)")

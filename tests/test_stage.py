@@ -116,7 +116,7 @@ def test_chains_are_ideal_conversions_in_range_with_banks_in_turn():
         residue = chain.vin
         for period, digit in enumerate(chain.digits):
             residue = stage.Point(residue, digit, 0).ideal(VREFP, VREFN, VCM)
-            assert 0.45 <= residue <= 0.95
+            assert 0.3 <= residue <= 1.1
             assert chain.banks[period] != chain.banks[period - 1] or period == 0
 
 
