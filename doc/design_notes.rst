@@ -1037,3 +1037,78 @@ slow_cold and fast_hot; zeroing settling 12.1, 15.4 and 11.5 ns with phase
 margins of 71.0°, 51.0° and 78.2°; the fine decision delay of the extracted
 stage 2.46, 3.37 and 1.57 ns. The mirror still makes most of the held noise;
 a quieter mirror needs more headroom at D than the pair leaves at fast_hot.
+
+Samples taken from the other bank's residue
+-------------------------------------------
+
+Every amplify period but the first of a frame samples OUT while the other
+bank amplifies. The stage bench ran each point as one input tracked from VIN
+and one amplify period, so it never saw such a period, and the model, built
+from its fit, treated every period like the first. The stage bench now ends
+with four chains of four amplify periods, banks in turn, and fits each bank's
+periods that follow the other bank against that bank's own line:
+k (previous reference − VCM) + h (input − VCM) + f. The model adds the same
+terms, and the project's row cross_coupling holds |k| to 0.002.
+
+On the stage of 66f9715 at tt, with every coupling on TA and TB kept in the
+reduced extraction (it had moved 0.89 fF between TB and bank A's C1 bottom
+plate to ground), the bench read k = 0.0061 and 0.0035, h = −0.0201 and
+−0.0206 and f = 6.7 and 8.0 mV for banks A and B. The same bench on the
+schematic stage read k and h within 0.001 of zero (f = 6.2 mV, the charge
+that VX still holds from the other bank's period). With these terms the
+model's near-Nyquist sine fell from 46.85 to 43.56 dB at tt (the CI run's
+parameters of c921a3e with the terms added); h was most of it, each −0.005
+of h costing about 0.8 dB.
+
+The cause was found by moving groups of the extraction's couplings to ground
+and rerunning the stage bench at tt (build/exp, outside signoff):
+
+- Grounding TA to bank B's C1 bottom plate (1.65 fF) and TB to bank A's
+  (0.89 fF) took k to zero and h to −0.013 and −0.016. Each bank's top plate
+  is floating when the other bank's C1 bottom plate leaves its reference for
+  OUT, and that step reaches it.
+- Grounding TA to TB, VX's couplings, OUT's couplings or the comparator's
+  left h unchanged. With every coupling grounded h was still −0.008. Removing
+  the logic nets' wiring capacitance as well brought it to −0.002, so the rest
+  was timing.
+- Probe runs showed why. With the drawn wiring the top plates let go of the
+  sample 1.0 ns after CLK at tt, five gates on, while the sub-ADC's strobe
+  started at 0.4 to 0.5 ns and its latches kicked a few mV onto OUT that
+  depend on where OUT lies against the taps. A first period had OUT held by
+  the input switch through the kick; a later one sampled the other bank's
+  residue with the whole kick on it.
+
+Attempts, each with the stage bench at tt:
+
+1. The layout script rewired the array and the switch rows so that each
+   bank's plates run on their own side (d483ffb): TA to bank B's C1 bottom
+   plate fell to 0.14 fF and TB to bank A's to 0.14 fF, and k fell to −0.0003
+   and +0.0018. But VTHR's track now ran beside bank A's bottom-plate switch
+   gates and XSXT's two gates no longer cancelled, so VTHR moved by 3.1 to
+   3.4 mV from period to period at every corner and the bench stopped on its
+   own VTHR check.
+2. VTHR on a shielded track of its own, with XSXT's devices reordered
+   (edbe6a4): VTHR's coupling to switching nets fell from 8.5 to 2.1 fF and
+   it moved by 0.65 mV over the run. k = −0.0013 and −0.0016, h = −0.008 and
+   −0.011.
+3. The sub-ADC's strobe starts after the top plates let go (a8eb6d5): two
+   inverters of L = 1 and one of L = 0.5 in its start chain put it at 1.39,
+   2.02 and 1.14 ns at tt, slow_cold and fast_hot, 0.34 to 0.48 ns after the
+   top plates, with the latest decision 1.0 to 1.4 ns before the digit
+   latches close. On the layout of attempt 1 this took h to −0.0035 and
+   −0.0044. Stronger drivers on the path from CLK to the top-plate switches
+   (four times the NAND pull-ups, three times the inverters' pull-downs) did
+   about as well as the later strobe and nothing more with it, so they were
+   left out.
+
+The first four chains gave bank B only low inputs after VREFP and only high
+ones after VREFN, so its fit could not tell k from h (at slow_cold it read
+k = −0.0054 and h = −0.024 from shifts that all lay within 1 to 4 mV). The
+chains now start from 0.275, 0.85 and 1.125 V, 0.85 V once on each bank
+first. On the final stage (edbe6a4 with the sub-ADC of a8eb6d5), the model
+bench at c18dd20 (signoff sim at each corner, outside CI) read k within
+0.0003 of zero on both banks, h of −0.0014 and −0.0004 at tt, −0.0031 and
+−0.0015 at slow_cold and −0.0030 and −0.0034 at fast_hot, and SNDR of 48.28,
+45.23 and 46.98 dB. The convert bench at slow_cold on the same circuits kept
+every code within 1 LSB of the ideal and of the model, with a trim step of
+0.459 LSB.

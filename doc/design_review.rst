@@ -248,15 +248,16 @@ zeroing term.
        no shield, and the layout script is a placer and router of its own.
      - serious
      - Open. The stage is redrawn by hand with mirrored banks and a shielded
-       VX.
+       VX. Each bank's plates are now wired on their own side (OUT to TA
+       10.67 fF, to TB 11.39 fF).
      - stage bench (gain and offset of each bank); residue.toml DRC and LVS
    * - 27
      - The reduced extraction grounds every coupling under 1 fF, which drops
        4.12 fF between VX and the switch gates and 0.89 fF between TB and bank
        A's C1 bottom plate while keeping its mirror.
      - serious
-     - Open, with the redrawn stage. The reduction keeps every coupling on the
-       charge-setting nets.
+     - Open, with the redrawn stage. The reduction now keeps every coupling on
+       TA and TB; those on the other charge-setting nets follow.
      - stage and convert on the new netlist; a test of the reduction
    * - 28
      - The zeroing loop is a feedback amplifier, and only its large-signal
@@ -327,3 +328,9 @@ zeroing term.
      - serious
      - Zeroing term from .noise across CC; input pair 48/0.4.
      - noise bench at every corner
+   * - 35
+     - Later periods took part of the other bank's C1 bottom-plate step and
+       the sub-ADC's kick, which the model lacked.
+     - serious
+     - Stage bench chains and model terms; plates wired per bank; later strobe.
+     - model and convert, every corner
