@@ -43,7 +43,7 @@ After VDD and the references are up, the first START must wait at least
 1.5 µs. Until then VTHR is still charging through the trim ladder, and the
 comparator's zeroing and the charging sources' bias are still settling. The
 power_up bench, which holds the references up before VDD rises, reads the
-latest of these, VTHR at tt, at 1.19 µs in the CI run of c921a3e. CLK
+latest of these, VTHR at tt, at 1.19 µs in the CI run of 7a98028. CLK
 may run and RST_N may be released during that time. The comparator zeroes
 its own offset in the tracking periods of every frame, so nothing needs to be
 done for it.
@@ -77,7 +77,7 @@ Characteristics
 The residue stage is drawn, and every figure marked extracted comes from its
 extraction (reduced for simulation) inside the converter or loaded by its
 next stage. All figures are from `.ci/run` on a clean clone of commit
-c921a3e, named in the README's results table, except the 40 MHz table below. Noise figures are estimates.
+7a98028, named in the README's results table, except the 40 MHz table below. Noise figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -97,37 +97,37 @@ c921a3e, named in the README's results table, except the 40 MHz table below. Noi
    * - Largest code error after trim, seeds 1 to 3 (LSB)
      - 1
      - 1
-     - 1
+     - 1, 1, 2
      - 2
      - extracted
    * - Offset after trim, nominal devices (LSB)
-     - −0.375
-     - −0.25
-     - +0.125
+     - −0.125
+     - 0
+     - +0.5
      - within ±1
      - extracted
    * - Untrimmed offset (LSB) and trim word, nominal devices
-     - +1.5, 13
-     - −0.5, 17
+     - +2.0, 12
+     - +0.5, 15
      - +4.5, 7
      - reported
      - extracted
    * - Trim words, seeds 1 to 3
-     - 17, 15, 15
-     - 21, 17, 19
-     - 10, 7, 8
+     - 13, 14, 9
+     - 15, 17, 14
+     - 7, 7, 0
      - reported
      - extracted
    * - Power (mW)
-     - 0.895
+     - 0.897
      -
      -
      - at most 1.2 at tt
      - extracted
    * - Trim step (LSB per code)
-     - 0.489
-     - 0.461
-     - 0.495
+     - 0.484
+     - 0.459
+     - 0.491
      - 0.45 to 0.55
      - extracted
    * - Fine decision delay (ns)
@@ -138,7 +138,7 @@ c921a3e, named in the README's results table, except the 40 MHz table below. Noi
      - extracted
    * - Power-up settling (µs)
      - 1.19
-     - 0.69
+     - 0.89
      - 0.89
      - at most 1.5
      - extracted
@@ -156,14 +156,14 @@ c921a3e, named in the README's results table, except the 40 MHz table below. Noi
      - schematic
    * - Spread of S_in's tracking time constant, 0.2 to 1.2 V (ns)
      -
-     - 3.91
+     - 3.92
      -
      - at most 0.5 at slow_cold (pending)
      - extracted
    * - Input-referred noise, estimate (LSB rms)
-     - 0.164
-     - 0.111
-     - 0.280
+     - 0.165
+     - 0.110
+     - 0.278
      - at most 0.3
      - extracted and schematic
 
@@ -182,10 +182,16 @@ prints every term.
 
 With a 40 MHz clock (2 MS/s) IBIAS is raised to 25 µA, which scales every
 current of the stage by 2.5, and the converter must be trimmed again in that
-mode. ``make fast-clock`` at commit 1f9e567 (the circuits of the CI run of
-c921a3e) ran the production trim and the eight test inputs with nominal
-devices at the three corners. The specification asks for 2 LSB at 40 MHz as
-a stretch row at tt, which CI runs.
+mode. ``make fast-clock`` at commit 1f9e567 ran the production trim and the
+eight test inputs with nominal devices at the three corners, on the circuits
+before each bank's plates were wired on its own side and the sub-ADC's strobe
+moved later. The specification asks for 2 LSB at 40 MHz as a stretch row at
+tt, which CI runs. On the present circuits the CI run of 7a98028 read the
+trim inputs at tt as 63 and 190 (−1.5 LSB, word 19), with a largest code
+error of 1 LSB, an offset after trim of −0.75 LSB and 2.03 mW, and a
+signoff sim of the convert bench at slow_cold (a8eb6d5 with the layout of
+edbe6a4, outside CI) read −4.5 LSB, word 25, 1 LSB, −0.25 LSB and 1.53 mW.
+The table is not yet rerun at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -234,9 +240,9 @@ Linearity and spectrum on the model
 These figures come from the real-number model (doc/model.rst), with every
 parameter taken from block runs of the extracted stage at the same corner,
 trimmed by the same two inputs as the transistors. The 2048-conversion
-SNDR comes from the model bench in the CI run of c921a3e, and the long records
+SNDR comes from the model bench in the CI run of 7a98028, and the long records
 from ``make histogram`` and ``make spectrum`` at tt, whose records are in
-model/records/ and were made on the same circuits (commit c921a3e). No long record has been kept at the other corners.
+model/records/ and were made on the same circuits (commit 7a98028). No long record has been kept at the other corners.
 In the same CI run the convert bench built the model at each corner and found
 its eight test codes within 1 LSB of the transistors'.
 
@@ -249,29 +255,30 @@ its eight test codes within 1 LSB of the transistors'.
      - fast_hot
      - Limit
    * - SNDR, 498.5 kHz sine of 0.495 V, 2048 conversions (dB)
-     - 46.85
-     - 44.51
-     - 45.63
+     - 48.28
+     - 45.23
+     - 46.98
      - at least 46 at tt, 44 at every corner
    * - SNDR, SFDR, 499.9 kHz sine, 16,384 conversions (dB)
-     - 46.83, 52.79
+     - 48.34, 60.32
      - not recorded
      - not recorded
      -
    * - DNL, INL over codes 1 to 254 (LSB)
-     - +0.19 / −0.43, +0.61 / −0.75
+     - +0.19 / −0.22, +0.18 / −0.19
      -
      -
      -
 
-The two banks' gains of 1.985 and 1.981 (convert bench at tt, CI run of c921a3e) leave the narrow codes and the steps
-in the INL at the first digits' transitions. By model runs at commit 77004d9,
-on the earlier comparator and noise model, at tt they cost about 2 dB of
-SNDR against an ideal stage (50.0 dB), the estimated noise 0.8 dB and the
-tracking time constant 0.2 dB. At slow_cold the input
-switch's time constant while tracking runs from 0.66 ns at 0.2 V to 4.57 ns
-at 0.9 V (tracking bench), so the sampling instant moves with the level of a fast input. That
-alone costs 3.2 dB there and sets the third harmonic at −46.5 dBc.
+At tt the stage itself costs little. On the parameters of the spectrum record,
+the model reads 49.96 dB with an ideal stage and no noise, 49.82 dB with the
+fitted banks (gains 2.003 and 2.001) and the terms for periods that sample
+the other bank's residue, 48.65 dB with the estimated noise added and
+48.28 dB with the tracking time constant as well. At slow_cold the input
+switch's time constant while tracking runs from 0.67 ns at 0.2 V to 4.59 ns
+at 0.9 V (tracking bench), so the sampling instant moves with the level of a
+fast input. That alone costs about 4 dB there (45.2 dB against 49.2 dB
+without it, on the model bench's slow_cold parameters at c18dd20).
 
 .. image:: model_histogram_tt.png
 

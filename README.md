@@ -40,19 +40,21 @@ model applied to ngspice .noise results. The rows marked model come from the
 real-number model, whose parameters come from block runs of the extracted
 stage at the same corner in the same bench.
 
-All figures come from `.ci/run` on a clean clone of commit c921a3e (exit 0,
-55.3 minutes on 8 cores with nothing else running). signoff/adc.toml ended
-SIGNOFF OPEN, with every binding row met except the project's own row on the input
-switch's tracking spread, which stands on the pending list, and
-signoff/residue.toml ended SIGNOFF PASS. The stretch row for 48 dB of SNDR reads
-46.85 dB. All four planted faults were caught:
-narrow_sink_cascode by the headroom row (−11.4 mV), vth_tap_from_wrong_end by
-sndr_typical (20.7 dB), code_without_reset by the reset test (672 unknown
-outputs) and tight_contact_pitch by DRC. The pending list also holds the simulation cost, the
-crossed-corner items and AMP's coupling into the floating top plate, none of
-which is a row of signoff. The trim words of the 20 MHz runs, with and
-without mismatch, run from 7 to 21, inside the 6 to 26 that the plan aims
-for; the 40 MHz mode asks for 17 to 27 over the three corners (datasheet).
+All figures come from `.ci/run` on a clean clone of commit 7a98028 (exit 0,
+69.3 minutes on 8 cores). signoff/adc.toml ended SIGNOFF OPEN, with every
+binding row met except the project's own row on the input switch's tracking
+spread, which stands on the pending list, and signoff/residue.toml ended
+SIGNOFF PASS. The stretch row for 48 dB of SNDR reads 48.28 dB. All four
+planted faults were caught: narrow_sink_cascode by the headroom row
+(−11.4 mV), vth_tap_from_wrong_end by sndr_typical (20.3 dB),
+code_without_reset by the reset test (672 unknown outputs) and
+tight_contact_pitch by DRC. The pending list also holds the simulation cost,
+the crossed-corner items and AMP's coupling into the floating top plate, none
+of which is a row of signoff. The trim words of the 20 MHz runs with nominal
+devices run from 7 to 15. With mismatch, fast_hot's third seed read an
+untrimmed offset of +8.5 LSB, just beyond the +8 LSB that the 32 words cover,
+and took word 0; it still ended within the rows (offset after trim
++0.875 LSB, largest code error 2 LSB).
 
 | figure | value | limit | corner | from |
 |---|---|---|---|---|
@@ -60,57 +62,59 @@ for; the 40 MHz mode asks for 17 to 27 over the three corners (datasheet).
 | largest code error, nominal devices | 1, 1 LSB | at most 2 LSB | slow_cold, fast_hot | extracted |
 | largest code error with mismatch, seeds 1, 2, 3 | 1, 1, 1 LSB | at most 2 LSB | tt | extracted |
 | largest code error with mismatch, seeds 1, 2, 3 | 1, 1, 1 LSB | at most 2 LSB | slow_cold | extracted |
-| largest code error with mismatch, seeds 1, 2, 3 | 1, 1, 1 LSB | at most 2 LSB | fast_hot | extracted |
-| offset after trim, nominal devices | −0.375, −0.25, +0.125 LSB | within ±1 LSB | tt, slow_cold, fast_hot | extracted |
-| offset after trim with mismatch, seeds 1, 2, 3 | 0, +0.375, −0.5 LSB | within ±1 LSB | tt | extracted |
-| offset after trim with mismatch, seeds 1, 2, 3 | −0.25, −0.375, −0.125 LSB | within ±1 LSB | slow_cold | extracted |
-| offset after trim with mismatch, seeds 1, 2, 3 | +0.125, +0.125, +0.125 LSB | within ±1 LSB | fast_hot | extracted |
-| untrimmed offset and trim word, nominal devices (zero-shift word 16) | +1.5 LSB and 13, −0.5 LSB and 17, +4.5 LSB and 7 | reported | tt, slow_cold, fast_hot | extracted |
-| trim words with mismatch, seeds 1, 2, 3 | 17, 15, 15; 21, 17, 19; 10, 7, 8 | reported | tt; slow_cold; fast_hot | extracted |
-| power | 0.895 mW | at most 1.2 mW | tt | extracted |
-| largest code error at 40 MHz, trimmed in that mode | 2 LSB (word 20, untrimmed −2.0 LSB) | 2 LSB (stretch) | tt | extracted |
+| largest code error with mismatch, seeds 1, 2, 3 | 1, 1, 2 LSB | at most 2 LSB | fast_hot | extracted |
+| offset after trim, nominal devices | −0.125, 0, +0.5 LSB | within ±1 LSB | tt, slow_cold, fast_hot | extracted |
+| offset after trim with mismatch, seeds 1, 2, 3 | 0, −0.125, −0.125 LSB | within ±1 LSB | tt | extracted |
+| offset after trim with mismatch, seeds 1, 2, 3 | −0.25, −0.25, +0.25 LSB | within ±1 LSB | slow_cold | extracted |
+| offset after trim with mismatch, seeds 1, 2, 3 | 0, −0.125, +0.875 LSB | within ±1 LSB | fast_hot | extracted |
+| untrimmed offset and trim word, nominal devices (zero-shift word 16) | +2.0 LSB and 12, +0.5 LSB and 15, +4.5 LSB and 7 | reported | tt, slow_cold, fast_hot | extracted |
+| trim words with mismatch, seeds 1, 2, 3 | 13, 14, 9; 15, 17, 14; 7, 7, 0 | reported | tt; slow_cold; fast_hot | extracted |
+| power | 0.897 mW | at most 1.2 mW | tt | extracted |
+| largest code error at 40 MHz, trimmed in that mode | 1 LSB (word 19, untrimmed −1.5 LSB) | 2 LSB (stretch) | tt | extracted |
 | fine decision delay, stage alone | 3.37 ns | at most 4 ns | slow_cold | extracted (residue.toml) |
 | fine decision delay, in adc.toml | 3.37 ns | at most 4 ns | slow_cold | extracted |
-| trim step | 0.489, 0.461, 0.495 LSB | 0.45 to 0.55 LSB | tt, slow_cold, fast_hot | extracted (convert bench's stage runs) |
-| power-up settling (VTHR, bias, zeroing) | 1.19, 0.69, 0.89 µs | at most 1.5 µs | tt, slow_cold, fast_hot | extracted |
+| trim step | 0.484, 0.459, 0.491 LSB | 0.45 to 0.55 LSB | tt, slow_cold, fast_hot | extracted (convert bench's stage runs) |
+| share of the other bank's previous reference in a residue (cross_coupling, the project's row) | 0.00032, 0.00029, 0.00027 | at most 0.002 | tt, slow_cold, fast_hot | extracted (convert bench's stage runs) |
+| power-up settling (VTHR, bias, zeroing) | 1.19, 0.89, 0.89 µs | at most 1.5 µs | tt, slow_cold, fast_hot | extracted |
 | comparator zeroing settling | 12.1, 15.4, 11.5 ns | at most 20 ns | tt, slow_cold, fast_hot | schematic |
 | phase margin of the zeroing loop, broken at the threshold inverter's gate | 71.0°, 51.0°, 78.2° | at least 45° | tt, slow_cold, fast_hot | schematic |
 | saturation margin of the charging devices | 2.40 mV | at least 0 | slow_cold | schematic |
 | switch on-resistance | 4.03 kΩ | at most 5 kΩ | slow_cold | schematic |
-| spread of S_in's tracking time constant over 0.2 to 1.2 V | 3.91 ns, pending | at most 0.5 ns | slow_cold | extracted |
-| input-referred noise (estimate) | 0.164, 0.111, 0.280 LSB rms | at most 0.3 | tt, slow_cold, fast_hot | extracted and schematic |
+| spread of S_in's tracking time constant over 0.2 to 1.2 V | 3.92 ns, pending | at most 0.5 ns | slow_cold | extracted |
+| input-referred noise (estimate) | 0.165, 0.110, 0.278 LSB rms | at most 0.3 | tt, slow_cold, fast_hot | extracted and schematic |
 | code after an over-range frame and a reset, against the input alone | equal | within 1 LSB | tt, fast_hot | extracted |
-| SNDR of a 498.5 kHz sine, 2048 conversions | 46.85, 44.51, 45.63 dB | at least 46 at tt, 44 at every corner (48 stretch) | tt, slow_cold, fast_hot | model from extracted block runs |
+| SNDR of a 498.5 kHz sine, 2048 conversions | 48.28, 45.23, 46.98 dB | at least 46 at tt, 44 at every corner (48 stretch) | tt, slow_cold, fast_hot | model from extracted block runs |
 | largest \|model code − transistor code\| over the eight trimmed inputs | 1, 1, 1 LSB | at most 1 LSB | tt, slow_cold, fast_hot | model and extracted (convert bench) |
-| DNL, INL (ramp histogram, 16,384 conversions) | +0.19 / −0.43, +0.61 / −0.75 LSB | | tt | model, `make histogram` (record of commit c921a3e) |
+| DNL, INL (ramp histogram, 16,384 conversions) | +0.19 / −0.22, +0.18 / −0.19 LSB | | tt | model, `make histogram` (record of commit 7a98028) |
 | failed checks of the testbench around the model | 0 | 0 | | model |
 | unknown outputs in the sequencer's reset test | 0 | 0 | | Icarus |
 | routing, DRC and antenna violations of the sequencer after the OpenROAD flow | 0 | 0 | | flow |
 | worst slack of the sequencer, 5 % derate | +0.14 ns, +0.15 ns | at least 0 | slow, fast (sky130_fd_sc_hd) | flow |
 | CLK to the control outputs | 1.61 ns | 1.75 ns (half of the stage's measured window) | slow (sky130_fd_sc_hd) | flow |
-| area of the drawn stage | 67,631 µm² | | | layout |
+| area of the drawn stage | 66,974 µm² | | | layout |
 
 The DNL and INL come from the record in model/records/histogram_tt.txt, made
-by `make histogram` on the circuits of this run and committed in c921a3e.
+by `make histogram` on the circuits of this run and committed in 7a98028.
 
 ### Simulation cost
 
-The same CI run made 4,680,759 Newton iterations in 172 ngspice runs (5.77
+The same CI run made 5,069,859 Newton iterations in 172 ngspice runs (7.00
 CPU-hours of analysis), summed by `python3 -m adcbench.cost` from ngspice's
 rusage in every log, which .ci/run prints. The whole-converter run at tt
-(trim frames and eight test frames, 208 periods) made 245,295 iterations on
-4,407 equations.
+(trim frames and eight test frames, 208 periods) made 250,021 iterations on
+4,429 equations. The stage bench's chains of amplify periods account for most
+of the rise from the 4,680,759 of c921a3e.
 
 | bench | ngspice runs | Newton iterations | CPU minutes |
 |---|---|---|---|
-| convert (13 converter runs, and the block runs for the model in the three nominal ones) | 68 | 3,585,188 | 279.5 |
-| model (three corners and the planted fault's rerun at tt) | 56 | 565,210 | 28.9 |
-| recovery | 4 | 192,312 | 15.7 |
-| power_up | 3 | 146,183 | 15.3 |
-| noise | 30 | 82,583 | 2.6 |
-| zeroing | 6 | 49,309 | 0.8 |
-| tracking | 1 | 24,328 | 2.2 |
-| switch_ron, headroom (with its fault's rerun), decision | 4 | 35,646 | 1.2 |
+| convert (13 converter runs, and the block runs for the model in the three nominal ones) | 68 | 3,799,947 | 335.9 |
+| model (three corners and the planted fault's rerun at tt) | 56 | 733,514 | 39.4 |
+| recovery | 4 | 197,219 | 18.1 |
+| power_up | 3 | 147,533 | 19.5 |
+| noise | 30 | 82,771 | 2.2 |
+| zeroing | 6 | 49,309 | 0.7 |
+| tracking | 1 | 23,863 | 2.7 |
+| switch_ron, headroom (with its fault's rerun), decision | 4 | 35,703 | 1.7 |
 
 The plan's budget is 3.5 million for the whole run and 200,000 for the
 converter run at tt, so both are missed, and the row stays on the pending
