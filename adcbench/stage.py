@@ -1,4 +1,5 @@
-"""Stage bench: one amplify period of residue_stage at each input and digit, and its fitted transfer."""
+"""Stage bench: one amplify period of residue_stage at each input and digit, chains of periods as in a
+conversion, and the fitted transfer."""
 
 import sys
 
@@ -348,7 +349,7 @@ def read_waves(path, stop):
 
 
 def residues(waves, schedule, count, chains=0):
-    """Settled OUT, VTHR and VX of each amplify period, the points' and then the chain's; raises
+    """Settled OUT, VTHR and VX of each amplify period, the points' and then the chains'; raises
     where a period did not finish.
 
     VX is read rather than the time that it crosses VTHR, because with mismatch the comparator
